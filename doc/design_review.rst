@@ -1,0 +1,133 @@
+Design review
+=============
+
+This table holds the findings of the design review of the architecture, which was made on the
+plan before any design work began. Each row gives the failing case, the fix now in the plan (and
+the part of it that is built), and the test or signoff run that covers it. Where that test or run
+is not built yet, the row says so and names the part that will carry it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 27 8 27 23
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1. Row-end dummies short the strip they share
+     - A mirror drawn ``dABBAd`` with a common source has the drain of A on both end strips. Dummies
+       tied to vss would short the diode node to ground, and the first sweep case would fail LVS.
+       In the ring, a pfet dummy on vdd would bypass the header.
+     - High
+     - A dummy's gate is placed on the off rail of its type (vss for an nfet, the well supply for
+       a pfet), and both of its diffusion sides sit on the net of the strip it shares, so LVS
+       drops it as a shorted device. Where devices share no source net, the row is broken by a
+       diffusion gap instead. The dummy connection is built in rosca/mos.py, where every dummy
+       shares a source strip.
+     - LVS of the row cases with one and two dummies a side in the primitive sweep
+       (``signoff run signoff/primitives.toml``, lvs check), and the unit test of the dummy nets
+       in tests/test_mos.py. The mirror and pair sweep cases named by the finding are not built
+       yet, because the mirror and pair cells are not built yet.
+   * - R2. Single-finger interdigitation cannot be drawn
+     - In ``ABAB`` with shared strips, the first B finger has source on both sides and no drain.
+       The smallest drawable row then misses an interdigitation tolerance of one finger pitch,
+       and a planted swap of ``ABBA`` to ``BABA`` cannot be drawn either.
+     - Medium
+     - Patterns are written in units of two fingers (source, drain, source), interdigitation is
+       held to one unit pitch, and the planted swap exchanges whole units. The row generator in
+       rosca/mos.py already parses and draws two-finger units.
+     - Not built yet. The interdigitation tolerance of one unit pitch in the placement patterns,
+       the centroid check with its tests, and the planted ``ABBA`` to ``BABA`` swap fault in the
+       primitive signoff will cover it.
+   * - R3. The router's pitch ignores via and contact pads
+     - With a met1 pitch of 0.28 um, a via1 pad (0.26 um by 0.32 um) lies 0.08 um from a wire on
+       the next track against 0.14 um of m1.2. Two via1 cuts on neighbouring tracks are 0.13 um
+       apart against 0.17 um of via.2.
+     - High
+     - The track pitch is the widest landing pad on the layer plus the layer's spacing (about
+       0.40 um on met1). Every shape already drawn is grown by the spacing before grid cells are
+       marked blocked, as the architecture's section The grid router describes.
+     - Not built yet. A DRC case of the primitive sweep with vias on every neighbouring track
+       will cover it once the router (rosca/router.py) exists.
+   * - R4. The lowest point of the control plane stalls
+     - Schematic sweeps of a first sizing stall at vctrl = 0 V at ss and fs with 1.62 V, even
+       with the header fully on. The fine curve, one start and the fmin of the ratio all sit at
+       that point.
+     - High
+     - Sizing holds a stall margin at (vctrl_lo, vfine_hi) at ss and fs with 1.62 V. Every sweep
+       point must oscillate, and a start at that point is added to the start-up bench.
+     - Not built yet. The no_stall row of the ring signoff and the start at (vctrl_lo, vfine_hi)
+       in the startup bench will cover it.
+   * - R5. Fixed-length transients void the slow points
+     - At the specification's own limits (fmax of 500 MHz and a ratio of 1.5), fmin is 333 MHz
+       and 19 periods take 57 ns of a 60 ns window. One failed .meas voids the whole run, and a
+       stall reported as 0 Hz would pass as an infinite ratio.
+     - High
+     - Transients are sized in periods from half the hand-estimated frequency. Every point prints
+       a number, stalled points are counted, and any stall forces the printed ratio to 0.
+     - Not built yet. A test of the tune bench on a netlist that stalls will cover it.
+   * - R6. The open-feedback fault would crash instead of failing
+     - With the loop cut, no start reaches a fifth cycle. Every start measurement fails and the
+       run is voided, which counts as no catch.
+     - High
+     - A start that never completes prints the length of its window as startup_ns, so a dead
+       ring fails the row instead of voiding the run.
+     - Not built yet. The open-feedback fault entries for lvs and spec:startup in the ring
+       signoff will cover it.
+   * - R7. A quartered inverter pfet leaves the model's range
+     - A quarter of 0.84 um is 0.21 um, below the 0.42 um minimum of every pfet_01v8 bin, and
+       ngspice stops. The fault could not name "duty_low or duty_high" in one entry either.
+     - High
+     - The inverter pfet is drawn with a multiple of four fingers of at least 0.42 um each, and
+       the fault patch divides the finger count. Sizing rejects a finger narrower than the model
+       minimum, and the fault names the one duty row it breaks.
+     - Not built yet. The quartered-pfet fault entry and a sizing test with a 0.41 um finger will
+       cover it.
+   * - R8. The buffer switches at vddo/2 on a swing that reaches only vring
+     - At ss, 1.62 V and −40 °C with vfine at 0.4 V, vring falls to about 1.0 V to 1.14 V. The
+       buffer then trips at 71 % to 81 % of the swing, and the duty cycle falls to 34 % to 40 %.
+     - High
+     - The first buffer stage runs on vring, and a cross-coupled level shifter hands the clock to
+       the inverter chain on vddo.
+     - Not built yet. The duty rows (duty_min_pct and duty_max_pct) at every corner over the
+       three sweeps will cover it.
+   * - R9. The header flattens the coarse curve at vfine_hi
+     - With vring near 1.14 V, P2 conducts only below about 0.34 V of vctrl. The curve at
+       vfine_hi is then flat from 0.35 V to 0.6 V, and no figure measured it.
+     - Medium
+     - The vctrl sweep is repeated at vfine_hi and its smallest step is printed as a stretch row.
+       The n-wells of the ring's pfets sit on vring.
+     - Not built yet. The rising_fine_hi row of the ring signoff will cover it.
+   * - R10. Coarse and fine ratios pull against each other across corners
+     - At ff with 1.98 V, a header gives a fine ratio of only 1.08 to 1.17, while the same header
+       eats the coarse headroom at ss, 1.62 V and −40 °C.
+     - Medium
+     - Sizing holds a budget on the coarse ratio times the fine ratio at every corner and closes
+       those two corners first. A long header that acts as a current source is one way to meet
+       it.
+     - Not built yet. The sizing report of the ring and the tuning_ratio row will cover it.
+   * - R11. The two frequency methods used different windows
+     - A fit over every crossing, start-up included, moved the frequency by 0.28 % against a
+       0.1 % row.
+     - High
+     - The zero-crossing fit uses exactly the crossings that .meas used.
+     - Not built yet. The freq_agreement row and a test of the ring measurements on a waveform
+       with a slow start will cover it.
+   * - R12. The ring's signoff time breaks the CI budget
+     - Twenty-one corners of 18 transients of 60 ns, with pushing, start-up, the hand estimate,
+       mismatch and the rerun for the duty fault, come to about 4,500 CPU seconds. That is
+       37 minutes on 2 cores.
+     - High
+     - Transients are sized in periods (about a fifth of the cost), all points of a corner run in
+       one ngspice process, sweeps use 0.1 V steps, and the time of the first extracted run is
+       recorded.
+     - Not built yet. The CI time of the first ring signoff run will cover it.
+   * - R13. A spectral phase-noise run cannot fit in CI
+     - Reading L(1 MHz) from a spectrum needs a 10 us record, which takes about 830 CPU seconds at
+       schematic speed and more when extracted.
+     - High
+     - CI estimates phase noise from the period jitter over about 200 cycles at the typical
+       corner. The spectral run stays in ``make characterise`` and is compared once with the
+       jitter figure.
+     - Not built yet. That one comparison, made from ``make characterise``, will cover it.

@@ -1,0 +1,40 @@
+"""Command line: python -m rosca build CASE.toml ... | --all."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from rosca.build import CaseError, build_case
+
+CASES = Path("tests/cases/primitives")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m rosca")
+    commands = parser.add_subparsers(dest="command", required=True)
+    build = commands.add_parser("build", help="build cases into GDS and SPICE")
+    build.add_argument("cases", nargs="*", type=Path)
+    build.add_argument("--all", action="store_true", help=f"every case in {CASES}")
+    build.add_argument("--out", type=Path, default=Path("build"))
+    args = parser.parse_args(argv)
+
+    cases = list(args.cases)
+    if args.all:
+        cases += sorted(CASES.glob("*.toml"))
+    if not cases:
+        parser.error("name a case file or give --all")
+
+    failed = 0
+    for case in cases:
+        try:
+            targets = build_case(case, args.out)
+        except CaseError as error:
+            print(f"error: {error}", file=sys.stderr)
+            failed += 1
+            continue
+        print(f"built {targets['gds']} {targets['spice']}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

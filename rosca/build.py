@@ -1,0 +1,140 @@
+"""Case files: read, check and build into GDS and SPICE."""
+
+import json
+import os
+import tempfile
+import tomllib
+from pathlib import Path
+
+from rosca import mos, netlist
+from rosca.geometry import GeometryError, to_nm
+from rosca.tech import DEVICES, rule
+
+KEYS = {"device", "width", "length", "pattern", "rows", "gate_contacts"}
+
+
+class CaseError(ValueError):
+    pass
+
+
+def load_case(path):
+    """Read a case file and return its checked parameters, widths and lengths in nm."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise CaseError(f"{path}: case file not found") from None
+    except OSError as error:
+        raise CaseError(f"{path}: case file cannot be read ({error.strerror})") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise CaseError(f"{path}: not a valid TOML case file ({error})") from None
+
+    def fail(parameter, message):
+        raise CaseError(f"{path}: {parameter}: {message}")
+
+    unknown = sorted(set(data) - KEYS)
+    if unknown:
+        fail(unknown[0], "unknown parameter")
+    for key in ("device", "width", "length"):
+        if key not in data:
+            fail(key, "missing")
+
+    device = data["device"]
+    if device not in DEVICES:
+        fail("device", f"unknown device {device!r}, expected one of {', '.join(DEVICES)}")
+    info = DEVICES[device]
+
+    sizes = {}
+    for key, least in (("width", info["min_width"]), ("length", info["min_length"])):
+        value = data[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            fail(key, f"{value!r} is not a number of microns")
+        try:
+            nm = to_nm(value)
+        except GeometryError as error:
+            fail(key, str(error))
+        if nm < least:
+            fail(key, f"{value} um is under the {least / 1000} um minimum of {device}")
+        sizes[key] = nm
+    # the model bins an nfet_01v8 down to 0.36 um, but no narrower finger can be drawn
+    if sizes["width"] < rule("difftap.2"):
+        fail("width", f"{data['width']} um is under the {rule('difftap.2') / 1000} um drawn "
+                      "transistor width of rule difftap.2")
+
+    if ("pattern" in data) == ("rows" in data):
+        fail("pattern", "give either pattern or rows")
+    rows = data.get("rows", [data.get("pattern")])
+    if not isinstance(rows, list) or not rows:
+        fail("rows", "expected a list of pattern strings")
+    label = "rows" if "rows" in data else "pattern"
+    for row in rows:
+        try:
+            mos.parse_pattern(row)
+        except mos.PatternError as error:
+            fail(label, str(error))
+
+    gate_sides = data.get("gate_contacts", "top")
+    if gate_sides not in ("top", "both"):
+        fail("gate_contacts", f"{gate_sides!r} is neither 'top' nor 'both'")
+
+    return {
+        "name": path.stem,
+        "source": path.as_posix(),
+        "device": device,
+        "width": sizes["width"],
+        "length": sizes["length"],
+        "rows": rows,
+        "gate_sides": gate_sides,
+    }
+
+
+def _write_atomic(path, write):
+    """Write through a temporary file in the same folder, so that a failure leaves no
+    partial file behind."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=".part-", suffix=path.suffix)
+    os.close(handle)
+    try:
+        write(Path(temporary))
+        os.replace(temporary, path)
+    except BaseException:
+        Path(temporary).unlink(missing_ok=True)
+        raise
+
+
+def build_case(path, out="build"):
+    """Build one case into out/gds/NAME.gds, out/spice/NAME.spice and out/devices/NAME.json.
+    Everything is drawn before anything is written."""
+    case = load_case(path)
+    try:
+        array = mos.build_array(case["name"], case["device"], case["width"], case["length"],
+                                case["rows"], case["gate_sides"])
+    except (mos.PatternError, GeometryError) as error:
+        raise CaseError(f"{case['source']}: {error}") from None
+    spice = netlist.subckt(case["name"], array.ports, array.devices, case["source"])
+    report = {
+        "cell": case["name"],
+        "ports": array.ports,
+        "devices": [d.as_dict() for d in array.devices],
+    }
+
+    out = Path(out)
+    targets = {
+        "gds": out / "gds" / f"{case['name']}.gds",
+        "spice": out / "spice" / f"{case['name']}.spice",
+        "devices": out / "devices" / f"{case['name']}.json",
+    }
+    written = []
+    try:
+        _write_atomic(targets["gds"], array.canvas.write)
+        written.append(targets["gds"])
+        _write_atomic(targets["spice"], lambda p: p.write_text(spice))
+        written.append(targets["spice"])
+        _write_atomic(targets["devices"], lambda p: p.write_text(json.dumps(report, indent=2) + "\n"))
+    except BaseException:
+        for done in written:
+            done.unlink(missing_ok=True)
+        raise
+    return targets

@@ -1,0 +1,358 @@
+"""Transistor rows with dummies, stacked into arrays inside their guard ring."""
+
+import re
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from rosca.geometry import Canvas, snap_up
+from rosca.guard import draw_ring
+from rosca.tech import DEVICES, rule
+
+# strips of diffusion between and beside the gates
+END_STRIP = snap_up(rule("licon.11") + rule("licon.1") + rule("licon.5c"))
+INNER_STRIP = 2 * rule("licon.11") + rule("licon.1")
+
+# met1 column over each strip, wide enough for a via1 with its enclosure
+COLUMN_WIDTH = rule("via.1a") + 2 * rule("via.4a")
+COLUMN_MIN_HEIGHT = 400
+
+# Poly contact bars sit this far from the diffusion. It keeps licon.14, and at the
+# poly contact also Magic's licon.9 against p+ diffusion (0.235 um).
+BAR_GAP = 200
+BAR_HEIGHT = rule("licon.1") + 2 * rule("licon.8a")
+BAR_MIN_WIDTH = rule("licon.1") + 2 * rule("licon.8")
+GATE_BUS_INSET = (BAR_HEIGHT - COLUMN_WIDTH) // 2
+
+SOURCE_BUS_GAP = 200
+SOURCE_BUS_HEIGHT = 300
+STRAP_WIDTH = COLUMN_WIDTH
+CLEARANCE = 400
+ROW_GAP = 400
+
+
+class PatternError(ValueError):
+    pass
+
+
+@dataclass
+class Pattern:
+    text: str
+    left: int
+    units: str
+    right: int
+
+    @property
+    def fingers(self):
+        return ["d"] * self.left + [u for u in self.units for _ in range(2)] + ["d"] * self.right
+
+
+def parse_pattern(text):
+    """A row pattern: dummy fingers `d` at both ends around two-finger units named by
+    capital letters, for example `dAAAAd`."""
+    if not isinstance(text, str) or not text:
+        raise PatternError("pattern is empty")
+    match = re.fullmatch(r"(d*)([A-Z]+)(d*)", text)
+    if not match:
+        raise PatternError(
+            f"pattern {text!r} is malformed: dummies 'd' may stand only at the ends, "
+            "around units named by capital letters"
+        )
+    left, units, right = match.groups()
+    if len(left) != len(right):
+        raise PatternError(
+            f"pattern {text!r} is odd: {len(left)} dummies on the left and {len(right)} on the right"
+        )
+    return Pattern(text, len(left), units, len(right))
+
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    finger_width: int
+    length: int
+    fingers: int
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    dummy: bool = False
+
+    @property
+    def width(self):
+        return self.finger_width * self.fingers
+
+    def as_dict(self):
+        return {
+            "name": self.name,
+            "model": self.model,
+            "w_um": self.width / 1000,
+            "finger_w_um": self.finger_width / 1000,
+            "l_um": self.length / 1000,
+            "nf": self.fingers,
+            "d": self.drain,
+            "g": self.gate,
+            "s": self.source,
+            "b": self.bulk,
+            "dummy": self.dummy,
+        }
+
+
+@dataclass
+class RowShapes:
+    diff: db.Box
+    gate_bus: db.Box
+    source_bus: db.Box
+    drain_bus: db.Box
+    drain_columns: list
+    dummy_bars: list = field(default_factory=list)
+
+
+@dataclass
+class Array:
+    canvas: Canvas
+    devices: list
+    ports: list
+    ring: object
+
+
+def _strips(pattern, length):
+    """Left and right edges of every strip and gate along the row, from x = 0."""
+    count = len(pattern.fingers)
+    strips, gates = [], []
+    x = 0
+    for index in range(count + 1):
+        width = END_STRIP if index in (0, count) else INNER_STRIP
+        strips.append((x, x + width))
+        x += width
+        if index < count:
+            gates.append((x, x + length))
+            x += length
+    return strips, gates
+
+
+def _strip_is_drain(pattern, index):
+    first = pattern.left
+    last = pattern.left + 2 * len(pattern.units)
+    return first < index < last and (index - first) % 2 == 1
+
+
+def _contact_x(strips, index):
+    """The licon column of a strip keeps licon.11 to its gate, and an end strip puts
+    its spare width on the outer side."""
+    x0, x1 = strips[index]
+    if index == 0:
+        return x1 - rule("licon.11") - rule("licon.1")
+    return x0 + rule("licon.11")
+
+
+def _column_span(width):
+    """Vertical extent of the met1 strip columns, from the mcon and via1 cuts they hold."""
+    probe = Canvas("probe")
+    mcons = probe.cuts("mcon", db.Box(0, 0, 170, width), rule("ct.1"), rule("ct.2"), 0, 0)
+    vias = probe.cuts("via", db.Box(0, 0, 150, width), rule("via.1a"), rule("via.2"), 0, 0)
+    bottom = min(mcons[0].bottom - rule("m1.5"), vias[0].bottom - rule("via.5a"))
+    top = max(mcons[-1].top + rule("m1.5"), vias[-1].top + rule("via.5a"))
+    if top - bottom < COLUMN_MIN_HEIGHT:
+        grow = snap_up((COLUMN_MIN_HEIGHT - (top - bottom)) / 2)
+        bottom, top = bottom - grow, top + grow
+    return bottom, top
+
+
+def _bar(canvas, x0, y0, x1, y1):
+    """A poly contact bar with its licons and li1 over it."""
+    if x1 - x0 < BAR_MIN_WIDTH:
+        grow = snap_up((BAR_MIN_WIDTH - (x1 - x0)) / 2)
+        x0, x1 = x0 - grow, x1 + grow
+    box = canvas.rect("poly", x0, y0, x1, y1)
+    licons = canvas.cuts("licon", box, rule("licon.1"), rule("licon.2"),
+                         rule("licon.8"), rule("licon.8a"))
+    canvas.rect("li1", x0, y0, x1, y1)
+    return box, licons
+
+
+def draw_row(canvas, y, pattern, device, width, length, gate_sides):
+    info = DEVICES[device]
+    strips, gates = _strips(pattern, length)
+    count = len(pattern.fingers)
+    row_length = strips[-1][1]
+
+    diff = canvas.rect("diff", 0, y, row_length, y + width)
+    grow = rule("nsd.5a")
+    canvas.rect(info["implant"], -grow, y - grow, row_length + grow, y + width + grow)
+
+    # strip contacts and met1 columns
+    column_bottom, column_top = _column_span(width)
+    drain_vias, drain_columns, source_columns = [], [], []
+    for index in range(count + 1):
+        lx = _contact_x(strips, index)
+        cuts = canvas.cuts("licon", db.Box(lx, y, lx + rule("licon.1"), y + width),
+                           rule("licon.1"), rule("licon.2"), 0, rule("licon.5c"))
+        li_bottom = min(y, cuts[0].bottom - rule("li.5"))
+        li_top = max(y + width, cuts[-1].top + rule("li.5"))
+        canvas.rect("li1", lx, li_bottom, lx + rule("licon.1"), li_top)
+        canvas.cuts("mcon", db.Box(lx, y, lx + rule("ct.1"), y + width),
+                    rule("ct.1"), rule("ct.2"), 0, 0)
+        center = lx + rule("licon.1") // 2
+        column = (center - COLUMN_WIDTH // 2, center + COLUMN_WIDTH // 2)
+        if _strip_is_drain(pattern, index):
+            half = rule("via.1a") // 2
+            drain_vias += canvas.cuts("via", db.Box(center - half, y, center + half, y + width),
+                                      rule("via.1a"), rule("via.2"), 0, 0)
+            canvas.rect("met1", column[0], y + column_bottom, column[1], y + column_top)
+            drain_columns.append(center)
+        else:
+            source_columns.append(column)
+
+    # sources drop to a met1 bus under the row
+    bus_top = y + column_bottom - SOURCE_BUS_GAP
+    bus_bottom = bus_top - SOURCE_BUS_HEIGHT
+    for x0, x1 in source_columns:
+        canvas.rect("met1", x0, bus_bottom, x1, y + column_top)
+    source_bus = canvas.rect("met1", source_columns[0][0], bus_bottom,
+                             source_columns[-1][1], bus_top)
+
+    # drains join on a met2 bus over the row
+    enclose = rule("m2.4")
+    drain_bus = canvas.rect(
+        "met2",
+        min(v.left for v in drain_vias) - rule("m2.5"),
+        min(v.bottom for v in drain_vias) - enclose,
+        max(v.right for v in drain_vias) + rule("m2.5"),
+        max(v.top for v in drain_vias) + enclose,
+    )
+
+    # gates: fingers up to a contacted bar, and a second bar under the row if asked
+    first = pattern.left
+    last = pattern.left + 2 * len(pattern.units) - 1
+    bar_bottom = y + width + BAR_GAP
+    bar_top = bar_bottom + BAR_HEIGHT
+    low_bar_top = y - BAR_GAP
+    low_bar_bottom = low_bar_top - BAR_HEIGHT
+    device_bottom = low_bar_bottom if gate_sides == "both" else y - rule("poly.8")
+    for index, (x0, x1) in enumerate(gates):
+        is_dummy = not first <= index <= last
+        bottom = y - rule("poly.8") if is_dummy else device_bottom
+        canvas.rect("poly", x0, bottom, x1, bar_top)
+
+    gate_bar, licons = _bar(canvas, gates[first][0], bar_bottom, gates[last][1], bar_top)
+    canvas.cuts("mcon", gate_bar, rule("ct.1"), rule("ct.2"), rule("m1.5"), rule("li.5"))
+    gate_bus = canvas.rect("met1", gate_bar.left, bar_bottom + GATE_BUS_INSET,
+                           gate_bar.right, bar_top - GATE_BUS_INSET)
+    top_licons = list(licons)
+    if gate_sides == "both":
+        _, low_licons = _bar(canvas, gates[first][0], low_bar_bottom, gates[last][1], low_bar_top)
+        _npc(canvas, low_licons)
+
+    # dummy gates go to the off rail through a bar on each side, whose li1 the guard
+    # ring's li1 meets later
+    dummy_bars = []
+    for side, span in (("left", range(0, first)), ("right", range(last + 1, count))):
+        if not span:
+            continue
+        bar, licons = _bar(canvas, gates[span[0]][0], bar_bottom, gates[span[-1]][1], bar_top)
+        top_licons += licons
+        dummy_bars.append((side, bar))
+    _npc(canvas, top_licons)
+
+    return RowShapes(diff=diff, gate_bus=gate_bus, source_bus=source_bus, drain_bus=drain_bus,
+                     drain_columns=drain_columns, dummy_bars=dummy_bars)
+
+
+def _npc(canvas, licons):
+    grow = rule("licon.15")
+    canvas.rect("npc",
+                min(c.left for c in licons) - grow, min(c.bottom for c in licons) - grow,
+                max(c.right for c in licons) + grow, max(c.top for c in licons) + grow)
+
+
+def _bus_via(canvas, x_center, bus, strap_side):
+    """A via1 at the end of a met1 bus, under a vertical met2 strap. The bus runs on past
+    the via by via.5a so that one direction keeps the larger enclosure."""
+    half = rule("via.1a") // 2
+    mid = (bus.bottom + bus.top) // 2
+    mid -= mid % 5
+    via = canvas.rect("via", x_center - half, mid - half, x_center + half, mid + half)
+    if strap_side == "right":
+        canvas.rect("met1", bus.right - 5, bus.bottom, via.right + rule("via.5a"), bus.top)
+    else:
+        canvas.rect("met1", via.left - rule("via.5a"), bus.bottom, bus.left + 5, bus.top)
+    return via
+
+
+def _strap(canvas, x_center, vias):
+    half = STRAP_WIDTH // 2
+    canvas.rect("met2", x_center - half, min(v.bottom for v in vias) - rule("m2.5"),
+                x_center + half, max(v.top for v in vias) + rule("m2.5"))
+
+
+def build_array(name, device, width, length, rows, gate_sides="top", nets=None):
+    """Draw stacked rows of one device inside the guard ring of its type. Widths and
+    lengths are in nm; rows are pattern strings. Returns the canvas, the devices with
+    their terminal nets (dummies included) and the port names."""
+    if device not in DEVICES:
+        raise PatternError(f"unknown device {device!r}")
+    info = DEVICES[device]
+    patterns = [parse_pattern(text) for text in rows]
+    letters = sorted({u for p in patterns for u in p.units})
+    if len(letters) != 1:
+        raise PatternError(f"rows {rows!r} name {len(letters)} devices; a row array holds one")
+    if len({len(p.fingers) for p in patterns}) != 1 or len({p.left for p in patterns}) != 1:
+        raise PatternError(f"rows {rows!r} differ in length or dummies; stacked rows must match")
+    nets = nets or {"d": "d", "g": "g", "s": "s"}
+    bulk = info["bulk"]
+
+    canvas = Canvas(name)
+    placed = []
+    y = 0
+    for pattern in patterns:
+        placed.append(draw_row(canvas, y, pattern, device, width, length, gate_sides))
+        y += width + BAR_GAP + BAR_HEIGHT + ROW_GAP - _row_floor(width, gate_sides)
+
+    # straps join the rows: drains over the rows, gates on the right, sources on the left
+    if len(placed) > 1:
+        x_drain = placed[0].drain_columns[0]
+        canvas.rect("met2", x_drain - STRAP_WIDTH // 2, placed[0].drain_bus.bottom,
+                    x_drain + STRAP_WIDTH // 2, placed[-1].drain_bus.top)
+        row_right = placed[0].diff.right
+        x_gate = row_right + rule("nsd.5a") + CLEARANCE + STRAP_WIDTH // 2
+        x_source = -rule("nsd.5a") - CLEARANCE - STRAP_WIDTH // 2
+        _strap(canvas, x_gate, [_bus_via(canvas, x_gate, r.gate_bus, "right") for r in placed])
+        _strap(canvas, x_source, [_bus_via(canvas, x_source, r.source_bus, "left") for r in placed])
+
+    inner = canvas.bbox().enlarged(CLEARANCE, CLEARANCE)
+    inner = db.Box(inner.left - inner.left % 5, inner.bottom - inner.bottom % 5,
+                   inner.right + (-inner.right) % 5, inner.top + (-inner.top) % 5)
+    ring = draw_ring(canvas, inner, device, bulk)
+    for row in placed:
+        for side, bar in row.dummy_bars:
+            if side == "left":
+                canvas.rect("li1", inner.left, bar.bottom, bar.right, bar.top)
+            else:
+                canvas.rect("li1", bar.left, bar.bottom, inner.right, bar.top)
+
+    first = placed[0]
+    canvas.label("met2", nets["d"], first.drain_bus)
+    canvas.label("met1", nets["g"], first.gate_bus)
+    canvas.label("met1", nets["s"], first.source_bus)
+
+    letter = letters[0]
+    fingers = sum(2 * len(p.units) for p in patterns)
+    devices = [Device(letter, info["model"], width, length, fingers,
+                      nets["d"], nets["g"], nets["s"], bulk)]
+    for pattern in patterns:
+        for _ in range(pattern.left + pattern.right):
+            devices.append(Device(f"D{len(devices)}", info["model"], width, length, 1,
+                                  nets["s"], bulk, nets["s"], bulk, dummy=True))
+    ports = [nets["d"], nets["g"], nets["s"], bulk]
+    return Array(canvas=canvas, devices=devices, ports=ports, ring=ring)
+
+
+def _row_floor(width, gate_sides):
+    """Lowest shape of a row, from the bottom of its diffusion."""
+    column_bottom, _ = _column_span(width)
+    floor = min(column_bottom - SOURCE_BUS_GAP - SOURCE_BUS_HEIGHT, -rule("poly.8"))
+    if gate_sides == "both":
+        floor = min(floor, -BAR_GAP - BAR_HEIGHT)
+    return floor
