@@ -86,6 +86,7 @@ def load_case(path):
         "width": sizes["width"],
         "length": sizes["length"],
         "rows": rows,
+        "pattern_key": label,
         "gate_sides": gate_sides,
     }
 
@@ -111,8 +112,10 @@ def build_case(path, out="build"):
     try:
         array = mos.build_array(case["name"], case["device"], case["width"], case["length"],
                                 case["rows"], case["gate_sides"])
-    except (mos.PatternError, GeometryError) as error:
-        raise CaseError(f"{case['source']}: {error}") from None
+    except mos.PatternError as error:
+        raise CaseError(f"{case['source']}: {case['pattern_key']}: {error}") from None
+    except GeometryError as error:
+        raise CaseError(f"{case['source']}: layout: {error}") from None
     spice = netlist.subckt(case["name"], array.ports, array.devices, case["source"])
     report = {
         "cell": case["name"],

@@ -1,0 +1,4 @@
+device = "nokit_nfet"
+width = 1.0
+length = 0.15
+pattern = "dAAd"

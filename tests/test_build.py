@@ -1,0 +1,59 @@
+import pytest
+
+from rosca import build
+from rosca.__main__ import main
+
+BAD = {
+    "unknown_device.toml": ("device", "unknown device"),
+    "pfet_w041.toml": ("width", "0.41 um is under the 0.42 um minimum of pfet_01v8"),
+    "nfet_w035.toml": ("width", "0.35 um is under the 0.36 um minimum of nfet_01v8"),
+    "nfet_w036_drawn.toml": ("width", "difftap.2"),
+    "length_014.toml": ("length", "0.14 um is under the 0.15 um minimum"),
+    "width_off_grid.toml": ("width", "off the 5 nm grid"),
+    "pattern_odd.toml": ("pattern", "odd"),
+    "pattern_malformed.toml": ("pattern", "malformed"),
+    "pattern_two_devices.toml": ("pattern", "holds one"),
+    "rows_unequal.toml": ("rows", "stacked rows must match"),
+    "unknown_key.toml": ("fingers", "unknown parameter"),
+    "gate_side.toml": ("gate_contacts", "neither"),
+    "garbled.toml": (None, "not a valid TOML case file"),
+}
+
+
+@pytest.mark.parametrize("name", sorted(BAD))
+def test_bad_case_stops_the_build_and_writes_nothing(root, tmp_path, name):
+    parameter, words = BAD[name]
+    path = root / "tests/cases/bad" / name
+    with pytest.raises(build.CaseError) as caught:
+        build.build_case(path, tmp_path)
+    message = str(caught.value)
+    assert str(path) in message
+    if parameter:
+        assert f": {parameter}: " in message
+    assert words in message
+    assert not [p for p in tmp_path.rglob("*") if p.is_file()]
+
+
+def test_missing_case_file(tmp_path):
+    path = tmp_path / "nowhere.toml"
+    with pytest.raises(build.CaseError, match="case file not found"):
+        build.build_case(path, tmp_path / "out")
+    assert not (tmp_path / "out").exists()
+
+
+def test_failed_write_leaves_no_partial_file(root, tmp_path):
+    # the spice folder is a file, so the netlist cannot be written after the GDS
+    (tmp_path / "spice").write_text("")
+    with pytest.raises(OSError):
+        build.build_case(root / "tests/cases/primitives/nfet_w1_l015_u4.toml", tmp_path)
+    assert not list((tmp_path / "gds").glob("*"))
+
+
+def test_command_line_exit_codes(root, tmp_path, capsys):
+    good = root / "tests/cases/primitives/nfet_w1_l015_u4.toml"
+    bad = root / "tests/cases/bad/pfet_w041.toml"
+    assert main(["build", str(good), "--out", str(tmp_path)]) == 0
+    assert (tmp_path / "gds/nfet_w1_l015_u4.gds").exists()
+    assert main(["build", str(bad), str(good), "--out", str(tmp_path)]) == 1
+    assert "pfet_w041.toml: width:" in capsys.readouterr().err
+    assert not (tmp_path / "gds/pfet_w041.gds").exists()

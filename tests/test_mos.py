@@ -1,0 +1,98 @@
+import klayout.db as db
+import pytest
+
+from rosca import mos
+from rosca.tech import GRID, LAYERS
+
+
+@pytest.mark.parametrize("text, left, units, right", [
+    ("dAAAAd", 1, "AAAA", 1),
+    ("A", 0, "A", 0),
+    ("ddAAdd", 2, "AA", 2),
+])
+def test_pattern_parsed(text, left, units, right):
+    pattern = mos.parse_pattern(text)
+    assert (pattern.left, pattern.units, pattern.right) == (left, units, right)
+    assert len(pattern.fingers) == left + 2 * len(units) + right
+
+
+@pytest.mark.parametrize("text, words", [
+    ("", "empty"),
+    ("dAdAd", "malformed"),
+    ("daad", "malformed"),
+    ("d", "malformed"),
+    ("dA1d", "malformed"),
+    ("ddAd", "odd"),
+    ("dAAdd", "odd"),
+])
+def test_pattern_refused(text, words):
+    with pytest.raises(mos.PatternError, match=words):
+        mos.parse_pattern(text)
+
+
+def test_strip_nets_alternate_inside_units_only():
+    pattern = mos.parse_pattern("ddAAdd")
+    drains = [i for i in range(len(pattern.fingers) + 1) if mos._strip_is_drain(pattern, i)]
+    # strips 0 to 2 and 6 to 8 sit beside dummies and carry the source
+    assert drains == [3, 5]
+
+
+@pytest.mark.parametrize("device, offrail", [("nfet_01v8", "vss"), ("pfet_01v8", "vdd")])
+def test_dummies_sit_on_the_source_strip_and_the_off_rail(device, offrail):
+    array = mos.build_array("t", device, 1000, 150, ["ddAAAAdd"])
+    main, *dummies = array.devices
+    assert (main.fingers, main.drain, main.gate, main.source, main.bulk) == (8, "d", "g", "s", offrail)
+    assert len(dummies) == 4
+    for dummy in dummies:
+        assert dummy.dummy and dummy.fingers == 1
+        assert (dummy.drain, dummy.gate, dummy.source, dummy.bulk) == ("s", offrail, "s", offrail)
+    assert array.ports == ["d", "g", "s", offrail]
+
+
+def test_stacked_rows_add_their_fingers():
+    array = mos.build_array("t", "nfet_01v8", 1000, 150, ["dAAd", "dAAd", "dAAd"])
+    assert array.devices[0].fingers == 12
+    assert sum(d.dummy for d in array.devices) == 6
+
+
+def _region(canvas, name):
+    return db.Region(canvas.cell.begin_shapes_rec(canvas.layer(name)))
+
+
+@pytest.mark.parametrize("rows, gates", [(["dAAAAd"], "top"), (["ddAdd", "ddAdd"], "both")])
+def test_gate_regions_match_the_devices(rows, gates):
+    array = mos.build_array("t", "pfet_01v8", 3000, 500, rows, gates)
+    gate_regions = (_region(array.canvas, "poly") & _region(array.canvas, "diff")).merged()
+    fingers = sum(d.fingers for d in array.devices)
+    assert gate_regions.count() == fingers
+    for polygon in gate_regions.each():
+        box = polygon.bbox()
+        assert (box.width(), box.height()) == (500, 3000)
+
+
+def test_every_shape_is_on_the_grid():
+    array = mos.build_array("t", "nfet_01v8", 420, 150, ["ddAdd", "ddAdd"], "both")
+    layout = array.canvas.layout
+    for name in LAYERS:
+        for shape in array.canvas.cell.shapes(array.canvas.layer(name)).each():
+            if shape.is_text():
+                point = shape.text.trans.disp
+                assert point.x % GRID == 0 and point.y % GRID == 0
+                continue
+            for point in shape.polygon.each_point_hull():
+                assert point.x % GRID == 0 and point.y % GRID == 0, (name, point)
+    assert layout.dbu == 0.001
+
+
+def test_ring_encloses_every_device_shape():
+    array = mos.build_array("t", "nfet_01v8", 1000, 150, ["dAAd", "dAAd"])
+    devices = _region(array.canvas, "diff") + _region(array.canvas, "poly")
+    assert array.ring.inner.contains(devices.bbox().p1)
+    assert array.ring.inner.contains(devices.bbox().p2)
+    taps = _region(array.canvas, "tap").merged()
+    assert taps.count() == 1 and taps[0].holes() == 1
+
+
+def test_more_than_one_device_a_row_is_refused():
+    with pytest.raises(mos.PatternError, match="holds one"):
+        mos.build_array("t", "nfet_01v8", 1000, 150, ["dABd"])
