@@ -131,3 +131,37 @@ is not built yet, the row says so and names the part that will carry it.
        corner. The spectral run stays in ``make characterise`` and is compared once with the
        jitter figure.
      - Not built yet. That one comparison, made from ``make characterise``, will cover it.
+
+Findings of the primitive sweep
+-------------------------------
+
+These came up while the row generator was first run through signoff. They are kept here in the
+same form, with the test that now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 27 8 27 23
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1. An nfet finger at the model minimum cannot be drawn
+     - A 0.36 um nfet_01v8 row, which the model bins accept, failed Magic's full DRC with eight
+       errors of difftap.2 (transistor width under 0.42 um).
+     - Medium
+     - The case check refuses any drawn finger under 0.42 um and names rule difftap.2. Sizing
+       of the ring can still use the model minimum of 0.36 um on the schematic, but a finger
+       that is drawn must be at least 0.42 um.
+     - The bad cases with 0.36 um and 0.415 um nfet fingers in tests/test_build.py.
+   * - P2. A tall stack of rows breaks the latch-up distance
+     - Six and five stacked rows of 5 um by 2 um nfet fingers put diffusion 18.95 um and
+       16.44 um from the substrate ring, and Magic's full DRC flags LU.2 (under 15 um) on both.
+       Four such rows (12.46 um) pass.
+     - Medium
+     - The array generator computes the largest distance from its diffusion to the ring and
+       refuses a stack at or past 15 um. A tap strip between rows would lift the limit, and is
+       left for the arrays that need it.
+     - The latch-up tests in tests/test_mos.py and the bad case of six rows in
+       tests/test_build.py.

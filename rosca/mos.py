@@ -324,6 +324,12 @@ def build_array(name, device, width, length, rows, gate_sides="top", nets=None):
     inner = canvas.bbox().enlarged(CLEARANCE, CLEARANCE)
     inner = db.Box(inner.left - inner.left % 5, inner.bottom - inner.bottom % 5,
                    inner.right + (-inner.right) % 5, inner.top + (-inner.top) % 5)
+    farthest = latchup_distance(inner, [row.diff for row in placed])
+    if farthest >= rule("LU.2"):
+        raise PatternError(
+            f"rows {rows!r} put diffusion {farthest / 1000:.3f} um from the guard ring, and "
+            f"LU.2 allows less than {rule('LU.2') / 1000:g} um; stack fewer rows"
+        )
     ring = draw_ring(canvas, inner, device, bulk)
     for row in placed:
         for side, bar in row.dummy_bars:
@@ -347,6 +353,22 @@ def build_array(name, device, width, length, rows, gate_sides="top", nets=None):
                                   nets["s"], bulk, nets["s"], bulk, dummy=True))
     ports = [nets["d"], nets["g"], nets["s"], bulk]
     return Array(canvas=canvas, devices=devices, ports=ports, ring=ring)
+
+
+def latchup_distance(inner, diffs):
+    """Largest distance from any diffusion point to the tap ring around `inner`. The
+    distance to the ring is the least of the four distances to its sides, which splits
+    into x and y, so each is taken at the point of the box nearest the ring's centre."""
+    def nearest(low, high, lo_box, hi_box):
+        centre = (low + high) / 2
+        point = min(max(centre, lo_box), hi_box)
+        return min(point - low, high - point)
+
+    return max(
+        min(nearest(inner.left, inner.right, d.left, d.right),
+            nearest(inner.bottom, inner.top, d.bottom, d.top))
+        for d in diffs
+    )
 
 
 def _row_floor(width, gate_sides):

@@ -29,7 +29,11 @@ def main(argv=None):
     parser.add_argument("--cases", type=Path, default=CASES)
     args = parser.parse_args(argv)
 
-    text = args.config.read_text()
+    try:
+        text = args.config.read_text()
+    except OSError as error:
+        print(f"{args.config}: cannot be read ({error.strerror})", file=sys.stderr)
+        return 1
     if len(BLOCK.findall(text)) != 1:
         print(f"{args.config}: no single generated cells block to replace", file=sys.stderr)
         return 1

@@ -8,7 +8,9 @@ BAD = {
     "pfet_w041.toml": ("width", "0.41 um is under the 0.42 um minimum of pfet_01v8"),
     "nfet_w035.toml": ("width", "0.35 um is under the 0.36 um minimum of nfet_01v8"),
     "nfet_w036_drawn.toml": ("width", "difftap.2"),
+    "nfet_w0415.toml": ("width", "0.415 um is under the 0.42 um drawn transistor width"),
     "length_014.toml": ("length", "0.14 um is under the 0.15 um minimum"),
+    "length_0145.toml": ("length", "0.145 um is under the 0.15 um minimum of pfet_01v8"),
     "width_off_grid.toml": ("width", "off the 5 nm grid"),
     "pattern_odd.toml": ("pattern", "odd"),
     "pattern_malformed.toml": ("pattern", "malformed"),
@@ -16,6 +18,7 @@ BAD = {
     "rows_unequal.toml": ("rows", "stacked rows must match"),
     "unknown_key.toml": ("fingers", "unknown parameter"),
     "gate_side.toml": ("gate_contacts", "neither"),
+    "latchup_rows.toml": ("rows", "LU.2 allows less than 15 um"),
     "garbled.toml": (None, "not a valid TOML case file"),
 }
 

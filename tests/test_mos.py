@@ -96,3 +96,26 @@ def test_ring_encloses_every_device_shape():
 def test_more_than_one_device_a_row_is_refused():
     with pytest.raises(mos.PatternError, match="holds one"):
         mos.build_array("t", "nfet_01v8", 1000, 150, ["dABd"])
+
+
+def test_latchup_distance_just_past_and_inside_the_limit():
+    inner = db.Box(0, 0, 40000, 30000)
+    centre = db.Box(19000, 14000, 21000, 16000)
+    assert mos.latchup_distance(inner, [centre]) == 15000
+    assert mos.latchup_distance(db.Box(0, 0, 40000, 29990), [centre]) == 14995
+
+
+def test_latchup_distance_takes_the_worst_row_in_either_order():
+    inner = db.Box(0, 0, 40000, 30000)
+    near = db.Box(1000, 1000, 39000, 3000)
+    far = db.Box(1000, 12000, 39000, 13000)
+    assert mos.latchup_distance(inner, [near, far]) == 13000
+    assert mos.latchup_distance(inner, [far, near]) == 13000
+
+
+def test_tall_stacks_stop_at_the_latchup_distance():
+    # four rows of 5 um fingers lie 12.46 um from the ring, five rows 16.44 um, and
+    # Magic's full rules flag LU.2 on the five-row stack as well
+    mos.build_array("t", "nfet_01v8", 5000, 2000, ["dAAAAAAAAd"] * 4)
+    with pytest.raises(mos.PatternError, match="16.440 um from the guard ring"):
+        mos.build_array("t", "nfet_01v8", 5000, 2000, ["dAAAAAAAAd"] * 5)

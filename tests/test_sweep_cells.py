@@ -43,3 +43,13 @@ def test_writing_the_list(root, tmp_path):
     (cases / "a.toml").write_text("")
     assert _run(root, "--config", str(config), "--cases", str(cases)).returncode == 0
     assert '    "a",\n    "b",\n]' in config.read_text()
+
+
+def test_missing_config_fails(root, tmp_path):
+    result = _run(root, "--check", "--config", str(tmp_path / "none.toml"))
+    assert result.returncode == 1 and "cannot be read" in result.stderr
+
+
+def test_no_case_files_fails(root, tmp_path):
+    result = _run(root, "--check", "--cases", str(tmp_path))
+    assert result.returncode != 0 and "no case files" in result.stderr
