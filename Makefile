@@ -1,5 +1,4 @@
-# make        builds every layout and netlist into build/
-# make test   runs the unit tests, then signoff on every configuration
+# Rosca: layouts and netlists into build/, then tests and signoff
 
 PYTHON ?= python3
 VENV := .venv

@@ -149,16 +149,19 @@ same form, with the test that now covers each.
      - Covered by
    * - P1. An nfet finger at the model minimum cannot be drawn
      - A 0.36 um nfet_01v8 row, which the model bins accept, failed Magic's full DRC with eight
-       errors of difftap.2 (transistor width under 0.42 um).
+       errors of difftap.2 (transistor width under 0.42 um) in the first run of
+       ``signoff run signoff/primitives.toml`` on 2026-12-25, when the sweep still held it.
      - Medium
      - The case check refuses any drawn finger under 0.42 um and names rule difftap.2. Sizing
        of the ring can still use the model minimum of 0.36 um on the schematic, but a finger
        that is drawn must be at least 0.42 um.
      - The bad cases with 0.36 um and 0.415 um nfet fingers in tests/test_build.py.
    * - P2. A tall stack of rows breaks the latch-up distance
-     - Six and five stacked rows of 5 um by 2 um nfet fingers put diffusion 18.95 um and
-       16.44 um from the substrate ring, and Magic's full DRC flags LU.2 (under 15 um) on both.
-       Four such rows (12.46 um) pass.
+     - Six and five stacked rows of eight-unit nfet rows with 5 um by 2 um fingers put
+       diffusion 18.95 um and 16.44 um from the substrate ring, as ``latchup_distance`` in
+       rosca/mos.py computes it. A signoff drc run of these stacks on 2026-12-25, made in a
+       scratch copy outside the sweep, flagged LU.2 (under 15 um) in Magic's full rules on both
+       and passed four such rows (12.46 um).
      - Medium
      - The array generator computes the largest distance from its diffusion to the ring and
        refuses a stack at or past 15 um. A tap strip between rows would lift the limit, and is

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from rosca.geometry import Canvas, snap_up
+from rosca.geometry import Canvas, fit, snap_down, snap_up
 from rosca.guard import draw_ring
 from rosca.tech import DEVICES, rule
 
@@ -149,11 +149,13 @@ def _contact_x(strips, index):
 
 def _column_span(width):
     """Vertical extent of the met1 strip columns, from the mcon and via1 cuts they hold."""
-    probe = Canvas("probe")
-    mcons = probe.cuts("mcon", db.Box(0, 0, 170, width), rule("ct.1"), rule("ct.2"), 0, 0)
-    vias = probe.cuts("via", db.Box(0, 0, 150, width), rule("via.1a"), rule("via.2"), 0, 0)
-    bottom = min(mcons[0].bottom - rule("m1.5"), vias[0].bottom - rule("via.5a"))
-    top = max(mcons[-1].top + rule("m1.5"), vias[-1].top + rule("via.5a"))
+    spans = []
+    for size, space, enclosure in ((rule("ct.1"), rule("ct.2"), rule("m1.5")),
+                                   (rule("via.1a"), rule("via.2"), rule("via.5a"))):
+        count, offset = fit(width, size, space, 0)
+        spans.append((offset - enclosure, offset + count * (size + space) - space + enclosure))
+    bottom = min(low for low, _ in spans)
+    top = max(high for _, high in spans)
     if top - bottom < COLUMN_MIN_HEIGHT:
         grow = snap_up((COLUMN_MIN_HEIGHT - (top - bottom)) / 2)
         bottom, top = bottom - grow, top + grow
@@ -271,13 +273,12 @@ def _bus_via(canvas, x_center, bus, strap_side):
     """A via1 at the end of a met1 bus, under a vertical met2 strap. The bus runs on past
     the via by via.5a so that one direction keeps the larger enclosure."""
     half = rule("via.1a") // 2
-    mid = (bus.bottom + bus.top) // 2
-    mid -= mid % 5
+    mid = snap_down((bus.bottom + bus.top) // 2)
     via = canvas.rect("via", x_center - half, mid - half, x_center + half, mid + half)
     if strap_side == "right":
-        canvas.rect("met1", bus.right - 5, bus.bottom, via.right + rule("via.5a"), bus.top)
+        canvas.rect("met1", bus.right, bus.bottom, via.right + rule("via.5a"), bus.top)
     else:
-        canvas.rect("met1", via.left - rule("via.5a"), bus.bottom, bus.left + 5, bus.top)
+        canvas.rect("met1", via.left - rule("via.5a"), bus.bottom, bus.left, bus.top)
     return via
 
 
@@ -322,8 +323,6 @@ def build_array(name, device, width, length, rows, gate_sides="top", nets=None):
         _strap(canvas, x_source, [_bus_via(canvas, x_source, r.source_bus, "left") for r in placed])
 
     inner = canvas.bbox().enlarged(CLEARANCE, CLEARANCE)
-    inner = db.Box(inner.left - inner.left % 5, inner.bottom - inner.bottom % 5,
-                   inner.right + (-inner.right) % 5, inner.top + (-inner.top) % 5)
     farthest = latchup_distance(inner, [row.diff for row in placed])
     if farthest >= rule("LU.2"):
         raise PatternError(

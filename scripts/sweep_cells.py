@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-"""Write the cell list of signoff/primitives.toml from tests/cases/primitives/*.toml.
-
-With --check, exit 1 when the committed list differs from the case files."""
+"""Writes the cell list of signoff/primitives.toml from the primitive case files."""
 
 import argparse
 import re
