@@ -1,5 +1,3 @@
-# Rosca: layouts and netlists into build/, then tests and signoff
-
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
@@ -19,8 +17,9 @@ build: $(VENV)/.installed
 	$(PY) -m rosca build --all --out build
 
 # Every step runs even after a failure, so that one run shows every failing check.
-test: build
+test: $(VENV)/.installed
 	@status=0; \
+	$(MAKE) --no-print-directory build || status=1; \
 	$(PY) -m pytest -q || status=1; \
 	$(PY) scripts/sweep_cells.py --check || status=1; \
 	for config in $(CONFIGS); do \

@@ -1,10 +1,10 @@
 Design review
 =============
 
-This table holds the findings of the design review of the architecture, which was made on the
-plan before any design work began. Each row gives the failing case, the fix now in the plan (and
-the part of it that is built), and the test or signoff run that covers it. Where that test or run
-is not built yet, the row says so and names the part that will carry it.
+Before any design work, the architecture was reviewed on the plan alone, and each finding
+below changed the plan. A row gives the case that failed under the old plan, the fix that is
+now part of the design, and the test or signoff run that covers it. Most parts of the ring
+oscillator are not built yet, and their rows name the part that will carry the check.
 
 .. list-table::
    :header-rows: 1
@@ -152,16 +152,16 @@ same form, with the test that now covers each.
        errors of difftap.2 (transistor width under 0.42 um) in the first run of
        ``signoff run signoff/primitives.toml`` on 2026-12-25, when the sweep still held it.
      - Medium
-     - The case check refuses any drawn finger under 0.42 um and names rule difftap.2. Sizing
-       of the ring can still use the model minimum of 0.36 um on the schematic, but a finger
-       that is drawn must be at least 0.42 um.
+     - The case check refuses any drawn finger under 0.42 um and names rule difftap.2. Every
+       finger of a block is drawn, so the sizing of the ring has to hold the same 0.42 um floor
+       for its nfets, above the model minimum of 0.36 um.
      - The bad cases with 0.36 um and 0.415 um nfet fingers in tests/test_build.py.
    * - P2. A tall stack of rows breaks the latch-up distance
      - Six and five stacked rows of eight-unit nfet rows with 5 um by 2 um fingers put
-       diffusion 18.95 um and 16.44 um from the substrate ring, as ``latchup_distance`` in
+       diffusion 18.93 um and 16.415 um from the substrate ring, as ``latchup_distance`` in
        rosca/mos.py computes it. A signoff drc run of these stacks on 2026-12-25, made in a
        scratch copy outside the sweep, flagged LU.2 (under 15 um) in Magic's full rules on both
-       and passed four such rows (12.46 um).
+       and passed four such rows (12.45 um).
      - Medium
      - The array generator computes the largest distance from its diffusion to the ring and
        refuses a stack at or past 15 um. A tap strip between rows would lift the limit, and is

@@ -1,4 +1,4 @@
-"""Command line: python -m rosca build CASE.toml ... | --all."""
+"""Command-line entry point."""
 
 import argparse
 import sys
@@ -6,7 +6,7 @@ from pathlib import Path
 
 from rosca.build import CaseError, build_case
 
-CASES = Path("tests/cases/primitives")
+CASES = Path(__file__).resolve().parent.parent / "tests" / "cases" / "primitives"
 
 
 def main(argv=None):
@@ -14,7 +14,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     build = commands.add_parser("build", help="build cases into GDS and SPICE")
     build.add_argument("cases", nargs="*", type=Path)
-    build.add_argument("--all", action="store_true", help=f"every case in {CASES}")
+    build.add_argument("--all", action="store_true", help="every case of the primitive sweep")
     build.add_argument("--out", type=Path, default=Path("build"))
     args = parser.parse_args(argv)
 

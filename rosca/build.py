@@ -1,7 +1,9 @@
 """Case files: read, check and build into GDS and SPICE."""
 
 import json
+import math
 import os
+import re
 import tempfile
 import tomllib
 from pathlib import Path
@@ -21,11 +23,13 @@ def load_case(path):
     """Read a case file and return its checked parameters, widths and lengths in nm."""
     path = Path(path)
     try:
-        text = path.read_text()
+        text = path.read_text(encoding="utf-8")
     except FileNotFoundError:
         raise CaseError(f"{path}: case file not found") from None
     except OSError as error:
         raise CaseError(f"{path}: case file cannot be read ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise CaseError(f"{path}: not a valid TOML case file (not UTF-8 text)") from None
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
@@ -33,6 +37,10 @@ def load_case(path):
 
     def fail(parameter, message):
         raise CaseError(f"{path}: {parameter}: {message}")
+
+    # the file name is the cell name in GDS, SPICE and the signoff configuration
+    if not re.fullmatch(r"[a-z][a-z0-9_]*", path.stem):
+        fail("name", f"{path.stem!r} is not a cell name (lower case letters, digits and _)")
 
     unknown = sorted(set(data) - KEYS)
     if unknown:
@@ -42,14 +50,14 @@ def load_case(path):
             fail(key, "missing")
 
     device = data["device"]
-    if device not in DEVICES:
+    if not isinstance(device, str) or device not in DEVICES:
         fail("device", f"unknown device {device!r}, expected one of {', '.join(DEVICES)}")
     info = DEVICES[device]
 
     sizes = {}
     for key, least in (("width", info["min_width"]), ("length", info["min_length"])):
         value = data[key]
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             fail(key, f"{value!r} is not a number of microns")
         try:
             nm = to_nm(value)
@@ -58,7 +66,8 @@ def load_case(path):
         if nm < least:
             fail(key, f"{value} um is under the {least / 1000} um minimum of {device}")
         sizes[key] = nm
-    # the model bins an nfet_01v8 down to 0.36 um, but no narrower finger can be drawn
+    # The nfet_01v8 model bins start at 0.36 um, but Magic refuses a drawn transistor
+    # narrower than difftap.2.
     if sizes["width"] < rule("difftap.2"):
         fail("width", f"{data['width']} um is under the {rule('difftap.2') / 1000} um drawn "
                       "transistor width of rule difftap.2")
@@ -105,9 +114,28 @@ def _write_atomic(path, write):
         raise
 
 
+def _targets(out, name):
+    out = Path(out)
+    return {
+        "gds": out / "gds" / f"{name}.gds",
+        "spice": out / "spice" / f"{name}.spice",
+        "devices": out / "devices" / f"{name}.json",
+    }
+
+
 def build_case(path, out="build"):
     """Build one case into out/gds/NAME.gds, out/spice/NAME.spice and out/devices/NAME.json.
-    Everything is drawn before anything is written."""
+    Everything is drawn before anything is written, and a case that fails leaves none of
+    its files, old or new."""
+    try:
+        return _build(path, out)
+    except BaseException:
+        for target in _targets(out, Path(path).stem).values():
+            target.unlink(missing_ok=True)
+        raise
+
+
+def _build(path, out):
     case = load_case(path)
     try:
         array = mos.build_array(case["name"], case["device"], case["width"], case["length"],
@@ -123,21 +151,8 @@ def build_case(path, out="build"):
         "devices": [d.as_dict() for d in array.devices],
     }
 
-    out = Path(out)
-    targets = {
-        "gds": out / "gds" / f"{case['name']}.gds",
-        "spice": out / "spice" / f"{case['name']}.spice",
-        "devices": out / "devices" / f"{case['name']}.json",
-    }
-    written = []
-    try:
-        _write_atomic(targets["gds"], array.canvas.write)
-        written.append(targets["gds"])
-        _write_atomic(targets["spice"], lambda p: p.write_text(spice))
-        written.append(targets["spice"])
-        _write_atomic(targets["devices"], lambda p: p.write_text(json.dumps(report, indent=2) + "\n"))
-    except BaseException:
-        for done in written:
-            done.unlink(missing_ok=True)
-        raise
+    targets = _targets(out, case["name"])
+    _write_atomic(targets["gds"], array.canvas.write)
+    _write_atomic(targets["spice"], lambda p: p.write_text(spice))
+    _write_atomic(targets["devices"], lambda p: p.write_text(json.dumps(report, indent=2) + "\n"))
     return targets

@@ -30,7 +30,7 @@ def snap_up(nm):
 
 def fit(length, size, space, enclosure):
     """Number of cuts of a given size and spacing that fit in a length, and the offset of
-    the first cut that centres them. Returns (0, 0) when none fits."""
+    the first cut that centres them. None fitting gives (0, 0)."""
     room = length - 2 * enclosure
     if room < size:
         return 0, 0
@@ -65,19 +65,19 @@ class Canvas:
         return box
 
     def cuts(self, name, box, size, space, enclose_x, enclose_y):
-        """Fill a box with square cuts, centred, keeping the enclosures. Returns the cut
-        boxes; raises when not even one fits."""
+        """Fill a box with square cuts, centred, keeping the enclosures, and return them. A
+        box too small for one cut raises."""
         x0, y0, x1, y1 = box.left, box.bottom, box.right, box.top
-        nx, ox = fit(x1 - x0, size, space, enclose_x)
-        ny, oy = fit(y1 - y0, size, space, enclose_y)
-        if not nx or not ny:
+        columns, x_offset = fit(x1 - x0, size, space, enclose_x)
+        rows, y_offset = fit(y1 - y0, size, space, enclose_y)
+        if not columns or not rows:
             raise GeometryError(f"no {name} cut fits in ({x0}, {y0}, {x1}, {y1})")
         placed = []
-        for i in range(nx):
-            for j in range(ny):
-                cx = x0 + ox + i * (size + space)
-                cy = y0 + oy + j * (size + space)
-                placed.append(self.rect(name, cx, cy, cx + size, cy + size))
+        for i in range(columns):
+            for j in range(rows):
+                left = x0 + x_offset + i * (size + space)
+                bottom = y0 + y_offset + j * (size + space)
+                placed.append(self.rect(name, left, bottom, left + size, bottom + size))
         return placed
 
     def label(self, layer_base, text, box):

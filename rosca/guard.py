@@ -6,7 +6,8 @@ import klayout.db as db
 
 from rosca.tech import DEVICES, rule
 
-TAP_WIDTH = 290
+# wide enough for an mcon with its met1 enclosure on both sides
+TAP_WIDTH = rule("ct.1") + 2 * rule("m1.5")
 
 
 @dataclass
@@ -28,12 +29,12 @@ def _segments(inner, width):
 
 
 def draw_ring(canvas, inner, device, net):
-    """Draw a closed tap ring around `inner` for the device type: p+ tap in psdm for an
-    nfet (substrate ring), n+ tap in nsdm inside an n-well for a pfet. The tap, its li1
-    and its met1 are each four segments that overlap at the corners."""
+    """Draw a closed tap ring around `inner`. An nfet gets p+ tap in psdm and a pfet n+ tap
+    in nsdm inside an n-well. The tap, its li1 and its met1 are each four segments that
+    overlap at the corners."""
     info = DEVICES[device]
     outer, segments = _segments(inner, TAP_WIDTH)
-    implant_grow = rule("psd.5a")
+    implant_grow = rule(info["tap_implant_enclosure"])
     licon_across = (TAP_WIDTH - rule("licon.1")) // 2
     mcon_across = (TAP_WIDTH - rule("ct.1")) // 2
 
@@ -45,8 +46,8 @@ def draw_ring(canvas, inner, device, net):
         canvas.rect("li1", *coords)
         canvas.rect("met1", *coords)
 
-        # cuts along the segment; a left or right segment leaves the corner squares to
-        # the bottom and top cuts, at their spacing
+        # A left or right segment leaves the corner squares to the cuts of the bottom and
+        # top segments, so that the two rows of cuts keep their spacing.
         for cut, size, space, end_enclosure, across in (
             ("licon", rule("licon.1"), rule("licon.2"), rule("licon.7"), licon_across),
             ("mcon", rule("ct.1"), rule("ct.2"), rule("m1.5"), mcon_across),

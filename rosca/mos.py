@@ -17,16 +17,25 @@ INNER_STRIP = 2 * rule("licon.11") + rule("licon.1")
 COLUMN_WIDTH = rule("via.1a") + 2 * rule("via.4a")
 COLUMN_MIN_HEIGHT = 400
 
-# Poly contact bars sit this far from the diffusion. It keeps licon.14, and at the
-# poly contact also Magic's licon.9 against p+ diffusion (0.235 um).
-BAR_GAP = 200
 BAR_HEIGHT = rule("licon.1") + 2 * rule("licon.8a")
 BAR_MIN_WIDTH = rule("licon.1") + 2 * rule("licon.8")
 GATE_BUS_INSET = (BAR_HEIGHT - COLUMN_WIDTH) // 2
 
+# Poly contact bars keep their licon away from the diffusion (Magic checks it against p+
+# diffusion at licon.9 plus psd.5a), and their li1 and gate met1 clear the strip li1 and
+# met1, whose tops reach li.5 - licon.5c and via.5a above the diffusion.
+BAR_GAP = max(
+    rule("licon.14") - rule("licon.8a"),
+    rule("licon.9") + rule("psd.5a") - rule("licon.8a"),
+    rule("li.3") + rule("li.5") - rule("licon.5c"),
+    rule("m1.2") + rule("via.5a") - GATE_BUS_INSET,
+)
+
 SOURCE_BUS_GAP = 200
 SOURCE_BUS_HEIGHT = 300
 STRAP_WIDTH = COLUMN_WIDTH
+# room around an array for straps and its ring, well over difftap.3 and the implant
+# enclosures on both sides
 CLEARANCE = 400
 ROW_GAP = 400
 
@@ -50,7 +59,9 @@ class Pattern:
 def parse_pattern(text):
     """A row pattern: dummy fingers `d` at both ends around two-finger units named by
     capital letters, for example `dAAAAd`."""
-    if not isinstance(text, str) or not text:
+    if not isinstance(text, str):
+        raise PatternError(f"pattern {text!r} is not a string")
+    if not text:
         raise PatternError("pattern is empty")
     match = re.fullmatch(r"(d*)([A-Z]+)(d*)", text)
     if not match:
@@ -181,22 +192,22 @@ def draw_row(canvas, y, pattern, device, width, length, gate_sides):
     row_length = strips[-1][1]
 
     diff = canvas.rect("diff", 0, y, row_length, y + width)
-    grow = rule("nsd.5a")
+    grow = rule(info["implant_enclosure"])
     canvas.rect(info["implant"], -grow, y - grow, row_length + grow, y + width + grow)
 
     # strip contacts and met1 columns
     column_bottom, column_top = _column_span(width)
     drain_vias, drain_columns, source_columns = [], [], []
     for index in range(count + 1):
-        lx = _contact_x(strips, index)
-        cuts = canvas.cuts("licon", db.Box(lx, y, lx + rule("licon.1"), y + width),
+        left = _contact_x(strips, index)
+        cuts = canvas.cuts("licon", db.Box(left, y, left + rule("licon.1"), y + width),
                            rule("licon.1"), rule("licon.2"), 0, rule("licon.5c"))
         li_bottom = min(y, cuts[0].bottom - rule("li.5"))
         li_top = max(y + width, cuts[-1].top + rule("li.5"))
-        canvas.rect("li1", lx, li_bottom, lx + rule("licon.1"), li_top)
-        canvas.cuts("mcon", db.Box(lx, y, lx + rule("ct.1"), y + width),
+        canvas.rect("li1", left, li_bottom, left + rule("licon.1"), li_top)
+        canvas.cuts("mcon", db.Box(left, y, left + rule("ct.1"), y + width),
                     rule("ct.1"), rule("ct.2"), 0, 0)
-        center = lx + rule("licon.1") // 2
+        center = left + rule("licon.1") // 2
         column = (center - COLUMN_WIDTH // 2, center + COLUMN_WIDTH // 2)
         if _strip_is_drain(pattern, index):
             half = rule("via.1a") // 2
@@ -225,7 +236,7 @@ def draw_row(canvas, y, pattern, device, width, length, gate_sides):
         max(v.top for v in drain_vias) + enclose,
     )
 
-    # gates: fingers up to a contacted bar, and a second bar under the row if asked
+    # gate fingers and contact bars
     first = pattern.left
     last = pattern.left + 2 * len(pattern.units) - 1
     bar_bottom = y + width + BAR_GAP
@@ -247,8 +258,7 @@ def draw_row(canvas, y, pattern, device, width, length, gate_sides):
         _, low_licons = _bar(canvas, gates[first][0], low_bar_bottom, gates[last][1], low_bar_top)
         _npc(canvas, low_licons)
 
-    # dummy gates go to the off rail through a bar on each side, whose li1 the guard
-    # ring's li1 meets later
+    # dummy gate bars, whose li1 the ring's li1 meets later
     dummy_bars = []
     for side, span in (("left", range(0, first)), ("right", range(last + 1, count))):
         if not span:
@@ -289,18 +299,18 @@ def _strap(canvas, x_center, vias):
 
 
 def build_array(name, device, width, length, rows, gate_sides="top", nets=None):
-    """Draw stacked rows of one device inside the guard ring of its type. Widths and
-    lengths are in nm; rows are pattern strings. Returns the canvas, the devices with
-    their terminal nets (dummies included) and the port names."""
+    """Draw stacked rows of one device, given as pattern strings with widths and lengths
+    in nm, inside the guard ring of its type. The array carries the devices with their
+    terminal nets (dummies included) and the port names."""
     if device not in DEVICES:
         raise PatternError(f"unknown device {device!r}")
     info = DEVICES[device]
     patterns = [parse_pattern(text) for text in rows]
     letters = sorted({u for p in patterns for u in p.units})
     if len(letters) != 1:
-        raise PatternError(f"rows {rows!r} name {len(letters)} devices; a row array holds one")
+        raise PatternError(f"rows {rows!r} name {len(letters)} devices, and a row array holds one")
     if len({len(p.fingers) for p in patterns}) != 1 or len({p.left for p in patterns}) != 1:
-        raise PatternError(f"rows {rows!r} differ in length or dummies; stacked rows must match")
+        raise PatternError(f"rows {rows!r} differ in length or dummies, and stacked rows must match")
     nets = nets or {"d": "d", "g": "g", "s": "s"}
     bulk = info["bulk"]
 
@@ -311,23 +321,25 @@ def build_array(name, device, width, length, rows, gate_sides="top", nets=None):
         placed.append(draw_row(canvas, y, pattern, device, width, length, gate_sides))
         y += width + BAR_GAP + BAR_HEIGHT + ROW_GAP - _row_floor(width, gate_sides)
 
-    # straps join the rows: drains over the rows, gates on the right, sources on the left
+    # row straps (drain over the rows, gate on the right, source on the left)
     if len(placed) > 1:
         x_drain = placed[0].drain_columns[0]
         canvas.rect("met2", x_drain - STRAP_WIDTH // 2, placed[0].drain_bus.bottom,
                     x_drain + STRAP_WIDTH // 2, placed[-1].drain_bus.top)
         row_right = placed[0].diff.right
-        x_gate = row_right + rule("nsd.5a") + CLEARANCE + STRAP_WIDTH // 2
-        x_source = -rule("nsd.5a") - CLEARANCE - STRAP_WIDTH // 2
+        implant = rule(info["implant_enclosure"])
+        x_gate = row_right + implant + CLEARANCE + STRAP_WIDTH // 2
+        x_source = -implant - CLEARANCE - STRAP_WIDTH // 2
         _strap(canvas, x_gate, [_bus_via(canvas, x_gate, r.gate_bus, "right") for r in placed])
         _strap(canvas, x_source, [_bus_via(canvas, x_source, r.source_bus, "left") for r in placed])
 
     inner = canvas.bbox().enlarged(CLEARANCE, CLEARANCE)
     farthest = latchup_distance(inner, [row.diff for row in placed])
-    if farthest >= rule("LU.2"):
+    if farthest >= rule(info["latchup"]):
         raise PatternError(
             f"rows {rows!r} put diffusion {farthest / 1000:.3f} um from the guard ring, and "
-            f"LU.2 allows less than {rule('LU.2') / 1000:g} um; stack fewer rows"
+            f"{info['latchup']} allows less than {rule(info['latchup']) / 1000:g} um, "
+            "so stack fewer rows"
         )
     ring = draw_ring(canvas, inner, device, bulk)
     for row in placed:

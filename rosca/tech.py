@@ -72,7 +72,7 @@ RULES = {
     "licon.7": 120,      # tap enclosure of contact, one direction
     "licon.8": 50,       # poly enclosure of contact
     "licon.8a": 80,      # poly enclosure of contact, one direction
-    "licon.9": 235,      # poly contact to p+ diffusion (with psd.5a), as Magic checks it
+    "licon.9": 110,      # poly contact to psdm
     "licon.11": 55,      # diffusion contact to gate
     "licon.13": 90,      # diffusion contact to npc
     "licon.14": 190,     # poly contact to diffusion
@@ -119,8 +119,9 @@ RULES = {
     "m4.2": 300,
     "m4.3": 65,          # met4 enclosure of via3
     "m4.4a": 240000,
-    # latch-up: diffusion to the nearest tap of the other type
-    "LU.2": 15000,
+    # latch-up, as distances that must stay under the value
+    "LU.2": 15000,       # n+ diffusion to the nearest p+ tap
+    "LU.3": 15000,       # p+ diffusion to the nearest n+ tap
 }
 
 # smallest finger width and gate length of each device that the models bin
@@ -130,8 +131,11 @@ DEVICES = {
         "min_width": 360,
         "min_length": 150,
         "implant": "nsdm",
+        "implant_enclosure": "nsd.5a",
         "well": None,
         "tap_implant": "psdm",
+        "tap_implant_enclosure": "psd.5a",
+        "latchup": "LU.2",
         "bulk": "vss",
     },
     "pfet_01v8": {
@@ -139,8 +143,11 @@ DEVICES = {
         "min_width": 420,
         "min_length": 150,
         "implant": "psdm",
+        "implant_enclosure": "psd.5a",
         "well": "nwell",
         "tap_implant": "nsdm",
+        "tap_implant_enclosure": "nsd.5a",
+        "latchup": "LU.3",
         "bulk": "vdd",
     },
 }

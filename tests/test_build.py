@@ -20,6 +20,12 @@ BAD = {
     "gate_side.toml": ("gate_contacts", "neither"),
     "latchup_rows.toml": ("rows", "LU.2 allows less than 15 um"),
     "garbled.toml": (None, "not a valid TOML case file"),
+    "not_utf8.toml": (None, "not UTF-8 text"),
+    "device_list.toml": ("device", "unknown device"),
+    "width_inf.toml": ("width", "is not a number of microns"),
+    "length_nan.toml": ("length", "is not a number of microns"),
+    "pattern_number.toml": ("pattern", "is not a string"),
+    "Bad-name.toml": ("name", "is not a cell name"),
 }
 
 
@@ -50,6 +56,17 @@ def test_failed_write_leaves_no_partial_file(root, tmp_path):
     with pytest.raises(OSError):
         build.build_case(root / "tests/cases/primitives/nfet_w1_l015_u4.toml", tmp_path)
     assert not list((tmp_path / "gds").glob("*"))
+
+
+def test_failed_case_removes_its_older_files(root, tmp_path):
+    case = tmp_path / "x.toml"
+    case.write_text((root / "tests/cases/primitives/nfet_w1_l015_u4.toml").read_text())
+    targets = build.build_case(case, tmp_path / "out")
+    assert all(target.exists() for target in targets.values())
+    case.write_text((root / "tests/cases/bad/pfet_w041.toml").read_text())
+    with pytest.raises(build.CaseError):
+        build.build_case(case, tmp_path / "out")
+    assert not any(target.exists() for target in targets.values())
 
 
 def test_command_line_exit_codes(root, tmp_path, capsys):

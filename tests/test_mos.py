@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from rosca import mos
-from rosca.tech import GRID, LAYERS
+from rosca.tech import GRID
 
 
 @pytest.mark.parametrize("text, left, units, right", [
@@ -70,27 +70,45 @@ def test_gate_regions_match_the_devices(rows, gates):
         assert (box.width(), box.height()) == (500, 3000)
 
 
-def test_every_shape_is_on_the_grid():
+def test_written_gds_keeps_every_shape_and_label_on_the_grid(tmp_path):
     array = mos.build_array("t", "nfet_01v8", 420, 150, ["ddAdd", "ddAdd"], "both")
-    layout = array.canvas.layout
-    for name in LAYERS:
-        for shape in array.canvas.cell.shapes(array.canvas.layer(name)).each():
-            if shape.is_text():
-                point = shape.text.trans.disp
-                assert point.x % GRID == 0 and point.y % GRID == 0
-                continue
-            for point in shape.polygon.each_point_hull():
-                assert point.x % GRID == 0 and point.y % GRID == 0, (name, point)
+    path = tmp_path / "t.gds"
+    array.canvas.write(path)
+    layout = db.Layout()
+    layout.read(str(path))
     assert layout.dbu == 0.001
+    labels = 0
+    for index in layout.layer_indexes():
+        for shape in layout.top_cell().shapes(index).each():
+            if shape.is_text():
+                labels += 1
+                points = [shape.text.trans.disp]
+            else:
+                points = list(shape.polygon.each_point_hull())
+            for point in points:
+                assert point.x % GRID == 0 and point.y % GRID == 0
+    assert labels == 4
 
 
-def test_ring_encloses_every_device_shape():
-    array = mos.build_array("t", "nfet_01v8", 1000, 150, ["dAAd", "dAAd"])
+@pytest.mark.parametrize("device, implant, well", [("nfet_01v8", "psdm", None),
+                                                    ("pfet_01v8", "nsdm", "nwell")])
+def test_ring_is_closed_on_every_layer_around_every_device_shape(device, implant, well):
+    array = mos.build_array("t", device, 1000, 150, ["dAAd", "dAAd"], "both")
     devices = _region(array.canvas, "diff") + _region(array.canvas, "poly")
     assert array.ring.inner.contains(devices.bbox().p1)
     assert array.ring.inner.contains(devices.bbox().p2)
     taps = _region(array.canvas, "tap").merged()
     assert taps.count() == 1 and taps[0].holes() == 1
+    assert (taps - _region(array.canvas, implant)).is_empty()
+    ring = db.Region(array.ring.outer) - db.Region(array.ring.inner)
+    for layer in ("li1", "met1"):
+        assert (ring - _region(array.canvas, layer)).is_empty(), layer
+    if well:
+        wells = _region(array.canvas, well).merged()
+        assert wells.count() == 1 and wells.bbox().contains(array.ring.outer.p1)
+        assert wells.bbox().contains(array.ring.outer.p2)
+    else:
+        assert _region(array.canvas, "nwell").is_empty()
 
 
 def test_more_than_one_device_a_row_is_refused():
@@ -114,8 +132,8 @@ def test_latchup_distance_takes_the_worst_row_in_either_order():
 
 
 def test_tall_stacks_stop_at_the_latchup_distance():
-    # four rows of 5 um fingers lie 12.46 um from the ring, five rows 16.44 um, and
+    # four rows of 5 um fingers lie 12.45 um from the ring, five rows 16.415 um, and
     # Magic's full rules flag LU.2 on the five-row stack as well
     mos.build_array("t", "nfet_01v8", 5000, 2000, ["dAAAAAAAAd"] * 4)
-    with pytest.raises(mos.PatternError, match="16.440 um from the guard ring"):
+    with pytest.raises(mos.PatternError, match="16.415 um from the guard ring"):
         mos.build_array("t", "nfet_01v8", 5000, 2000, ["dAAAAAAAAd"] * 5)
