@@ -135,5 +135,8 @@ def test_tall_stacks_stop_at_the_latchup_distance():
     # four rows of 5 um fingers lie 12.45 um from the ring, five rows 16.415 um, and
     # Magic's full rules flag LU.2 on the five-row stack as well
     mos.build_array("t", "nfet_01v8", 5000, 2000, ["dAAAAAAAAd"] * 4)
-    with pytest.raises(mos.PatternError, match="16.415 um from the guard ring"):
+    with pytest.raises(mos.PatternError, match="16.415 um from the guard ring, and LU.2"):
         mos.build_array("t", "nfet_01v8", 5000, 2000, ["dAAAAAAAAd"] * 5)
+    mos.build_array("t", "pfet_01v8", 5000, 2000, ["dAAAAAAAAd"] * 4)
+    with pytest.raises(mos.PatternError, match="16.415 um from the guard ring, and LU.3"):
+        mos.build_array("t", "pfet_01v8", 5000, 2000, ["dAAAAAAAAd"] * 5)
