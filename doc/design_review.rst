@@ -161,11 +161,11 @@ same form, with the test that now covers each.
        diffusion 18.93 um and 16.415 um from the substrate ring, as ``latchup_distance`` in
        rosca/mos.py computes it. A signoff drc run of these stacks on 2026-12-25, made in a
        scratch copy outside the sweep, flagged LU.2 (under 15 um) in Magic's full rules on both
-       and passed four such rows (12.45 um). The same pfet stacks behave alike under LU.3
-       (p+ diffusion to n+ tap).
+       and passed four such rows (12.45 um). Four and five rows of the same pfet gave the same
+       distances and the same verdicts under LU.3 (p+ diffusion to n+ tap).
      - Medium
      - The array generator computes the largest distance from its diffusion to the ring and
-       refuses a stack at or past 15 um, by LU.2 for an nfet and LU.3 for a pfet. A tap strip between rows would lift the limit, and is
-       left for the arrays that need it.
+       refuses a stack at or past 15 um, by LU.2 for an nfet and LU.3 for a pfet. A tap strip
+       between rows would lift the limit, and is left for the arrays that need it.
      - The latch-up tests in tests/test_mos.py and the bad case of six rows in
        tests/test_build.py.
