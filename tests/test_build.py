@@ -26,6 +26,8 @@ BAD = {
     "length_nan.toml": ("length", "is not a number of microns"),
     "pattern_number.toml": ("pattern", "is not a string"),
     "Bad-name.toml": ("name", "is not a cell name"),
+    "missing_width.toml": ("width", "missing"),
+    "pattern_and_rows.toml": ("pattern", "give either pattern or rows"),
 }
 
 

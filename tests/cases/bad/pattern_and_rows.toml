@@ -1,0 +1,5 @@
+device = "nfet_01v8"
+width = 1.0
+length = 0.15
+pattern = "dAAd"
+rows = ["dAAd"]
