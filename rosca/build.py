@@ -10,7 +10,7 @@ from pathlib import Path
 
 from rosca import mos, netlist
 from rosca.geometry import GeometryError, to_nm
-from rosca.tech import DEVICES, rule
+from rosca.tech import DEVICES
 
 KEYS = {"device", "width", "length", "pattern", "rows", "gate_contacts"}
 
@@ -52,25 +52,20 @@ def load_case(path):
     device = data["device"]
     if not isinstance(device, str) or device not in DEVICES:
         fail("device", f"unknown device {device!r}, expected one of {', '.join(DEVICES)}")
-    info = DEVICES[device]
 
     sizes = {}
-    for key, least in (("width", info["min_width"]), ("length", info["min_length"])):
+    for key in ("width", "length"):
         value = data[key]
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             fail(key, f"{value!r} is not a number of microns")
         try:
-            nm = to_nm(value)
+            sizes[key] = to_nm(value)
         except GeometryError as error:
             fail(key, str(error))
-        if nm < least:
-            fail(key, f"{value} um is under the {least / 1000} um minimum of {device}")
-        sizes[key] = nm
-    # The nfet_01v8 model bins start at 0.36 um, but Magic refuses a drawn transistor
-    # narrower than difftap.2.
-    if sizes["width"] < rule("difftap.2"):
-        fail("width", f"{data['width']} um is under the {rule('difftap.2') / 1000} um drawn "
-                      "transistor width of rule difftap.2")
+    try:
+        mos.check_size(device, sizes["width"], sizes["length"])
+    except mos.SizeError as error:
+        fail(error.parameter, str(error))
 
     if ("pattern" in data) == ("rows" in data):
         fail("pattern", "give either pattern or rows")

@@ -44,6 +44,27 @@ class PatternError(ValueError):
     pass
 
 
+class SizeError(ValueError):
+    def __init__(self, parameter, message):
+        super().__init__(message)
+        self.parameter = parameter
+
+
+def check_size(device, width, length):
+    """Refuse a finger width or gate length, in nm, that the device cannot be drawn with."""
+    info = DEVICES[device]
+    for parameter, value, least in (("width", width, info["min_width"]),
+                                    ("length", length, info["min_length"])):
+        if value < least:
+            raise SizeError(parameter, f"{value / 1000:g} um is under the {least / 1000:g} um "
+                                       f"minimum of {device}")
+    # The nfet_01v8 model bins start at 0.36 um, but Magic refuses a drawn transistor
+    # narrower than difftap.2.
+    if width < rule("difftap.2"):
+        raise SizeError("width", f"{width / 1000:g} um is under the {rule('difftap.2') / 1000:g} "
+                                 "um drawn transistor width of rule difftap.2")
+
+
 @dataclass
 class Pattern:
     text: str
@@ -305,6 +326,7 @@ def build_array(name, device, width, length, rows, gate_sides="top", nets=None):
     if device not in DEVICES:
         raise PatternError(f"unknown device {device!r}")
     info = DEVICES[device]
+    check_size(device, width, length)
     patterns = [parse_pattern(text) for text in rows]
     letters = sorted({u for p in patterns for u in p.units})
     if len(letters) != 1:

@@ -140,3 +140,14 @@ def test_tall_stacks_stop_at_the_latchup_distance():
     mos.build_array("t", "pfet_01v8", 5000, 2000, ["dAAAAAAAAd"] * 4)
     with pytest.raises(mos.PatternError, match="16.415 um from the guard ring, and LU.3"):
         mos.build_array("t", "pfet_01v8", 5000, 2000, ["dAAAAAAAAd"] * 5)
+
+
+@pytest.mark.parametrize("device, width, length, parameter, words", [
+    ("nfet_01v8", 415, 150, "width", "difftap.2"),
+    ("pfet_01v8", 410, 150, "width", "0.42 um minimum of pfet_01v8"),
+    ("nfet_01v8", 1000, 145, "length", "0.15 um minimum of nfet_01v8"),
+])
+def test_generator_refuses_sizes_it_cannot_draw(device, width, length, parameter, words):
+    with pytest.raises(mos.SizeError, match=words) as caught:
+        mos.build_array("t", device, width, length, ["dAAd"])
+    assert caught.value.parameter == parameter
