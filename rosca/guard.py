@@ -9,6 +9,10 @@ from rosca.tech import DEVICES, rule
 # wide enough for an mcon with its met1 enclosure on both sides
 TAP_WIDTH = rule("ct.1") + 2 * rule("m1.5")
 
+# licon and mcon rows are centred across the tap
+LICON_INSET = (TAP_WIDTH - rule("licon.1")) // 2
+MCON_INSET = (TAP_WIDTH - rule("ct.1")) // 2
+
 
 @dataclass
 class Ring:
@@ -16,6 +20,13 @@ class Ring:
     inner: db.Box
     outer: db.Box
     segments: list
+
+
+def contact_line(inner):
+    """Box through the centres of the ring's licons. Magic's LU.2 and LU.3 measure the
+    latch-up distance from these centres, not from the tap's inner edge."""
+    inset = LICON_INSET + rule("licon.1") // 2
+    return inner.enlarged(inset, inset)
 
 
 def _segments(inner, width):
@@ -29,14 +40,11 @@ def _segments(inner, width):
 
 
 def draw_ring(canvas, inner, device, net):
-    """Draw a closed tap ring around `inner`. An nfet gets p+ tap in psdm and a pfet n+ tap
-    in nsdm inside an n-well. The tap, its li1 and its met1 are each four segments that
-    overlap at the corners."""
+    """Closed tap ring around `inner`: p+ tap for an nfet, n+ tap in an n-well for a pfet.
+    Tap, li1 and met1 are each four segments that overlap at the corners."""
     info = DEVICES[device]
     outer, segments = _segments(inner, TAP_WIDTH)
     implant_grow = rule(info["tap_implant_enclosure"])
-    licon_across = (TAP_WIDTH - rule("licon.1")) // 2
-    mcon_across = (TAP_WIDTH - rule("ct.1")) // 2
 
     for side, box in segments:
         coords = (box.left, box.bottom, box.right, box.top)
@@ -46,11 +54,11 @@ def draw_ring(canvas, inner, device, net):
         canvas.rect("li1", *coords)
         canvas.rect("met1", *coords)
 
-        # A left or right segment leaves the corner squares to the cuts of the bottom and
-        # top segments, so that the two rows of cuts keep their spacing.
+        # Side segments leave the corner squares to the cuts of the bottom and top
+        # segments, so that the two rows of cuts keep their spacing.
         for cut, size, space, end_enclosure, across in (
-            ("licon", rule("licon.1"), rule("licon.2"), rule("licon.7"), licon_across),
-            ("mcon", rule("ct.1"), rule("ct.2"), rule("m1.5"), mcon_across),
+            ("licon", rule("licon.1"), rule("licon.2"), rule("licon.7"), LICON_INSET),
+            ("mcon", rule("ct.1"), rule("ct.2"), rule("m1.5"), MCON_INSET),
         ):
             if side in ("bottom", "top"):
                 canvas.cuts(cut, box, size, space, end_enclosure, across)

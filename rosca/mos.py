@@ -6,14 +6,14 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from rosca.geometry import Canvas, fit, snap_down, snap_up
-from rosca.guard import draw_ring
+from rosca.guard import contact_line, draw_ring
 from rosca.tech import DEVICES, rule
 
-# strips of diffusion between and beside the gates
+# diffusion strips beside the gates
 END_STRIP = snap_up(rule("licon.11") + rule("licon.1") + rule("licon.5c"))
 INNER_STRIP = 2 * rule("licon.11") + rule("licon.1")
 
-# met1 column over each strip, wide enough for a via1 with its enclosure
+# met1 strip columns, wide enough for a via1
 COLUMN_WIDTH = rule("via.1a") + 2 * rule("via.4a")
 COLUMN_MIN_HEIGHT = 400
 
@@ -34,8 +34,8 @@ BAR_GAP = max(
 SOURCE_BUS_GAP = 200
 SOURCE_BUS_HEIGHT = 300
 STRAP_WIDTH = COLUMN_WIDTH
-# room around an array for straps and its ring, well over difftap.3 and the implant
-# enclosures on both sides
+# room around an array for its straps and ring, well over difftap.3 and the implant
+# enclosures
 CLEARANCE = 400
 ROW_GAP = 400
 
@@ -78,8 +78,8 @@ class Pattern:
 
 
 def parse_pattern(text):
-    """A row pattern: dummy fingers `d` at both ends around two-finger units named by
-    capital letters, for example `dAAAAd`."""
+    """Dummy fingers `d` at both ends around two-finger units named by capital letters,
+    for example `dAAAAd`."""
     if not isinstance(text, str):
         raise PatternError(f"pattern {text!r} is not a string")
     if not text:
@@ -134,7 +134,7 @@ class Device:
 @dataclass
 class RowShapes:
     diff: db.Box
-    gate_bus: db.Box
+    gate_buses: list
     source_bus: db.Box
     drain_bus: db.Box
     drain_columns: list
@@ -147,6 +147,25 @@ class Array:
     devices: list
     ports: list
     ring: object
+
+
+@dataclass
+class Levels:
+    column_bottom: int
+    column_top: int
+    source_bus_bottom: int
+    source_bus_top: int
+    bar_bottom: int
+    bar_top: int
+    low_bar_bottom: int = None
+    low_bar_top: int = None
+
+    @property
+    def floor(self):
+        lowest = min(self.source_bus_bottom, -rule("poly.8"))
+        if self.low_bar_bottom is not None:
+            lowest = min(lowest, self.low_bar_bottom)
+        return lowest
 
 
 def _strips(pattern, length):
@@ -171,8 +190,7 @@ def _strip_is_drain(pattern, index):
 
 
 def _contact_x(strips, index):
-    """The licon column of a strip keeps licon.11 to its gate, and an end strip puts
-    its spare width on the outer side."""
+    # an end strip puts its spare width on the outer side
     x0, x1 = strips[index]
     if index == 0:
         return x1 - rule("licon.11") - rule("licon.1")
@@ -194,8 +212,24 @@ def _column_span(width):
     return bottom, top
 
 
+def row_levels(width, gate_sides):
+    """Heights of a row's buses and gate bars, from the bottom of its diffusion."""
+    column_bottom, column_top = _column_span(width)
+    source_bus_top = column_bottom - SOURCE_BUS_GAP
+    source_bus_bottom = source_bus_top - SOURCE_BUS_HEIGHT
+    bar_bottom = width + BAR_GAP
+    levels = Levels(column_bottom, column_top, source_bus_bottom, source_bus_top,
+                    bar_bottom, bar_bottom + BAR_HEIGHT)
+    if gate_sides == "both":
+        # The lower bar sits under the source bus, so that its met1 gate bus crosses no
+        # source column.
+        levels.low_bar_top = source_bus_bottom - (rule("m1.2") - GATE_BUS_INSET)
+        levels.low_bar_bottom = levels.low_bar_top - BAR_HEIGHT
+    return levels
+
+
 def _bar(canvas, x0, y0, x1, y1):
-    """A poly contact bar with its licons and li1 over it."""
+    """Poly contact bar with its licons and li1."""
     if x1 - x0 < BAR_MIN_WIDTH:
         grow = snap_up((BAR_MIN_WIDTH - (x1 - x0)) / 2)
         x0, x1 = x0 - grow, x1 + grow
@@ -206,18 +240,31 @@ def _bar(canvas, x0, y0, x1, y1):
     return box, licons
 
 
+def _gate_bus(canvas, bar):
+    canvas.cuts("mcon", bar, rule("ct.1"), rule("ct.2"), rule("m1.5"), rule("li.5"))
+    return canvas.rect("met1", bar.left, bar.bottom + GATE_BUS_INSET,
+                       bar.right, bar.top - GATE_BUS_INSET)
+
+
+def _npc(canvas, licons):
+    grow = rule("licon.15")
+    canvas.rect("npc",
+                min(c.left for c in licons) - grow, min(c.bottom for c in licons) - grow,
+                max(c.right for c in licons) + grow, max(c.top for c in licons) + grow)
+
+
 def draw_row(canvas, y, pattern, device, width, length, gate_sides):
     info = DEVICES[device]
     strips, gates = _strips(pattern, length)
     count = len(pattern.fingers)
     row_length = strips[-1][1]
+    levels = row_levels(width, gate_sides)
 
     diff = canvas.rect("diff", 0, y, row_length, y + width)
     grow = rule(info["implant_enclosure"])
     canvas.rect(info["implant"], -grow, y - grow, row_length + grow, y + width + grow)
 
     # strip contacts and met1 columns
-    column_bottom, column_top = _column_span(width)
     drain_vias, drain_columns, source_columns = [], [], []
     for index in range(count + 1):
         left = _contact_x(strips, index)
@@ -234,20 +281,20 @@ def draw_row(canvas, y, pattern, device, width, length, gate_sides):
             half = rule("via.1a") // 2
             drain_vias += canvas.cuts("via", db.Box(center - half, y, center + half, y + width),
                                       rule("via.1a"), rule("via.2"), 0, 0)
-            canvas.rect("met1", column[0], y + column_bottom, column[1], y + column_top)
+            canvas.rect("met1", column[0], y + levels.column_bottom,
+                        column[1], y + levels.column_top)
             drain_columns.append(center)
         else:
             source_columns.append(column)
 
-    # sources drop to a met1 bus under the row
-    bus_top = y + column_bottom - SOURCE_BUS_GAP
-    bus_bottom = bus_top - SOURCE_BUS_HEIGHT
+    # source drops and bus
+    bus_bottom = y + levels.source_bus_bottom
     for x0, x1 in source_columns:
-        canvas.rect("met1", x0, bus_bottom, x1, y + column_top)
+        canvas.rect("met1", x0, bus_bottom, x1, y + levels.column_top)
     source_bus = canvas.rect("met1", source_columns[0][0], bus_bottom,
-                             source_columns[-1][1], bus_top)
+                             source_columns[-1][1], y + levels.source_bus_top)
 
-    # drains join on a met2 bus over the row
+    # drain bus on met2
     enclose = rule("m2.4")
     drain_bus = canvas.rect(
         "met2",
@@ -257,29 +304,26 @@ def draw_row(canvas, y, pattern, device, width, length, gate_sides):
         max(v.top for v in drain_vias) + enclose,
     )
 
-    # gate fingers and contact bars
+    # gate fingers
     first = pattern.left
     last = pattern.left + 2 * len(pattern.units) - 1
-    bar_bottom = y + width + BAR_GAP
-    bar_top = bar_bottom + BAR_HEIGHT
-    low_bar_top = y - BAR_GAP
-    low_bar_bottom = low_bar_top - BAR_HEIGHT
-    device_bottom = low_bar_bottom if gate_sides == "both" else y - rule("poly.8")
+    bar_bottom, bar_top = y + levels.bar_bottom, y + levels.bar_top
+    dummy_bottom = y - rule("poly.8")
+    device_bottom = dummy_bottom if gate_sides == "top" else y + levels.low_bar_bottom
     for index, (x0, x1) in enumerate(gates):
         is_dummy = not first <= index <= last
-        bottom = y - rule("poly.8") if is_dummy else device_bottom
-        canvas.rect("poly", x0, bottom, x1, bar_top)
+        canvas.rect("poly", x0, dummy_bottom if is_dummy else device_bottom, x1, bar_top)
 
-    gate_bar, licons = _bar(canvas, gates[first][0], bar_bottom, gates[last][1], bar_top)
-    canvas.cuts("mcon", gate_bar, rule("ct.1"), rule("ct.2"), rule("m1.5"), rule("li.5"))
-    gate_bus = canvas.rect("met1", gate_bar.left, bar_bottom + GATE_BUS_INSET,
-                           gate_bar.right, bar_top - GATE_BUS_INSET)
-    top_licons = list(licons)
+    # gate bars and buses
+    gate_bar, top_licons = _bar(canvas, gates[first][0], bar_bottom, gates[last][1], bar_top)
+    gate_buses = [_gate_bus(canvas, gate_bar)]
     if gate_sides == "both":
-        _, low_licons = _bar(canvas, gates[first][0], low_bar_bottom, gates[last][1], low_bar_top)
+        low_bar, low_licons = _bar(canvas, gates[first][0], y + levels.low_bar_bottom,
+                                   gates[last][1], y + levels.low_bar_top)
+        gate_buses.append(_gate_bus(canvas, low_bar))
         _npc(canvas, low_licons)
 
-    # dummy gate bars, whose li1 the ring's li1 meets later
+    # dummy gate bars, tied to the ring's li1 later
     dummy_bars = []
     for side, span in (("left", range(0, first)), ("right", range(last + 1, count))):
         if not span:
@@ -289,20 +333,13 @@ def draw_row(canvas, y, pattern, device, width, length, gate_sides):
         dummy_bars.append((side, bar))
     _npc(canvas, top_licons)
 
-    return RowShapes(diff=diff, gate_bus=gate_bus, source_bus=source_bus, drain_bus=drain_bus,
-                     drain_columns=drain_columns, dummy_bars=dummy_bars)
-
-
-def _npc(canvas, licons):
-    grow = rule("licon.15")
-    canvas.rect("npc",
-                min(c.left for c in licons) - grow, min(c.bottom for c in licons) - grow,
-                max(c.right for c in licons) + grow, max(c.top for c in licons) + grow)
+    return RowShapes(diff=diff, gate_buses=gate_buses, source_bus=source_bus,
+                     drain_bus=drain_bus, drain_columns=drain_columns, dummy_bars=dummy_bars)
 
 
 def _bus_via(canvas, x_center, bus, strap_side):
-    """A via1 at the end of a met1 bus, under a vertical met2 strap. The bus runs on past
-    the via by via.5a so that one direction keeps the larger enclosure."""
+    """Via1 at the end of a met1 bus, under a vertical met2 strap. The bus runs on past the
+    via by via.5a so that one direction keeps the larger enclosure."""
     half = rule("via.1a") // 2
     mid = snap_down((bus.bottom + bus.top) // 2)
     via = canvas.rect("via", x_center - half, mid - half, x_center + half, mid + half)
@@ -320,9 +357,9 @@ def _strap(canvas, x_center, vias):
 
 
 def build_array(name, device, width, length, rows, gate_sides="top", nets=None):
-    """Draw stacked rows of one device, given as pattern strings with widths and lengths
-    in nm, inside the guard ring of its type. The array carries the devices with their
-    terminal nets (dummies included) and the port names."""
+    """Stacked rows of one device, given as pattern strings with sizes in nm, inside the
+    guard ring of its type. The array carries every device with its terminal nets,
+    dummies included, and the port names."""
     if device not in DEVICES:
         raise PatternError(f"unknown device {device!r}")
     info = DEVICES[device]
@@ -338,30 +375,32 @@ def build_array(name, device, width, length, rows, gate_sides="top", nets=None):
 
     canvas = Canvas(name)
     placed = []
-    y = 0
-    for pattern in patterns:
-        placed.append(draw_row(canvas, y, pattern, device, width, length, gate_sides))
-        y += width + BAR_GAP + BAR_HEIGHT + ROW_GAP - _row_floor(width, gate_sides)
+    levels = row_levels(width, gate_sides)
+    pitch = levels.bar_top + ROW_GAP - levels.floor
+    for index, pattern in enumerate(patterns):
+        placed.append(draw_row(canvas, index * pitch, pattern, device, width, length, gate_sides))
 
-    # row straps (drain over the rows, gate on the right, source on the left)
+    # straps: drain over the rows, gate on the right, source on the left
+    implant = rule(info["implant_enclosure"])
+    x_gate = placed[0].diff.right + implant + CLEARANCE + STRAP_WIDTH // 2
+    x_source = -implant - CLEARANCE - STRAP_WIDTH // 2
+    gate_buses = [bus for row in placed for bus in row.gate_buses]
+    if len(gate_buses) > 1:
+        _strap(canvas, x_gate, [_bus_via(canvas, x_gate, bus, "right") for bus in gate_buses])
     if len(placed) > 1:
         x_drain = placed[0].drain_columns[0]
         canvas.rect("met2", x_drain - STRAP_WIDTH // 2, placed[0].drain_bus.bottom,
                     x_drain + STRAP_WIDTH // 2, placed[-1].drain_bus.top)
-        row_right = placed[0].diff.right
-        implant = rule(info["implant_enclosure"])
-        x_gate = row_right + implant + CLEARANCE + STRAP_WIDTH // 2
-        x_source = -implant - CLEARANCE - STRAP_WIDTH // 2
-        _strap(canvas, x_gate, [_bus_via(canvas, x_gate, r.gate_bus, "right") for r in placed])
         _strap(canvas, x_source, [_bus_via(canvas, x_source, r.source_bus, "left") for r in placed])
 
+    # ring, after the latch-up bound
     inner = canvas.bbox().enlarged(CLEARANCE, CLEARANCE)
-    farthest = latchup_distance(inner, [row.diff for row in placed])
+    farthest = latchup_distance(contact_line(inner), [row.diff for row in placed])
     if farthest >= rule(info["latchup"]):
         raise PatternError(
-            f"rows {rows!r} put diffusion {farthest / 1000:.3f} um from the guard ring, and "
-            f"{info['latchup']} allows less than {rule(info['latchup']) / 1000:g} um, "
-            "so stack fewer rows"
+            f"rows {rows!r} put diffusion {farthest / 1000:.3f} um from the guard ring's "
+            f"contacts, and {info['latchup']} allows less than "
+            f"{rule(info['latchup']) / 1000:g} um, so stack fewer rows"
         )
     ring = draw_ring(canvas, inner, device, bulk)
     for row in placed:
@@ -373,7 +412,7 @@ def build_array(name, device, width, length, rows, gate_sides="top", nets=None):
 
     first = placed[0]
     canvas.label("met2", nets["d"], first.drain_bus)
-    canvas.label("met1", nets["g"], first.gate_bus)
+    canvas.label("met1", nets["g"], first.gate_buses[0])
     canvas.label("met1", nets["s"], first.source_bus)
 
     letter = letters[0]
@@ -388,26 +427,17 @@ def build_array(name, device, width, length, rows, gate_sides="top", nets=None):
     return Array(canvas=canvas, devices=devices, ports=ports, ring=ring)
 
 
-def latchup_distance(inner, diffs):
-    """Largest distance from any diffusion point to the tap ring around `inner`. The
-    distance to the ring is the least of the four distances to its sides, which splits
-    into x and y, so each is taken at the point of the box nearest the ring's centre."""
-    def nearest(low, high, lo_box, hi_box):
+def latchup_distance(line, diffs):
+    """Largest distance from any diffusion point to the nearest side of `line`, the box
+    through the ring's contacts. The least of the four side distances splits into x and
+    y, so each is taken at the point of the diffusion nearest the box's centre."""
+    def nearest(low, high, start, end):
         centre = (low + high) / 2
-        point = min(max(centre, lo_box), hi_box)
+        point = min(max(centre, start), end)
         return min(point - low, high - point)
 
     return max(
-        min(nearest(inner.left, inner.right, d.left, d.right),
-            nearest(inner.bottom, inner.top, d.bottom, d.top))
+        min(nearest(line.left, line.right, d.left, d.right),
+            nearest(line.bottom, line.top, d.bottom, d.top))
         for d in diffs
     )
-
-
-def _row_floor(width, gate_sides):
-    """Lowest shape of a row, from the bottom of its diffusion."""
-    column_bottom, _ = _column_span(width)
-    floor = min(column_bottom - SOURCE_BUS_GAP - SOURCE_BUS_HEIGHT, -rule("poly.8"))
-    if gate_sides == "both":
-        floor = min(floor, -BAR_GAP - BAR_HEIGHT)
-    return floor

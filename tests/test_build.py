@@ -28,6 +28,14 @@ BAD = {
     "Bad-name.toml": ("name", "is not a cell name"),
     "missing_width.toml": ("width", "missing"),
     "pattern_and_rows.toml": ("pattern", "give either pattern or rows"),
+    "rows_unequal_dummies.toml": ("rows", "stacked rows must match"),
+    "rows_string.toml": ("rows", "expected a list of pattern strings"),
+    "rows_empty.toml": ("rows", "expected a list of pattern strings"),
+    "width_bool.toml": ("width", "True is not a number of microns"),
+    "missing_device.toml": ("device", "missing"),
+    "missing_length.toml": ("length", "missing"),
+    "latchup_nfet_w4395.toml": ("rows", "15.010 um from the guard ring's contacts, and LU.2"),
+    "latchup_pfet_w4395.toml": ("rows", "15.010 um from the guard ring's contacts, and LU.3"),
 }
 
 

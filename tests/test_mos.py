@@ -117,29 +117,43 @@ def test_more_than_one_device_a_row_is_refused():
 
 
 def test_latchup_distance_just_past_and_inside_the_limit():
-    inner = db.Box(0, 0, 40000, 30000)
+    line = db.Box(0, 0, 40000, 30000)
     centre = db.Box(19000, 14000, 21000, 16000)
-    assert mos.latchup_distance(inner, [centre]) == 15000
+    assert mos.latchup_distance(line, [centre]) == 15000
     assert mos.latchup_distance(db.Box(0, 0, 40000, 29990), [centre]) == 14995
 
 
+@pytest.mark.parametrize("line, diff", [
+    # y limits: 20 um to the sides in x, 13 um in y
+    (db.Box(0, 0, 40000, 26000), db.Box(19000, 12000, 21000, 14000)),
+    # x limits: 13 um to the sides in x, 20 um in y
+    (db.Box(0, 0, 26000, 40000), db.Box(12000, 19000, 14000, 21000)),
+])
+def test_latchup_distance_takes_the_nearer_side(line, diff):
+    assert mos.latchup_distance(line, [diff]) == 13000
+
+
 def test_latchup_distance_takes_the_worst_row_in_either_order():
-    inner = db.Box(0, 0, 40000, 30000)
+    line = db.Box(0, 0, 40000, 30000)
     near = db.Box(1000, 1000, 39000, 3000)
     far = db.Box(1000, 12000, 39000, 13000)
-    assert mos.latchup_distance(inner, [near, far]) == 13000
-    assert mos.latchup_distance(inner, [far, near]) == 13000
+    assert mos.latchup_distance(line, [near, far]) == 13000
+    assert mos.latchup_distance(line, [far, near]) == 13000
 
 
-def test_tall_stacks_stop_at_the_latchup_distance():
-    # four rows of 5 um fingers lie 12.45 um from the ring, five rows 16.415 um, and
-    # Magic's full rules flag LU.2 on the five-row stack as well
-    mos.build_array("t", "nfet_01v8", 5000, 2000, ["dAAAAAAAAd"] * 4)
-    with pytest.raises(mos.PatternError, match="16.415 um from the guard ring, and LU.2"):
-        mos.build_array("t", "nfet_01v8", 5000, 2000, ["dAAAAAAAAd"] * 5)
-    mos.build_array("t", "pfet_01v8", 5000, 2000, ["dAAAAAAAAd"] * 4)
-    with pytest.raises(mos.PatternError, match="16.415 um from the guard ring, and LU.3"):
-        mos.build_array("t", "pfet_01v8", 5000, 2000, ["dAAAAAAAAd"] * 5)
+@pytest.mark.parametrize("device, rule_name", [("nfet_01v8", "LU.2"), ("pfet_01v8", "LU.3")])
+def test_stacks_are_measured_to_the_ring_contacts(device, rule_name):
+    # Five rows of 4.39 um fingers lie 14.9975 um from the centres of the ring's licons
+    # and pass Magic's full rules in the sweep. At 4.395 um they lie 15.010 um away,
+    # where Magic flags the rule.
+    mos.build_array("t", device, 4390, 2000, ["dAAAAAAAAd"] * 5)
+    with pytest.raises(mos.PatternError,
+                       match=f"15.010 um from the guard ring's contacts, and {rule_name}"):
+        mos.build_array("t", device, 4395, 2000, ["dAAAAAAAAd"] * 5)
+
+    # the stack that Magic flagged at 14.96 um from the tap's inner edge
+    with pytest.raises(mos.PatternError, match=f"15.105 um .* {rule_name}"):
+        mos.build_array("t", device, 6230, 2000, ["dAAAAAAAAd"] * 4)
 
 
 @pytest.mark.parametrize("device, width, length, parameter, words", [

@@ -1,0 +1,3 @@
+width = 1.0
+length = 0.15
+pattern = "dAAd"

@@ -1,0 +1,4 @@
+device = "nfet_01v8"
+width = true
+length = 0.15
+pattern = "dAAd"

@@ -1,0 +1,90 @@
+import klayout.db as db
+import pytest
+
+from rosca import mos
+from rosca.tech import LAYERS
+
+CONDUCTORS = ["nwell", "tap", "poly", "licon", "li1", "mcon", "met1", "via", "met2"]
+STACK = [("tap", "licon"), ("poly", "licon"), ("licon", "li1"), ("li1", "mcon"),
+         ("mcon", "met1"), ("met1", "via"), ("via", "met2"), ("nwell", "tap")]
+
+
+def _extract(path, cut_gates=False):
+    layout = db.Layout()
+    layout.read(str(path))
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, layout.top_cell(), []))
+    layers = {name: l2n.make_polygon_layer(layout.layer(*LAYERS[name]), name)
+              for name in CONDUCTORS + ["diff"]}
+
+    # devices
+    gate = layers["poly"] & layers["diff"]
+    source_drain = layers["diff"] - layers["poly"]
+    l2n.register(source_drain, "source_drain")
+    if cut_gates:
+        # poly cut at every gate, so the two ends of a finger join only through metal
+        layers["poly"] = layers["poly"] - layers["diff"]
+        l2n.register(layers["poly"], "poly_cut")
+    else:
+        l2n.register(gate, "gate")
+        l2n.extract_devices(db.DeviceExtractorMOS3Transistor("MOS"),
+                            {"SD": source_drain, "G": gate, "tG": layers["poly"]})
+
+    # connections and labels
+    # Diff itself stays out of the conductors, or it extracts as a floating net of its own.
+    for layer in [source_drain] + [layers[name] for name in CONDUCTORS]:
+        l2n.connect(layer)
+    l2n.connect(source_drain, layers["licon"])
+    for lower, upper in STACK:
+        l2n.connect(layers[lower], layers[upper])
+    for metal in ("li1", "met1", "met2"):
+        text = l2n.make_text_layer(layout.layer(*LAYERS[f"{metal}.label"]), f"{metal}.label")
+        l2n.connect(layers[metal], text)
+
+    # Return the extractor, since its netlist is destroyed along with it.
+    l2n.extract_netlist()
+    return l2n
+
+
+@pytest.mark.parametrize("device, length, rows, gate_sides, ring, devices, dummies", [
+    ("nfet_01v8", 150, ["ddAAAAdd"], "top", "vss", 12, 4),
+    ("nfet_01v8", 150, ["dAAd", "dAAd"], "top", "vss", 12, 4),
+    ("pfet_01v8", 500, ["dAAd"] * 3, "both", "vdd", 18, 6),
+    ("nfet_01v8", 150, ["AAAA"], "top", "vss", 8, 0),
+])
+def test_written_layout_extracts_to_the_array_nets(tmp_path, device, length, rows, gate_sides,
+                                                    ring, devices, dummies):
+    path = tmp_path / "t.gds"
+    mos.build_array("t", device, 1000, length, rows, gate_sides).canvas.write(path)
+    l2n = _extract(path)
+    circuit = l2n.netlist().circuit_by_name("t")
+
+    nets = sorted(net.expanded_name() for net in circuit.each_net())
+    assert nets == sorted(["d", "g", "s", ring])
+
+    # The extractor names source and drain in drawing order, so a finger's pair is
+    # compared sorted.
+    terminals = [
+        (item.net_for_terminal("G").expanded_name(),
+         *sorted(item.net_for_terminal(name).expanded_name() for name in ("S", "D")))
+        for item in circuit.each_device()
+    ]
+    assert len(terminals) == devices
+    assert terminals.count((ring, "s", "s")) == dummies
+    assert terminals.count(("g", "d", "s")) == devices - dummies
+
+
+@pytest.mark.parametrize("device, rows, ring, end_caps", [
+    ("nfet_01v8", ["AAAA"], "vss", 0),
+    ("nfet_01v8", ["ddAdd"], "vss", 4),
+    ("pfet_01v8", ["dAAd"] * 3, "vdd", 6),
+])
+def test_both_gate_bars_are_strapped_to_the_gate_net(tmp_path, device, rows, ring, end_caps):
+    path = tmp_path / "t.gds"
+    mos.build_array("t", device, 1000, 500, rows, "both").canvas.write(path)
+    l2n = _extract(path, cut_gates=True)
+    circuit = l2n.netlist().circuit_by_name("t")
+
+    # Only the poly end caps of the dummies, under the diffusion, float.
+    names = [net.name for net in circuit.each_net()]
+    assert sorted(name for name in names if name) == sorted(["d", "g", "s", ring])
+    assert len([name for name in names if not name]) == end_caps
