@@ -6,7 +6,7 @@ from pathlib import Path
 
 from rosca.build import CaseError, build_case
 
-CASES = Path(__file__).resolve().parent.parent / "tests" / "cases" / "primitives"
+CASES = Path("tests/cases/primitives")
 
 
 def main(argv=None):
@@ -14,12 +14,15 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     build = commands.add_parser("build", help="build cases into GDS and SPICE")
     build.add_argument("cases", nargs="*", type=Path)
-    build.add_argument("--all", action="store_true", help="every case of the primitive sweep")
+    build.add_argument("--all", action="store_true",
+                       help=f"every case of the primitive sweep, in {CASES} under the current folder")
     build.add_argument("--out", type=Path, default=Path("build"))
     args = parser.parse_args(argv)
 
     cases = list(args.cases)
     if args.all:
+        if not CASES.is_dir():
+            parser.error(f"--all reads {CASES}, which is not under the current folder")
         cases += sorted(CASES.glob("*.toml"))
     if not cases:
         parser.error("name a case file or give --all")
