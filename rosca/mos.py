@@ -51,7 +51,6 @@ class SizeError(ValueError):
 
 
 def check_size(device, width, length):
-    """Refuse a finger width or gate length, in nm, that the device cannot be drawn with."""
     info = DEVICES[device]
     for parameter, value, least in (("width", width, info["min_width"]),
                                     ("length", length, info["min_length"])):
@@ -78,8 +77,7 @@ class Pattern:
 
 
 def parse_pattern(text):
-    """Dummy fingers `d` at both ends around two-finger units named by capital letters,
-    for example `dAAAAd`."""
+    # two-finger units named by capital letters, dummies `d` at both ends (dAAAAd)
     if not isinstance(text, str):
         raise PatternError(f"pattern {text!r} is not a string")
     if not text:
@@ -169,7 +167,7 @@ class Levels:
 
 
 def _strips(pattern, length):
-    """Left and right edges of every strip and gate along the row, from x = 0."""
+    # left and right edges, from x = 0
     count = len(pattern.fingers)
     strips, gates = [], []
     x = 0
@@ -198,7 +196,7 @@ def _contact_x(strips, index):
 
 
 def _column_span(width):
-    """Vertical extent of the met1 strip columns, from the mcon and via1 cuts they hold."""
+    # met1 column extent, from its mcon and via1 cuts
     spans = []
     for size, space, enclosure in ((rule("ct.1"), rule("ct.2"), rule("m1.5")),
                                    (rule("via.1a"), rule("via.2"), rule("via.5a"))):
@@ -213,7 +211,7 @@ def _column_span(width):
 
 
 def row_levels(width, gate_sides):
-    """Heights of a row's buses and gate bars, from the bottom of its diffusion."""
+    # heights from the bottom of the diffusion
     column_bottom, column_top = _column_span(width)
     source_bus_top = column_bottom - SOURCE_BUS_GAP
     source_bus_bottom = source_bus_top - SOURCE_BUS_HEIGHT
@@ -229,7 +227,6 @@ def row_levels(width, gate_sides):
 
 
 def _bar(canvas, x0, y0, x1, y1):
-    """Poly contact bar with its licons and li1."""
     if x1 - x0 < BAR_MIN_WIDTH:
         grow = snap_up((BAR_MIN_WIDTH - (x1 - x0)) / 2)
         x0, x1 = x0 - grow, x1 + grow
@@ -338,8 +335,8 @@ def draw_row(canvas, y, pattern, device, width, length, gate_sides):
 
 
 def _bus_via(canvas, x_center, bus, strap_side):
-    """Via1 at the end of a met1 bus, under a vertical met2 strap. The bus runs on past the
-    via by via.5a so that one direction keeps the larger enclosure."""
+    # The bus runs on past the via by via.5a, so that one direction keeps the larger
+    # enclosure.
     half = rule("via.1a") // 2
     mid = snap_down((bus.bottom + bus.top) // 2)
     via = canvas.rect("via", x_center - half, mid - half, x_center + half, mid + half)
@@ -357,9 +354,7 @@ def _strap(canvas, x_center, vias):
 
 
 def build_array(name, device, width, length, rows, gate_sides="top", nets=None):
-    """Stacked rows of one device, given as pattern strings with sizes in nm, inside the
-    guard ring of its type. The array carries every device with its terminal nets,
-    dummies included, and the port names."""
+    """Rows of one device, sizes in nm, inside the guard ring of its type."""
     if device not in DEVICES:
         raise PatternError(f"unknown device {device!r}")
     info = DEVICES[device]

@@ -36,8 +36,7 @@ LAYERS = {
     "capm": (89, 44),
 }
 
-# Drawing rules in nm, named as in the kit's periphery rule tables. Where the
-# generators keep a margin over a rule, the margin is in the generator.
+# drawing rules in nm, named as in the kit's periphery rule tables
 RULES = {
     # diffusion and tap
     "difftap.1": 150,    # diff or tap width
@@ -119,12 +118,12 @@ RULES = {
     "m4.2": 300,
     "m4.3": 65,          # met4 enclosure of via3
     "m4.4a": 240000,
-    # latch-up, as distances that must stay under the value
-    "LU.2": 15000,       # n+ diffusion to the nearest p+ tap
-    "LU.3": 15000,       # p+ diffusion to the nearest n+ tap
+    # latch-up, measured by Magic to the centre of the nearest tap licon
+    "LU.2": 15000,       # n+ diffusion to p+ tap, under
+    "LU.3": 15000,       # p+ diffusion to n+ tap, under
 }
 
-# smallest finger width and gate length of each device that the models bin
+# devices: model, smallest binned finger and gate, implants, well, latch-up rule, bulk rail
 DEVICES = {
     "nfet_01v8": {
         "model": "sky130_fd_pr__nfet_01v8",
