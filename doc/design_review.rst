@@ -1,10 +1,11 @@
 Design review
 =============
 
-Before any design work, the architecture was reviewed on the plan alone, and each finding
-below changed the plan. A row gives the case that failed under the old plan, the fix that is
-now part of the design, and the test or signoff run that covers it. Most parts of the ring
-oscillator are not built yet, and their rows name the part that will carry the check.
+Each row below is a case in which the design as first drawn up would have failed, the fix
+that is now part of the design, and the test or signoff run that covers it. R1 to R13 were
+found before any design work, and R14 to R17 when the primitives gained benches of their own.
+Most parts of the ring oscillator and the matched primitives are not built yet, and their rows
+name the part that will carry the check.
 
 .. list-table::
    :header-rows: 1
@@ -21,14 +22,16 @@ oscillator are not built yet, and their rows name the part that will carry the c
        In the ring, a pfet dummy on vdd would bypass the header.
      - High
      - A dummy's gate is placed on the off rail of its type (vss for an nfet, the well supply for
-       a pfet), and both of its diffusion sides sit on the net of the strip it shares, so LVS
-       drops it as a shorted device. Where devices share no source net, the row is broken by a
+       a pfet), and both of its diffusion sides sit on the net of the strip it shares, so no
+       signal net is tied to a rail. Where devices share no source net, the row is broken by a
        diffusion gap instead. The dummy connection is built in rosca/mos.py, where every dummy
-       shares a source strip.
-     - LVS of the row cases with one and two dummies a side in the primitive sweep
-       (``signoff run signoff/primitives.toml``, lvs check), and the unit test of the dummy nets
-       in tests/test_mos.py. The mirror and pair sweep cases named by the finding are not built
-       yet, because the mirror and pair cells are not built yet.
+       shares a source strip. LVS keeps the dummies. The netlist lists them, and netgen matches
+       them with the extracted dummies after parallel fingers are merged.
+     - The connectivity test in tests/test_connectivity.py, which extracts the written GDS with
+       klayout.db and finds every dummy gate on the ring's net with both sides on the source
+       net, and LVS of the row cases with one and two dummies a side in the primitive sweep.
+       The mirror and pair sweep cases named by the finding are not built yet, because the
+       mirror and pair cells are not built yet.
    * - R2. Single-finger interdigitation cannot be drawn
      - In ``ABAB`` with shared strips, the first B finger has source on both sides and no drain.
        The smallest drawable row then misses an interdigitation tolerance of one finger pitch,
@@ -131,6 +134,44 @@ oscillator are not built yet, and their rows name the part that will carry the c
        corner. The spectral run stays in ``make characterise`` and is compared once with the
        jitter figure.
      - Not built yet. That one comparison, made from ``make characterise``, will cover it.
+   * - R14. Rows without a supply are refused
+     - With vdd set at every corner, signoff refuses a deck that never uses {vdd}. The MiM bank
+       has no supply, and a pair with every node held by ideal sources would not use it either,
+       so each of their rows would error.
+     - High
+     - The pair's drains sit at vdd − vload, and each MiM row gives the reason that the bank has
+       no supply.
+     - Not built yet. The first primitives run that judges the mirror, pair and MiM rows will
+       cover it, once their benches exist.
+   * - R15. Multi-finger instances break the models, nominal as well as mismatch
+     - At tt, an nfet_01v8 with w = 4, l = 1 and nf = 4 stops ngspice on a BSIM check of Dsub,
+       and the pfet of the same size solves to a drain at −6198 V. Our netlists were written
+       with nf, so a schematic run of a primitive, or the ring's sizing run, could crash or print
+       nonsense.
+     - High
+     - Every netlist lists one transistor line a finger, with no nf and no m, as Magic extracts
+       the layout. LVS merges the parallel fingers.
+     - tests/test_spice.py simulates the written netlist of four 1 um by 1 um fingers of each
+       device, diode-connected at tt, with and without the kit's ``ngbehavior=hsa`` setting, and
+       holds the diode voltage to that of one finger at a quarter of the current. It failed on
+       the netlists written with nf when run without that setting. LVS of every case of the
+       primitive sweep passes on the new netlists.
+   * - R16. Ideal sources hide headroom
+     - A pfet 1:4 mirror of 0.5 um by 4 um fingers spreads only 0.45 %, but its diode sits at
+       −0.40 V at ss, 1.62 V and −40 °C, and the copy row still prints 0 %. The pair at
+       vcm = 0.9 V leaves 0.09 V on its common source at the same corner.
+     - High
+     - Headroom rows at every corner (0.2 V across the mirror's reference source and 0.2 V on
+       the pair's common source), with vcm = 1.0 V.
+     - Not built yet. The headroom rows of the mirror and pair benches will cover it.
+   * - R17. The copy-error and offset rows cannot fail with capacitance-only extraction
+     - With no wire resistance, identical fingers give exactly zero, so a resistive source strap
+       that costs several percent would pass a row of ±0.2 %.
+     - Medium
+     - The mirrors and the pair are extracted with wire resistance (parasitics = "rc"). The MiM
+       bank keeps capacitance only.
+     - Not built yet. A mirror whose source strap is drawn narrow in a patched copy must miss
+       the copy row, in a run outside CI whose result goes into doc/primitives.md.
 
 Findings of the primitive sweep
 -------------------------------
@@ -158,14 +199,40 @@ same form, with the test that now covers each.
      - The bad cases with 0.36 um and 0.415 um nfet fingers in tests/test_build.py.
    * - P2. A tall stack of rows breaks the latch-up distance
      - Six and five stacked rows of eight-unit nfet rows with 5 um by 2 um fingers put
-       diffusion 18.93 um and 16.415 um from the substrate ring, as ``latchup_distance`` in
-       rosca/mos.py computes it. A signoff drc run of these stacks on 2026-12-25, made in a
-       scratch copy outside the sweep, flagged LU.2 (under 15 um) in Magic's full rules on both
-       and passed four such rows (12.45 um). Four and five rows of the same pfet gave the same
-       distances and the same verdicts under LU.3 (p+ diffusion to n+ tap).
+       diffusion 18.93 um and 16.415 um from the inner edge of the substrate ring. A signoff drc
+       run of these stacks on 2026-12-25, made in a scratch copy outside the sweep, flagged LU.2
+       (under 15 um) in Magic's full rules on both and passed four such rows (12.45 um). Four
+       and five rows of the same pfet gave the same verdicts under LU.3 (p+ diffusion to n+
+       tap).
      - Medium
      - The array generator computes the largest distance from its diffusion to the ring and
-       refuses a stack at or past 15 um, by LU.2 for an nfet and LU.3 for a pfet. A tap strip
-       between rows would lift the limit, and is left for the arrays that need it.
+       refuses a stack at or past 15 um, by LU.2 for an nfet and LU.3 for a pfet (measured as in
+       P3). A tap strip between rows would lift the limit, and is left for the arrays that need
+       it.
      - The latch-up tests in tests/test_mos.py and the bad case of six rows in
        tests/test_build.py.
+   * - P3. The latch-up distance was measured to the wrong edge
+     - The generator measured to the inner edge of the ring's tap, but Magic's LU.2 and LU.3
+       grow the tap contacts, so they measure from the centre of each licon, 0.145 um further
+       out. Four rows of ``dAAAAAAAAd`` with 6.23 um by 2 um fingers were accepted at 14.96 um,
+       and a signoff drc run of 2026-12-25 on the old generator, in a scratch copy, flagged 14
+       LU.2 errors for the nfet and 14 LU.3 errors for the pfet.
+     - High
+     - The distance is measured to the box through the centres of the ring's licons. Five rows
+       of 4.39 um fingers lie 14.9975 um from it and 4.395 um fingers 15.010 um. With the
+       refusal lifted in a scratch copy, a signoff drc run of 2026-12-25 passed the first and
+       flagged 7 LU.2 and 7 LU.3 errors on the second.
+     - The sweep cases nfet_w439_l2_u8_x5 and pfet_w439_l2_u8_x5 (drc in
+       ``signoff run signoff/primitives.toml``), the bad cases latchup_nfet_w4395 and
+       latchup_pfet_w4395 in tests/test_build.py, and the latch-up tests in tests/test_mos.py,
+       which hold both sides of the limit and the x and y sides of the least-distance pick.
+   * - P4. The lower gate bar was not driven
+     - With ``gate_contacts = "both"``, the lower poly bar was tied to the fingers in poly and
+       li1 only, and joined the gate net through the fingers themselves, so it did not lower the
+       gate resistance.
+     - Medium
+     - The lower bar sits under the source bus, and its met1 gate bus is strapped in met2 to the
+       upper bus on the right of the array, so both ends of every finger are driven from metal.
+     - The strap test in tests/test_connectivity.py, which cuts the poly at every gate before
+       extraction. It failed on the old generator for all three of its arrays. DRC and LVS of the
+       ``_gb`` cases of the primitive sweep.

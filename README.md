@@ -10,18 +10,26 @@ and 0.3 a bootstrapped sample-and-hold clocked by the ring.
 
 ```
 make          # set up .venv, then build every layout and netlist into build/
-make test     # the unit tests, then signoff run on every configuration in signoff/
+make test     # rebuild, unit tests, cell-list check, then signoff run on every configuration
 ```
 
-`make` creates a virtual environment in `.venv` and installs the package into it with
-`pip install -e '.[test]'` the first time, so nothing else needs to be installed by hand from
-PyPI. GDS files go to build/gds and netlists to build/spice. One case can be built alone:
+`make` needs Python 3.11 or later as `python3` and access to the package registry (PyPI). The
+first time, it creates a virtual environment in `.venv` and runs `pip install -e '.[test]'` in
+it, which fetches jinja2, klayout, pytest and the build backend. Nothing else is installed from
+PyPI by hand. GDS files go to build/gds and netlists to build/spice. One case can be built alone:
 
 ```
 .venv/bin/python -m rosca build tests/cases/primitives/nfet_w1_l015_u4.toml
 ```
 
-`make test` ends by printing signoff/pending, the list of what is not met or not built yet.
+`make test` rebuilds every case, runs the unit tests, and checks that the cell list of
+signoff/primitives.toml matches the case files before it runs `signoff`. Every step runs even
+after a failure, so one run shows all that failed. It ends by printing signoff/pending, the list
+of what is not met or not built yet.
+
+Note that `make test` exits 0 when signoff ends `SIGNOFF OPEN`, because every failure then stands
+on signoff/pending. The exit code therefore does not tell whether a block is signed off, and the
+last line of each `signoff run` must be read.
 
 ## Sign-off
 
@@ -42,26 +50,54 @@ that `make` installs. `.ci/run` stops with a clear message when any of these too
 A transistor row is a strip of diffusion crossed by gate fingers. Fingers come in units of two
 (source, drain, source), so neighbouring units share a source strip. A pattern such as `dAAAAd`
 gives the units of device `A` with one dummy finger at each end. A dummy's gate sits on the off
-rail (vss for an nfet, the well supply vdd for a pfet) and both of its sides on the source strip,
-so LVS drops it as a shorted device. Rows of the same pattern can be stacked, and every array sits
-inside the guard ring of its type: a p+ substrate ring on vss for an nfet, or an n+ ring in the
-n-well on vdd for a pfet.
+rail (vss for an nfet, the well supply vdd for a pfet) and both of its sides on the source strip.
+Rows of the same pattern can be stacked, and every array sits inside the guard ring of its type:
+a p+ substrate ring on vss for an nfet, or an n+ ring in the n-well on vdd for a pfet.
 
-A case file in tests/cases/primitives/ describes one array:
+Gates are contacted on a poly bar above the row and brought up to a met1 bus, sources drop to a
+met1 bus under the row, and drains join on met2 over the row. Stacked rows are joined by met2
+straps: the drains over the rows, the gates on the right and the sources on the left. With
+`gate_contacts = "both"` a second poly bar is drawn below the source bus, and its met1 bus is
+strapped to the upper one on the right. Both ends of every finger are then driven, which cuts
+the distributed gate resistance of a finger from R/3 to R/12 of its poly resistance R.
+
+The ports are `d`, `g`, `s` and the bulk rail (`vss` or `vdd`). The netlist lists one transistor
+line a finger, dummies included, with no `nf` and no `m`. This is how Magic extracts the layout,
+and the kit's models misbind a single line with `nf` above 1 at some sizes. In ngspice 45 at tt
+without the kit's `ngbehavior=hsa` setting, a diode-connected line of four 1 um fingers at
+L = 1 um stops on the BSIM check of Dsub for an nfet and solves to a drain at about −6200 V for a
+pfet. tests/test_spice.py simulates our netlists of that size. LVS keeps the dummies. Each has source and drain on the strip's net, and
+after netgen merges parallel fingers, the extracted dummies match the dummy lines of the netlist.
+
+### Case files
+
+A case file in tests/cases/primitives/ describes one array. Its name without `.toml` becomes the
+cell name in the GDS file, the netlist and the signoff configuration, so it must be lower case
+letters, digits and `_`, starting with a letter. The sweep names its cases after their
+parameters, for example `nfet_w1_l015_u2_x2` for two rows of two units of 1 um by 0.15 um.
 
 | Key | Meaning |
 |---|---|
 | device | `nfet_01v8` or `pfet_01v8` |
-| width | finger width in um, at least 0.42 (the drawn transistor width of difftap.2) |
-| length | gate length in um, at least 0.15 |
+| width | finger width in um |
+| length | gate length in um |
 | pattern | one row, for example `dAAAAd` |
 | rows | stacked rows, for example `["dAAd", "dAAd"]`, in place of pattern |
 | gate_contacts | `top` (default) or `both` |
 
-The ports are `d`, `g`, `s` and the bulk rail (`vss` or `vdd`). Gates are contacted on a poly
-bar above the row and brought up to a met1 bus, sources drop to a met1 bus under the row, and
-drains join on met2 over the row. `scripts/sweep_cells.py` writes the cell list of
-signoff/primitives.toml from the case files, and `make test` fails when that list is stale.
+The builder refuses a case that it cannot draw cleanly, and writes no file for it:
 
-The nfet_01v8 model bins fingers down to 0.36 um, but Magic's rule difftap.2 refuses a drawn
-transistor under 0.42 um, so the builder refuses such a finger with that rule's name.
+- Width and length must lie on the 5 nm grid. The width is at least 0.42 um for both devices and
+  the length at least 0.15 um. The nfet_01v8 model bins fingers down to 0.36 um, but Magic's rule
+  difftap.2 refuses a drawn transistor under 0.42 um.
+- A row holds one device (one capital letter), with the same number of dummies at both ends.
+- Stacked rows must have the same length and the same dummies.
+- No diffusion may lie 15 um or more from the centre line of the guard ring's tap contacts, which
+  is where Magic measures LU.2 (nfet) and LU.3 (pfet). This bounds how many rows can be stacked.
+  For example, five rows of `dAAAAAAAAd` at L = 2 um lie 14.9975 um from the contacts with
+  4.39 um fingers and 15.010 um with 4.395 um fingers, by the builder's measure. The first is a
+  sweep case. Magic's full rules passed it and flagged the second in a signoff drc run of
+  2026-12-25 with the builder's refusal lifted in a scratch copy, so the second is refused.
+
+`scripts/sweep_cells.py` writes the cell list of signoff/primitives.toml from the case files, and
+`make test` fails when that list is stale.
