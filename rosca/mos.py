@@ -130,13 +130,26 @@ class Device:
 
 
 @dataclass
+class Run:
+    letter: str
+    buses: list
+    drains: list
+
+
+@dataclass
 class RowShapes:
     diff: db.Box
-    gate_buses: list
-    source_bus: db.Box
-    drain_bus: db.Box
-    drain_columns: list
-    dummy_bars: list = field(default_factory=list)
+    strips: list
+    runs: list
+    dummy_bars: list
+    levels: object
+    source_bus: db.Box = None
+    drain_bus: db.Box = None
+    drain_columns: list = field(default_factory=list)
+
+    @property
+    def gate_buses(self):
+        return [bus for run in self.runs for bus in run.buses]
 
 
 @dataclass
@@ -145,6 +158,7 @@ class Array:
     devices: list
     ports: list
     ring: object
+    routes: list = field(default_factory=list)
 
 
 @dataclass
@@ -250,7 +264,20 @@ def _npc(canvas, licons):
                 max(c.right for c in licons) + grow, max(c.top for c in licons) + grow)
 
 
-def draw_row(canvas, y, pattern, device, width, length, gate_sides):
+def strip_roles(pattern):
+    """Letter of the device whose drain each strip is, or `s` for a source strip."""
+    roles = []
+    for index in range(len(pattern.fingers) + 1):
+        if _strip_is_drain(pattern, index):
+            roles.append(pattern.units[(index - pattern.left - 1) // 2])
+        else:
+            roles.append("s")
+    return roles
+
+
+def draw_devices(canvas, y, pattern, device, width, length, gate_sides):
+    """Diffusion, strip contacts up to mcon, gate fingers and a contacted bar over each run
+    of units of one device. Wiring above li1 is left to the caller."""
     info = DEVICES[device]
     strips, gates = _strips(pattern, length)
     count = len(pattern.fingers)
@@ -261,8 +288,8 @@ def draw_row(canvas, y, pattern, device, width, length, gate_sides):
     grow = rule(info["implant_enclosure"])
     canvas.rect(info["implant"], -grow, y - grow, row_length + grow, y + width + grow)
 
-    # strip contacts and met1 columns
-    drain_vias, drain_columns, source_columns = [], [], []
+    # strip contacts
+    centres = []
     for index in range(count + 1):
         left = _contact_x(strips, index)
         cuts = canvas.cuts("licon", db.Box(left, y, left + rule("licon.1"), y + width),
@@ -272,34 +299,7 @@ def draw_row(canvas, y, pattern, device, width, length, gate_sides):
         canvas.rect("li1", left, li_bottom, left + rule("licon.1"), li_top)
         canvas.cuts("mcon", db.Box(left, y, left + rule("ct.1"), y + width),
                     rule("ct.1"), rule("ct.2"), 0, 0)
-        center = left + rule("licon.1") // 2
-        column = (center - COLUMN_WIDTH // 2, center + COLUMN_WIDTH // 2)
-        if _strip_is_drain(pattern, index):
-            half = rule("via.1a") // 2
-            drain_vias += canvas.cuts("via", db.Box(center - half, y, center + half, y + width),
-                                      rule("via.1a"), rule("via.2"), 0, 0)
-            canvas.rect("met1", column[0], y + levels.column_bottom,
-                        column[1], y + levels.column_top)
-            drain_columns.append(center)
-        else:
-            source_columns.append(column)
-
-    # source drops and bus
-    bus_bottom = y + levels.source_bus_bottom
-    for x0, x1 in source_columns:
-        canvas.rect("met1", x0, bus_bottom, x1, y + levels.column_top)
-    source_bus = canvas.rect("met1", source_columns[0][0], bus_bottom,
-                             source_columns[-1][1], y + levels.source_bus_top)
-
-    # drain bus on met2
-    enclose = rule("m2.4")
-    drain_bus = canvas.rect(
-        "met2",
-        min(v.left for v in drain_vias) - rule("m2.5"),
-        min(v.bottom for v in drain_vias) - enclose,
-        max(v.right for v in drain_vias) + rule("m2.5"),
-        max(v.top for v in drain_vias) + enclose,
-    )
+        centres.append(left + rule("licon.1") // 2)
 
     # gate fingers
     first = pattern.left
@@ -311,14 +311,25 @@ def draw_row(canvas, y, pattern, device, width, length, gate_sides):
         is_dummy = not first <= index <= last
         canvas.rect("poly", x0, dummy_bottom if is_dummy else device_bottom, x1, bar_top)
 
-    # gate bars and buses
-    gate_bar, top_licons = _bar(canvas, gates[first][0], bar_bottom, gates[last][1], bar_top)
-    gate_buses = [_gate_bus(canvas, gate_bar)]
-    if gate_sides == "both":
-        low_bar, low_licons = _bar(canvas, gates[first][0], y + levels.low_bar_bottom,
-                                   gates[last][1], y + levels.low_bar_top)
-        gate_buses.append(_gate_bus(canvas, low_bar))
-        _npc(canvas, low_licons)
+    # gate bars and buses, one a run of units of one device
+    roles = strip_roles(pattern)
+    runs, top_licons = [], []
+    start = 0
+    for end in range(1, len(pattern.units) + 1):
+        if end < len(pattern.units) and pattern.units[end] == pattern.units[start]:
+            continue
+        left_gate, right_gate = gates[first + 2 * start], gates[first + 2 * end - 1]
+        bar, licons = _bar(canvas, left_gate[0], bar_bottom, right_gate[1], bar_top)
+        top_licons += licons
+        buses = [_gate_bus(canvas, bar)]
+        if gate_sides == "both":
+            low_bar, low_licons = _bar(canvas, left_gate[0], y + levels.low_bar_bottom,
+                                       right_gate[1], y + levels.low_bar_top)
+            buses.append(_gate_bus(canvas, low_bar))
+            _npc(canvas, low_licons)
+        drains = [centres[first + 2 * unit + 1] for unit in range(start, end)]
+        runs.append(Run(pattern.units[start], buses, drains))
+        start = end
 
     # dummy gate bars, tied to the ring's li1 later
     dummy_bars = []
@@ -330,8 +341,46 @@ def draw_row(canvas, y, pattern, device, width, length, gate_sides):
         dummy_bars.append((side, bar))
     _npc(canvas, top_licons)
 
-    return RowShapes(diff=diff, gate_buses=gate_buses, source_bus=source_bus,
-                     drain_bus=drain_bus, drain_columns=drain_columns, dummy_bars=dummy_bars)
+    return RowShapes(diff=diff, strips=list(zip(centres, roles)), runs=runs,
+                     dummy_bars=dummy_bars, levels=levels)
+
+
+def draw_row(canvas, y, pattern, device, width, length, gate_sides):
+    """A row of one device wired by buses: sources to met1 under the row, drains to met2
+    over it."""
+    row = draw_devices(canvas, y, pattern, device, width, length, gate_sides)
+    levels = row.levels
+
+    # drain columns and vias
+    drain_vias, source_columns = [], []
+    for center, role in row.strips:
+        column = (center - COLUMN_WIDTH // 2, center + COLUMN_WIDTH // 2)
+        if role == "s":
+            source_columns.append(column)
+            continue
+        half = rule("via.1a") // 2
+        drain_vias += canvas.cuts("via", db.Box(center - half, y, center + half, y + row.diff.height()),
+                                  rule("via.1a"), rule("via.2"), 0, 0)
+        canvas.rect("met1", column[0], y + levels.column_bottom, column[1], y + levels.column_top)
+        row.drain_columns.append(center)
+
+    # source drops and bus
+    bus_bottom = y + levels.source_bus_bottom
+    for x0, x1 in source_columns:
+        canvas.rect("met1", x0, bus_bottom, x1, y + levels.column_top)
+    row.source_bus = canvas.rect("met1", source_columns[0][0], bus_bottom,
+                                 source_columns[-1][1], y + levels.source_bus_top)
+
+    # drain bus on met2
+    enclose = rule("m2.4")
+    row.drain_bus = canvas.rect(
+        "met2",
+        min(v.left for v in drain_vias) - rule("m2.5"),
+        min(v.bottom for v in drain_vias) - enclose,
+        max(v.right for v in drain_vias) + rule("m2.5"),
+        max(v.top for v in drain_vias) + enclose,
+    )
+    return row
 
 
 def _bus_via(canvas, x_center, bus, strap_side):
@@ -362,7 +411,8 @@ def build_array(name, device, width, length, rows, gate_sides="top", nets=None):
     patterns = [parse_pattern(text) for text in rows]
     letters = sorted({u for p in patterns for u in p.units})
     if len(letters) != 1:
-        raise PatternError(f"rows {rows!r} name {len(letters)} devices, and a row array holds one")
+        raise PatternError(f"rows {rows!r} name {len(letters)} devices, and a row array holds one "
+                           "unless the case gives nets and ports for the router")
     if len({len(p.fingers) for p in patterns}) != 1 or len({p.left for p in patterns}) != 1:
         raise PatternError(f"rows {rows!r} differ in length or dummies, and stacked rows must match")
     nets = nets or {"d": "d", "g": "g", "s": "s"}
