@@ -85,6 +85,7 @@ RULES = {
     # li to met1 contact
     "ct.1": 170,
     "ct.2": 190,
+    "ct.4": 0,           # li enclosure of mcon
     "m1.1": 140,
     "m1.2": 140,
     "m1.4": 30,          # met1 enclosure of mcon
