@@ -9,10 +9,12 @@ import tomllib
 from pathlib import Path
 
 from rosca import mos, netlist
+from rosca.cells import routed
+from rosca.router import RouteError
 from rosca.geometry import GeometryError, to_nm
 from rosca.tech import DEVICES
 
-KEYS = {"device", "width", "length", "pattern", "rows", "gate_contacts"}
+KEYS = {"device", "width", "length", "pattern", "rows", "gate_contacts", "nets", "ports"}
 
 
 class CaseError(ValueError):
@@ -83,6 +85,20 @@ def load_case(path):
     if gate_sides not in ("top", "both"):
         fail("gate_contacts", f"{gate_sides!r} is neither 'top' nor 'both'")
 
+    # routed rows: a drain and gate net for every device, and the side of every port
+    if ("nets" in data) != ("ports" in data):
+        fail("nets", "give both nets and ports, or neither")
+    nets, ports = data.get("nets"), data.get("ports")
+    if nets is not None:
+        if not isinstance(nets, dict) or not all(
+                isinstance(v, dict) and set(v) == {"drain", "gate"} for v in nets.values()):
+            fail("nets", "expected a table of devices, each with a drain and a gate net")
+        if not isinstance(ports, dict) or not all(
+                isinstance(v, list) and all(isinstance(n, str) for n in v) for v in ports.values()):
+            fail("ports", "expected a table of sides, each a list of net names")
+        if gate_sides != "top":
+            fail("gate_contacts", "routed rows are contacted on the top only")
+
     return {
         "name": path.stem,
         "source": path.as_posix(),
@@ -92,6 +108,8 @@ def load_case(path):
         "rows": rows,
         "pattern_key": label,
         "gate_sides": gate_sides,
+        "nets": nets,
+        "ports": ports,
     }
 
 
@@ -133,10 +151,18 @@ def build_case(path, out="build"):
 def _build(path, out):
     case = load_case(path)
     try:
-        array = mos.build_array(case["name"], case["device"], case["width"], case["length"],
-                                case["rows"], case["gate_sides"])
+        if case["nets"] is None:
+            array = mos.build_array(case["name"], case["device"], case["width"], case["length"],
+                                    case["rows"], case["gate_sides"])
+        else:
+            array = routed.build_routed(case["name"], case["device"], case["width"],
+                                        case["length"], case["rows"], case["nets"], case["ports"])
     except mos.PatternError as error:
         raise CaseError(f"{case['source']}: {case['pattern_key']}: {error}") from None
+    except routed.NetError as error:
+        raise CaseError(f"{case['source']}: {error.parameter}: {error}") from None
+    except RouteError as error:
+        raise CaseError(f"{case['source']}: route: {error}") from None
     except GeometryError as error:
         raise CaseError(f"{case['source']}: layout: {error}") from None
     spice = netlist.subckt(case["name"], array.ports, array.devices, case["source"])
@@ -144,6 +170,7 @@ def _build(path, out):
         "cell": case["name"],
         "ports": array.ports,
         "devices": [d.as_dict() for d in array.devices],
+        "routes": array.routes,
     }
 
     targets = _targets(out, case["name"])

@@ -2,6 +2,7 @@ import pytest
 
 from rosca import build
 from rosca.__main__ import main
+from rosca.router import RouteError, Router
 
 BAD = {
     "unknown_device.toml": ("device", "unknown device"),
@@ -36,6 +37,14 @@ BAD = {
     "missing_length.toml": ("length", "missing"),
     "latchup_nfet_w4395.toml": ("rows", "15.010 um from the guard ring's contacts, and LU.2"),
     "latchup_pfet_w4395.toml": ("rows", "15.010 um from the guard ring's contacts, and LU.3"),
+    "route_nets_without_ports.toml": ("nets", "give both nets and ports"),
+    "route_port_missing.toml": ("ports", "each net needs exactly one port"),
+    "route_port_side.toml": ("ports", "unknown side 'under'"),
+    "route_device_without_nets.toml": ("nets", "device B has no drain and gate nets"),
+    "route_net_on_bulk.toml": ("nets", "drain net 'vss' is not a net name other than vss"),
+    "route_gate_both.toml": ("gate_contacts", "routed rows are contacted on the top only"),
+    "route_nets_garbled.toml": ("nets", "expected a table of devices"),
+    "route_ports_garbled.toml": ("ports", "expected a table of sides"),
 }
 
 
@@ -87,3 +96,14 @@ def test_command_line_exit_codes(root, tmp_path, capsys):
     assert main(["build", str(bad), str(good), "--out", str(tmp_path)]) == 1
     assert "pfet_w041.toml: width:" in capsys.readouterr().err
     assert not (tmp_path / "gds/pfet_w041.gds").exists()
+
+
+def test_failed_route_writes_nothing(root, tmp_path, monkeypatch):
+    def refuse(self, nets):
+        raise RouteError(f"net {nets[0].name}: pin met2 (0, 0) cannot be reached, after 8 rip-ups")
+
+    monkeypatch.setattr(Router, "route", refuse)
+    case = root / "tests/cases/primitives/nfet_route_pair.toml"
+    with pytest.raises(build.CaseError, match=r"nfet_route_pair.toml: route: net ga: pin"):
+        build.build_case(case, tmp_path)
+    assert not [p for p in tmp_path.rglob("*") if p.is_file()]

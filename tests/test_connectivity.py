@@ -2,6 +2,7 @@ import klayout.db as db
 import pytest
 
 from rosca import mos
+from rosca.build import build_case
 from rosca.tech import LAYERS
 
 CONDUCTORS = ["nwell", "tap", "poly", "licon", "li1", "mcon", "met1", "via", "met2"]
@@ -88,3 +89,29 @@ def test_both_gate_bars_are_strapped_to_the_gate_net(tmp_path, device, rows, rin
     names = [net.name for net in circuit.each_net()]
     assert sorted(name for name in names if name) == sorted(["d", "g", "s", ring])
     assert len([name for name in names if not name]) == end_caps
+
+
+def _pairs(count):
+    return [(f"g{i}", f"d{i}", "s") for i in range(count) for _ in range(2)]
+
+
+@pytest.mark.parametrize("case, ring, nets, terminals", [
+    ("nfet_route_pair", "vss", ["da", "db", "ga", "gb", "s"],
+     [("ga", "da", "s")] * 2 + [("gb", "db", "s")] * 2 + [("vss", "s", "s")] * 2),
+    ("pfet_route_stack", "vdd", ["da", "db", "g", "s"],
+     [("g", "da", "s")] * 4 + [("g", "db", "s")] * 4 + [("vdd", "s", "s")] * 4),
+    ("nfet_route_bus", "vss", [f"{kind}{i}" for kind in "dg" for i in range(8)] + ["s"],
+     _pairs(8) + [("vss", "s", "s")] * 2),
+])
+def test_routed_cases_extract_to_their_nets(root, tmp_path, case, ring, nets, terminals):
+    path = build_case(root / f"tests/cases/primitives/{case}.toml", tmp_path)["gds"]
+    l2n = _extract(path)
+    circuit = l2n.netlist().circuit_by_name(case)
+
+    assert sorted(net.expanded_name() for net in circuit.each_net()) == sorted(nets + [ring])
+    found = sorted(
+        (item.net_for_terminal("G").expanded_name(),
+         *sorted(item.net_for_terminal(name).expanded_name() for name in ("S", "D")))
+        for item in circuit.each_device()
+    )
+    assert found == sorted((gate, *sorted(pair)) for gate, *pair in terminals)
