@@ -50,9 +50,12 @@ name the part that will carry the check.
      - High
      - The track pitch is the widest landing pad on the layer plus the layer's spacing (about
        0.40 um on met1). Every shape already drawn is grown by the spacing before grid cells are
-       marked blocked, as the architecture's section The grid router describes.
-     - Not built yet. A DRC case of the primitive sweep with vias on every neighbouring track
-       will cover it once the router (rosca/router.py) exists.
+       marked blocked.
+     - The sweep case nfet_route_bus, whose eight drains turn onto met1 in a staircase of via1
+       on neighbouring met1 and met2 tracks at the 0.40 um pitch, with the source vias beside
+       them and the gate bus crossing, passes drc in ``signoff run signoff/primitives.toml``.
+       tests/test_router.py holds the pitch to the pad plus the spacing, refuses tracks at
+       0.395 um, and blocks a wire 135 nm from a drawn shape but not one 140 nm from it.
    * - R4. The lowest point of the control plane stalls
      - Schematic sweeps of a first sizing stall at vctrl = 0 V at ss and fs with 1.62 V, even
        with the header fully on. The fine curve, one start and the fmin of the ratio all sit at
@@ -236,3 +239,12 @@ same form, with the test that now covers each.
      - The strap test in tests/test_connectivity.py, which cuts the poly at every gate before
        extraction. It failed on the old generator for all three of its arrays. DRC and LVS of the
        ``_gb`` cases of the primitive sweep.
+   * - P5. A wiring-only cell cannot pass LVS
+     - A first via and bus case drawn as wires and ports alone, with an empty subcircuit as its
+       netlist, passed drc and pex in a signoff run of 2026-12-25 in a scratch copy, but lvs
+       failed with "the schematic holds no device".
+     - Low
+     - The dense via and crossing-bus cases are drawn over a row of eight devices, whose drains
+       and gates are the nets that the router wires, so LVS compares real connections.
+     - LVS of nfet_route_bus, nfet_route_pair and pfet_route_stack in the primitive sweep, and
+       the extraction test of the three cases in tests/test_connectivity.py.

@@ -90,7 +90,8 @@ The builder refuses a case that it cannot draw cleanly, and writes no file for i
 - Width and length must lie on the 5 nm grid. The width is at least 0.42 um for both devices and
   the length at least 0.15 um. The nfet_01v8 model bins fingers down to 0.36 um, but Magic's rule
   difftap.2 refuses a drawn transistor under 0.42 um.
-- A row holds one device (one capital letter), with the same number of dummies at both ends.
+- A row holds one device (one capital letter) unless the case gives `nets` and `ports` (see
+  Routed rows), and has the same number of dummies at both ends.
 - Stacked rows must have the same length and the same dummies.
 - No diffusion may lie 15 um or more from the centre line of the guard ring's tap contacts, which
   is where Magic measures LU.2 (nfet) and LU.3 (pfet). This bounds how many rows can be stacked.
@@ -101,3 +102,52 @@ The builder refuses a case that it cannot draw cleanly, and writes no file for i
 
 `scripts/sweep_cells.py` writes the cell list of signoff/primitives.toml from the case files, and
 `make test` fails when that list is stale.
+
+### Routed rows
+
+A row can hold several devices, for example `dABd`, when the case names each device's nets and
+places every port on a side of the array. Neighbouring units share their source strip, so all
+devices have a common source `s`. Every strip gets a met1 column and a via1 on the row's centre
+line, every run of units of one device gets a contacted gate bar with a met1 bus, and the grid
+router wires strips and bars to the ports on met1 and met2. A drain and a gate may share a net,
+as in a diode.
+
+| Key | Meaning |
+|---|---|
+| nets | a table giving each device letter its `drain` and `gate` net |
+| ports | a table giving each side (`left`, `right`, `bottom`, `top`) a list of nets |
+
+Every net, `s` included, has exactly one port, and no net may be named after the ring's rail.
+Ports on the left and right stand on met1 at the outermost track, counted upward from the second
+track. Ports on the bottom and top stand on met2 at the outermost track, counted from the second
+track on the left. Nets are routed in the order of the ports table: left, bottom, right, top.
+Gates are contacted on the top only. The sweep holds a pair (`nfet_route_pair`), two stacked
+rows with a shared gate (`pfet_route_stack`), and a row of eight devices whose drains fan out to
+the left over a staircase of vias and whose gates cross them at right angles to the bottom
+(`nfet_route_bus`).
+
+## The grid router
+
+rosca/router.py keeps its own table of widths, spacings, minimum areas, via sizes and
+enclosures for li1 to met4, named as the kit's rules. Layers alternate direction: li1, met2 and
+met4 run vertically, met1 and met3 horizontally. Each layer has one landing pad, the widest via
+pad that lands on it with the larger enclosure along the track, lengthened to the layer's
+minimum area. The track pitch of a layer is that pad's width across the track plus the spacing.
+
+| Layers in use | li1 | met1 | met2 | met3 | met4 |
+|---|---|---|---|---|---|
+| met1, met2 | | 0.40 um | 0.40 um | | |
+| li1 to met4 | 0.34 um | 0.40 um | 0.42 um | 0.63 um | 0.63 um |
+
+Tracks are given as lists of x and y positions, at least a pitch apart, or as a uniform grid. A
+net is a list of pins, each a layer and a point on the grid. Every shape already drawn in the
+cell is grown by its layer's spacing, and existing cuts by their via spacing, before nodes and
+wires are marked blocked. A shape that holds a pin of a net blocks every net but that one. Two
+nets never use nodes of one track closer than a pad plus a spacing. Each net is routed as a tree
+by an A* search in pin order, at a cost of one nanometre a nanometre of wire and 1 um a via. A
+net that fails moves to the front and all nets are routed again, up to eight times. Nothing is
+drawn unless every net routed, and each route reports its wire length, via count and layers.
+
+`scripts/bench_router.py` routes 50 two-pin nets on an empty 200 by 200 grid of met1 and met2
+and prints the route time and peak memory. On 2026-12-25, on the 8-core development machine, it
+took 2.95 s and 83 MiB with seed 1.
