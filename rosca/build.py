@@ -8,21 +8,28 @@ import tempfile
 import tomllib
 from pathlib import Path
 
-from rosca import mos, netlist
+from rosca import mos, netlist, placement
 from rosca.cells import routed
+from rosca.cells.mirror import build_mirror
+from rosca.cells.pair import build_pair
 from rosca.router import RouteError
 from rosca.geometry import GeometryError, to_nm
 from rosca.tech import DEVICES
 
-KEYS = {"device", "width", "length", "pattern", "rows", "gate_contacts", "nets", "ports"}
+ARRAY_KEYS = {"device", "width", "length", "pattern", "rows", "gate_contacts", "nets", "ports"}
+MATCHED_KEYS = {
+    "mirror": {"cell", "device", "width", "length", "ratio", "units", "placement", "dummies",
+               "claim"},
+    "pair": {"cell", "device", "width", "length", "units", "placement", "dummies", "claim"},
+}
 
 
 class CaseError(ValueError):
     pass
 
 
-def load_case(path):
-    """Read a case file and return its checked parameters, widths and lengths in nm."""
+def read_toml(path):
+    """The table of a case file, or a CaseError that says why it cannot be read."""
     path = Path(path)
     try:
         text = path.read_text(encoding="utf-8")
@@ -33,9 +40,15 @@ def load_case(path):
     except UnicodeDecodeError:
         raise CaseError(f"{path}: not a valid TOML case file (not UTF-8 text)") from None
     try:
-        data = tomllib.loads(text)
+        return tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise CaseError(f"{path}: not a valid TOML case file ({error})") from None
+
+
+def load_case(path):
+    """Read a case file and return its checked parameters, widths and lengths in nm."""
+    path = Path(path)
+    data = read_toml(path)
 
     def fail(parameter, message):
         raise CaseError(f"{path}: {parameter}: {message}")
@@ -44,7 +57,11 @@ def load_case(path):
     if not re.fullmatch(r"[a-z][a-z0-9_]*", path.stem):
         fail("name", f"{path.stem!r} is not a cell name (lower case letters, digits and _)")
 
-    unknown = sorted(set(data) - KEYS)
+    kind = data.get("cell", "array")
+    if kind != "array" and kind not in MATCHED_KEYS:
+        fail("cell", f"{kind!r} is not one of {', '.join(MATCHED_KEYS)}")
+    keys = MATCHED_KEYS.get(kind, ARRAY_KEYS)
+    unknown = sorted(set(data) - keys)
     if unknown:
         fail(unknown[0], "unknown parameter")
     for key in ("device", "width", "length"):
@@ -69,6 +86,22 @@ def load_case(path):
     except mos.SizeError as error:
         fail(error.parameter, str(error))
 
+    case = {
+        "name": path.stem,
+        "source": path.as_posix(),
+        "kind": kind,
+        "device": device,
+        "width": sizes["width"],
+        "length": sizes["length"],
+    }
+    if kind == "array":
+        case.update(_array_keys(data, fail))
+    else:
+        case.update(_matched_keys(data, kind, fail))
+    return case
+
+
+def _array_keys(data, fail):
     if ("pattern" in data) == ("rows" in data):
         fail("pattern", "give either pattern or rows")
     rows = data.get("rows", [data.get("pattern")])
@@ -98,19 +131,25 @@ def load_case(path):
             fail("ports", "expected a table of sides, each a list of net names")
         if gate_sides != "top":
             fail("gate_contacts", "routed rows are contacted on the top only")
+    return {"rows": rows, "pattern_key": label, "gate_sides": gate_sides, "nets": nets,
+            "ports": ports}
 
-    return {
-        "name": path.stem,
-        "source": path.as_posix(),
-        "device": device,
-        "width": sizes["width"],
-        "length": sizes["length"],
-        "rows": rows,
-        "pattern_key": label,
-        "gate_sides": gate_sides,
-        "nets": nets,
-        "ports": ports,
-    }
+
+def _matched_keys(data, kind, fail):
+    required = ["units", "placement", "claim"] + (["ratio"] if kind == "mirror" else [])
+    for key in required:
+        if key not in data:
+            fail(key, "missing")
+    ratio = data.get("ratio", [1, 1])
+    try:
+        rows = placement.rows(ratio, data["units"], data["placement"], data.get("dummies", 1))
+    except placement.PlacementError as error:
+        fail("placement", str(error))
+    claim = data["claim"]
+    if not isinstance(claim, dict) or set(claim) != {"rows", "drains"}:
+        fail("claim", "expected a table with the claimed rows and each device's drain net")
+    return {"ratio": ratio, "units": data["units"], "placement": data["placement"],
+            "dummies": data.get("dummies", 1), "rows": rows, "pattern_key": "placement"}
 
 
 def _write_atomic(path, write):
@@ -151,13 +190,19 @@ def build_case(path, out="build"):
 def _build(path, out):
     case = load_case(path)
     try:
-        if case["nets"] is None:
+        if case["kind"] == "mirror":
+            array = build_mirror(case["name"], case["device"], case["width"], case["length"],
+                                 case["ratio"], case["units"], case["placement"], case["dummies"])
+        elif case["kind"] == "pair":
+            array = build_pair(case["name"], case["device"], case["width"], case["length"],
+                               case["units"], case["placement"], case["dummies"])
+        elif case["nets"] is None:
             array = mos.build_array(case["name"], case["device"], case["width"], case["length"],
                                     case["rows"], case["gate_sides"])
         else:
             array = routed.build_routed(case["name"], case["device"], case["width"],
                                         case["length"], case["rows"], case["nets"], case["ports"])
-    except mos.PatternError as error:
+    except (mos.PatternError, placement.PlacementError) as error:
         raise CaseError(f"{case['source']}: {case['pattern_key']}: {error}") from None
     except routed.NetError as error:
         raise CaseError(f"{case['source']}: {error.parameter}: {error}") from None

@@ -10,7 +10,6 @@ from rosca.tech import DEVICES, rule
 
 LAYERS = ["met1", "met2"]
 SIDES = ("left", "bottom", "right", "top")
-SOURCE = "s"
 NET_NAME = re.compile(r"[a-z][a-z0-9_]*")
 
 
@@ -37,7 +36,7 @@ def _tracks(required, low, high, pitch):
     return tracks
 
 
-def check_nets(letters, nets, ports, bulk):
+def check_nets(letters, nets, ports, bulk, source):
     """Every device names its drain and gate nets, and every net has exactly one port."""
     missing = [letter for letter in letters if letter not in nets]
     if missing:
@@ -45,13 +44,15 @@ def check_nets(letters, nets, ports, bulk):
     extra = sorted(set(nets) - set(letters))
     if extra:
         raise NetError("nets", f"device {extra[0]} is in no row")
-    names = {SOURCE}
+    if not isinstance(source, str) or not NET_NAME.fullmatch(source):
+        raise NetError("source", f"{source!r} is not a net name")
+    names = {source}
     for letter in letters:
         for terminal in ("drain", "gate"):
             name = nets[letter].get(terminal)
-            if not isinstance(name, str) or not NET_NAME.fullmatch(name) or name == bulk:
+            if not isinstance(name, str) or not NET_NAME.fullmatch(name) or name in (bulk, source):
                 raise NetError("nets", f"device {letter}: {terminal} net {name!r} is not a net "
-                                       f"name other than {bulk}")
+                                       f"name other than {bulk} and the source {source}")
             names.add(name)
     listed = [name for side in SIDES for name in ports.get(side, [])]
     unknown = sorted(set(ports) - set(SIDES))
@@ -60,12 +61,16 @@ def check_nets(letters, nets, ports, bulk):
     if sorted(listed) != sorted(names):
         raise NetError("ports", f"ports list {sorted(listed)}, and the nets are {sorted(names)}: "
                                "each net needs exactly one port")
+    if source == bulk and source not in ports.get("left", []) + ports.get("right", []):
+        raise NetError("ports", f"the source on the ring's rail {bulk} needs its port on the "
+                                "left or the right, where it is tied to the ring")
     return listed
 
 
-def build_routed(name, device, width, length, rows, nets, ports):
+def build_routed(name, device, width, length, rows, nets, ports, source="s"):
     """Stacked rows of several devices, sizes in nm. `nets` maps each device letter to its
-    drain and gate net, and `ports` each side to the nets whose ports stand there."""
+    drain and gate net, and `ports` each side to the nets whose ports stand there. A source
+    named after the ring's rail is tied to the ring."""
     if device not in DEVICES:
         raise mos.PatternError(f"unknown device {device!r}")
     info = DEVICES[device]
@@ -75,7 +80,7 @@ def build_routed(name, device, width, length, rows, nets, ports):
     if len({len(p.fingers) for p in patterns}) != 1 or len({p.left for p in patterns}) != 1:
         raise mos.PatternError(f"rows {rows!r} differ in length or dummies, and stacked rows must match")
     letters = sorted({u for p in patterns for u in p.units})
-    order = check_nets(letters, nets, ports, bulk)
+    order = check_nets(letters, nets, ports, bulk, source)
 
     # rows
     pitch = max(Grid.pitches(LAYERS).values())
@@ -112,7 +117,7 @@ def build_routed(name, device, width, length, rows, nets, ports):
     pins = {net: [] for net in order}
     for row, middle, bar in placed:
         for center, role in row.strips:
-            pins[SOURCE if role == "s" else nets[role]["drain"]].append(Pin("met2", center, middle))
+            pins[source if role == "s" else nets[role]["drain"]].append(Pin("met2", center, middle))
         for run in row.runs:
             pins[nets[run.letter]["gate"]].append(Pin("met1", run.drains[0], bar))
     port_pins = {}
@@ -155,22 +160,29 @@ def build_routed(name, device, width, length, rows, nets, ports):
             else:
                 canvas.rect("li1", bar.left, bar.bottom, inner.right, bar.top)
 
-    # port labels on the routed pads
+    # port labels on the routed pads, and the rail's port tied to the ring
     pads = {}
     for route in routes:
         pads.update(route.pads)
     for net, pin in port_pins.items():
-        canvas.label(pin.layer, net, pads[grid.node(net, pin)])
+        pad = pads[grid.node(net, pin)]
+        if net != bulk:
+            canvas.label(pin.layer, net, pad)
+        elif pin.x == xs[0]:
+            canvas.rect("met1", ring.outer.left, pad.bottom, pad.left, pad.top)
+        else:
+            canvas.rect("met1", pad.right, pad.bottom, ring.outer.right, pad.top)
 
     # devices
     devices = []
     for letter in letters:
         fingers = sum(2 * p.units.count(letter) for p in patterns)
         devices.append(mos.Device(letter, info["model"], width, length, fingers,
-                                  nets[letter]["drain"], nets[letter]["gate"], SOURCE, bulk))
+                                  nets[letter]["drain"], nets[letter]["gate"], source, bulk))
     for pattern in patterns:
         for _ in range(pattern.left + pattern.right):
             devices.append(mos.Device(f"D{len(devices)}", info["model"], width, length, 1,
-                                      SOURCE, bulk, SOURCE, bulk, dummy=True))
-    return mos.Array(canvas=canvas, devices=devices, ports=order + [bulk], ring=ring,
+                                      source, bulk, source, bulk, dummy=True))
+    ports = order + ([] if bulk in order else [bulk])
+    return mos.Array(canvas=canvas, devices=devices, ports=ports, ring=ring,
                      routes=reports)
