@@ -1,0 +1,246 @@
+"""Centroid check: each device's finger centroid in a GDS file against the placement that
+its case file claims."""
+
+import argparse
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from rosca.build import CaseError, read_toml
+from rosca.mos import PatternError, parse_pattern
+from rosca.placement import STYLES
+from rosca.tech import LAYERS
+
+LIMIT_NM = 5
+CONDUCTORS = ["nwell", "tap", "poly", "licon", "li1", "mcon", "met1", "via", "met2"]
+STACK = [("tap", "licon"), ("poly", "licon"), ("licon", "li1"), ("li1", "mcon"),
+         ("mcon", "met1"), ("met1", "via"), ("via", "met2"), ("nwell", "tap")]
+CASES = Path("tests/cases/primitives")
+
+
+class CheckError(Exception):
+    """The check could not run; never a pass."""
+
+
+@dataclass
+class Finger:
+    x: float
+    y: float
+    left: str
+    right: str
+
+
+@dataclass
+class Verdict:
+    lines: list
+    failures: list
+    centre: tuple
+    centroids: dict
+
+
+@dataclass
+class Claim:
+    placement: str
+    rows: list
+    drains: dict
+
+    def fingers(self, letter):
+        return sum(2 * parse_pattern(row).units.count(letter) for row in self.rows)
+
+
+def read_claim(path):
+    try:
+        data = read_toml(path)
+    except CaseError as error:
+        raise CheckError(str(error)) from None
+    claim = data.get("claim")
+    style = data.get("placement")
+    if style not in STYLES:
+        raise CheckError(f"{path}: placement {style!r} is not one of {', '.join(STYLES)}")
+    if not isinstance(claim, dict) or not isinstance(claim.get("rows"), list) or \
+            not isinstance(claim.get("drains"), dict):
+        raise CheckError(f"{path}: no [claim] table with rows and drains")
+    try:
+        letters = {u for row in claim["rows"] for u in parse_pattern(row).units}
+    except PatternError as error:
+        raise CheckError(f"{path}: claim: {error}") from None
+    drains = claim["drains"]
+    if set(drains) != letters or not all(isinstance(n, str) and n for n in drains.values()):
+        raise CheckError(f"{path}: claim: drains {sorted(drains)} do not name the devices "
+                         f"{sorted(letters)} of the rows")
+    if len(set(drains.values())) != len(drains):
+        raise CheckError(f"{path}: claim: two devices share a drain net")
+    return Claim(style, claim["rows"], drains)
+
+
+def read_fingers(path, cell=None):
+    """Every gate finger of a GDS cell, with the nets of the diffusion on its two sides."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path}: GDS file not found")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CheckError(f"{path}: cannot be read as GDS ({str(error).splitlines()[0]})") from None
+    if cell is not None:
+        top = layout.cell(cell)
+        if top is None:
+            raise CheckError(f"{path}: no cell {cell!r}")
+    else:
+        tops = list(layout.top_cells())
+        if len(tops) != 1:
+            raise CheckError(f"{path}: {len(tops)} top cells, name one")
+        top = tops[0]
+
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layers = {name: l2n.make_polygon_layer(layout.layer(*LAYERS[name]), name)
+              for name in CONDUCTORS + ["diff"]}
+    gates = (layers["poly"] & layers["diff"]).merged()
+    strips = layers["diff"] - layers["poly"]
+    l2n.register(strips, "strips")
+    for layer in [strips] + [layers[name] for name in CONDUCTORS]:
+        l2n.connect(layer)
+    l2n.connect(strips, layers["licon"])
+    for lower, upper in STACK:
+        l2n.connect(layers[lower], layers[upper])
+    for metal in ("li1", "met1", "met2"):
+        l2n.connect(layers[metal], l2n.make_text_layer(layout.layer(*LAYERS[f"{metal}.label"]),
+                                                       f"{metal}.label"))
+    l2n.extract_netlist()
+
+    fingers = []
+    for gate in gates.each():
+        box = gate.bbox()
+        middle = (box.bottom + box.top) // 2
+        sides = []
+        for x in (box.left - 1, box.right + 1):
+            net = l2n.probe_net(strips, db.Point(x, middle))
+            if net is None:
+                raise CheckError(f"{path}: finger at ({box.center().x / 1000:g}, "
+                                 f"{box.center().y / 1000:g}) um has no diffusion beside it")
+            sides.append(net.expanded_name())
+        fingers.append(Finger(box.center().x, box.center().y, *sides))
+    if not fingers:
+        raise CheckError(f"{path}: no gate finger (poly over diffusion) in cell {top.name}")
+    return fingers
+
+
+def judge(fingers, claim):
+    """Each device's centroid, and a failure line for each way the layout misses the claim."""
+    owner = {net: letter for letter, net in claim.drains.items()}
+    devices = {letter: [] for letter in sorted(claim.drains)}
+    for finger in fingers:
+        nets = {finger.left, finger.right}
+        if len(nets) == 1:
+            continue
+        drains = sorted(owner[net] for net in nets if net in owner)
+        where = f"finger at ({finger.x / 1000:g}, {finger.y / 1000:g}) um"
+        if len(drains) != 1:
+            raise CheckError(f"{where} on nets {' and '.join(sorted(nets))} belongs to "
+                             f"{'two claimed devices' if drains else 'no claimed device'}")
+        devices[drains[0]].append(finger)
+
+    failures = []
+    for letter, members in devices.items():
+        want = claim.fingers(letter)
+        if not members:
+            raise CheckError(f"device {letter} (drain {claim.drains[letter]}) has no finger in "
+                             "the layout")
+        if len(members) != want:
+            failures.append(f"device {letter} has {len(members)} fingers, and the claim gives "
+                            f"{want}")
+
+    # centroids against the middle of all fingers, dummies included
+    xs = [finger.x for finger in fingers]
+    ys = [finger.y for finger in fingers]
+    centre = ((min(xs) + max(xs)) / 2, (min(ys) + max(ys)) / 2)
+    lines = [f"array centre ({centre[0] / 1000:.4f}, {centre[1] / 1000:.4f}) um, "
+             f"{len(fingers)} fingers, claimed {claim.placement}"]
+    centroids, offsets = {}, {}
+    for letter, members in devices.items():
+        cx = sum(f.x for f in members) / len(members)
+        cy = sum(f.y for f in members) / len(members)
+        centroids[letter] = (cx, cy)
+        # in thousandths of a nm, so that a centroid on a limit is not tipped by float noise
+        offsets[letter] = round(math.hypot(cx - centre[0], cy - centre[1]), 3)
+        lines.append(f"device {letter} (drain {claim.drains[letter]}): {len(members)} fingers, "
+                     f"centroid ({cx / 1000:.4f}, {cy / 1000:.4f}) um, {offsets[letter]:.1f} nm "
+                     "from the array centre")
+
+    if claim.placement.startswith("common_centroid"):
+        worst = max(sorted(offsets), key=lambda letter: offsets[letter])
+        if offsets[worst] > LIMIT_NM:
+            failures.append(f"device {worst} (drain {claim.drains[worst]}) is "
+                            f"{offsets[worst]:.1f} nm from the array centre, over the "
+                            f"{LIMIT_NM} nm limit")
+    else:
+        pitch = 2 * _finger_pitch(fingers)
+        spans = sorted((-round(abs(centroids[a][0] - centroids[b][0]), 3), a, b)
+                       for a in centroids for b in centroids if a < b)
+        span, first, second = -spans[0][0], spans[0][1], spans[0][2]
+        if span > pitch:
+            failures.append(f"devices {first} and {second} (drains {claim.drains[first]} and "
+                            f"{claim.drains[second]}) are {span / 1000:.4f} um apart along the "
+                            f"row, over one unit pitch ({pitch / 1000:.4f} um)")
+    return Verdict(lines, failures, centre, centroids)
+
+
+def _finger_pitch(fingers):
+    rows = {}
+    for finger in fingers:
+        rows.setdefault(finger.y, []).append(finger.x)
+    gaps = [b - a for xs in rows.values() for a, b in zip(sorted(xs), sorted(xs)[1:])]
+    if not gaps:
+        raise CheckError("one finger a row gives no finger pitch")
+    return min(gaps)
+
+
+def check(case, gds, cell=None):
+    return judge(read_fingers(gds, cell), read_claim(case))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m rosca.checks.centroid")
+    parser.add_argument("pairs", nargs="*", help="a case file and its GDS file, repeated")
+    parser.add_argument("--all", action="store_true",
+                        help=f"every case with a claim in {CASES}, against build/gds")
+    args = parser.parse_args(argv)
+
+    pairs = list(zip(args.pairs[::2], args.pairs[1::2]))
+    if len(args.pairs) % 2:
+        parser.error("give each case file with its GDS file")
+    if args.all:
+        if not CASES.is_dir():
+            parser.error(f"--all reads {CASES}, which is not under the current folder")
+        for case in sorted(CASES.glob("*.toml")):
+            if "claim" in read_toml(case):
+                pairs.append((case, Path("build/gds") / f"{case.stem}.gds"))
+    if not pairs:
+        parser.error("name a case file and its GDS file, or give --all")
+
+    status = 0
+    for case, gds in pairs:
+        name = Path(case).stem
+        try:
+            verdict = check(case, gds, name)
+        except CheckError as error:
+            print(f"centroid: ERROR {name}: {error}")
+            status = max(status, 2)
+            continue
+        for line in verdict.lines:
+            print(f"  {name}: {line}")
+        for failure in verdict.failures:
+            print(f"centroid: FAIL {name}: {failure}")
+        if verdict.failures:
+            status = max(status, 1)
+        else:
+            print(f"centroid: PASS {name}")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

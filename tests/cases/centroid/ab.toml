@@ -1,0 +1,5 @@
+placement = "common_centroid"
+
+[claim]
+rows = ["AB"]
+drains = { A = "a", B = "b" }

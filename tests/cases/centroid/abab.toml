@@ -1,0 +1,5 @@
+placement = "interdigitated"
+
+[claim]
+rows = ["ABAB"]
+drains = { A = "a", B = "b" }

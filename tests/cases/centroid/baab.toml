@@ -1,0 +1,5 @@
+placement = "common_centroid"
+
+[claim]
+rows = ["BAAB"]
+drains = { B = "a", A = "b" }

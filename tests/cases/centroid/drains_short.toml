@@ -1,0 +1,5 @@
+placement = "common_centroid"
+
+[claim]
+rows = ["ABBA"]
+drains = { A = "a" }

@@ -1,0 +1,5 @@
+placement = "sideways"
+
+[claim]
+rows = ["ABBA"]
+drains = { A = "a", B = "b" }
