@@ -1,9 +1,10 @@
 PYTHON ?= python3
 VENV := .venv
-PY := $(VENV)/bin/python
+# The work tree's own sources come first, also where signoff runs a fault in a copy.
+PY := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build test clean
+.PHONY: all build centroid test clean
 
 all: build
 
@@ -16,10 +17,15 @@ build: $(VENV)/.installed
 	rm -rf build/gds build/spice build/devices
 	$(PY) -m rosca build --all --out build
 
+centroid: $(VENV)/.installed
+	$(PY) -m rosca.checks.centroid --all
+
 # Every step runs even after a failure, so that one run shows every failing check.
 test: $(VENV)/.installed
 	@status=0; \
 	$(MAKE) --no-print-directory build || status=1; \
+	$(PY) -m rosca.checks.centroid --all > build/centroid.txt || { cat build/centroid.txt; status=1; }; \
+	grep '^centroid:' build/centroid.txt; \
 	$(PY) -m pytest -q || status=1; \
 	$(PY) scripts/sweep_cells.py --check || status=1; \
 	for config in $(CONFIGS); do \

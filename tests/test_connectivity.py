@@ -115,3 +115,25 @@ def test_routed_cases_extract_to_their_nets(root, tmp_path, case, ring, nets, te
         for item in circuit.each_device()
     )
     assert found == sorted((gate, *sorted(pair)) for gate, *pair in terminals)
+
+
+@pytest.mark.parametrize("case, nets, terminals", [
+    ("mirror_n_1to4", ["in", "out", "vss"],
+     [("in", "in", "vss")] * 2 + [("in", "out", "vss")] * 8 + [("vss", "vss", "vss")] * 2),
+    ("mirror_p_1to4", ["in", "out", "vdd"],
+     [("in", "in", "vdd")] * 4 + [("in", "out", "vdd")] * 16 + [("vdd", "vdd", "vdd")] * 4),
+    ("pair_n", ["inp", "inn", "outp", "outn", "tail", "vss"],
+     [("inp", "outp", "tail")] * 8 + [("inn", "outn", "tail")] * 8 + [("vss", "tail", "tail")] * 2),
+])
+def test_matched_cells_extract_to_their_ports(root, tmp_path, case, nets, terminals):
+    path = build_case(root / f"tests/cases/primitives/{case}.toml", tmp_path)["gds"]
+    l2n = _extract(path)
+    circuit = l2n.netlist().circuit_by_name(case)
+
+    assert sorted(net.expanded_name() for net in circuit.each_net()) == sorted(nets)
+    found = sorted(
+        (item.net_for_terminal("G").expanded_name(),
+         *sorted(item.net_for_terminal(name).expanded_name() for name in ("S", "D")))
+        for item in circuit.each_device()
+    )
+    assert found == sorted((gate, *sorted(pair)) for gate, *pair in terminals)
