@@ -126,6 +126,52 @@ rows with a shared gate (`pfet_route_stack`), and a row of eight devices whose d
 the left over a staircase of vias and whose gates cross them at right angles to the bottom
 (`nfet_route_bus`).
 
+### Matched cells
+
+Current mirrors and differential pairs are routed rows whose pattern comes from a device ratio
+and a placement style (rosca/placement.py). Ratios become counts of two-finger units, for
+example `ratio = [1, 4]` with `units = 2` gives the reference 2 units and the output 8.
+
+| Placement | Rows | Example for 2:2 units |
+|---|---|---|
+| `interdigitated` | one row, each device spread evenly | `ABAB` |
+| `common_centroid` | one row that reads the same from both ends | `ABBA` |
+| `common_centroid_2d` | two rows, the second the first read backwards | `AB` over `BA` |
+
+A one-row common centroid needs at most one device with an odd unit count, which takes the
+middle unit, and two rows need every count even. Other ratios are refused with the reason.
+
+| Key | Meaning |
+|---|---|
+| cell | `mirror` or `pair` |
+| device, width, length | as for any array |
+| ratio | mirror only: reference first, then each output, for example `[1, 2, 4]` |
+| units | units of the smallest ratio step |
+| placement | one of the styles above |
+| dummies | dummy fingers at each end of each row (default 1) |
+| claim | the rows that the centroid check holds the layout to, and each device's drain net |
+
+A mirror has its reference `A` on `in` (diode-connected) and outputs `B`, `C` on `out`, or on
+`out1`, `out2` where there are several, with sources and dummies on the rail. Its ports are
+`in`, the outputs and the rail. A pair has `A` on `inp` and `outp`, `B` on `inn` and `outn`, and
+sources on `tail`, with ports `inp`, `inn`, `outp`, `outn`, `tail` and `vss`. The cells that the
+specification names are sized in doc/primitives.md.
+
+### The centroid check
+
+Extraction cannot see a finger swap, so `python -m rosca.checks.centroid CASE GDS` (or
+`rosca-centroid`) reads the GDS file and the case file's claim, never the generator's data. It
+finds every finger as poly over diffusion, names the nets on both its sides from a klayout.db
+connectivity pass, drops fingers with both sides on one net as dummies, and gives each other
+finger to the device whose claimed drain it touches. It prints the array centre (the middle of
+all fingers) and each device's finger centroid. It fails when a common-centroid device lies more
+than 5 nm from the centre, when interdigitated devices lie more than one unit pitch apart along
+the row, or when a device has more or fewer fingers than claimed. It exits 1 on a failure and 2
+when it cannot judge, for example for a missing or garbled GDS file, a cell with no finger, or a
+claimed device that the layout lacks. `make test` runs it on every case with a claim (`--all`),
+and the planted fault tests/faults/swap_units.patch, which draws `BABA` where a case claims
+`ABBA`, must make it fail.
+
 ## The grid router
 
 rosca/router.py keeps its own table of widths, spacings, minimum areas, via sizes and
