@@ -27,22 +27,26 @@ name the part that will carry the check.
        diffusion gap instead. The dummy connection is built in rosca/mos.py, where every dummy
        shares a source strip. LVS keeps the dummies. The netlist lists them, and netgen matches
        them with the extracted dummies after parallel fingers are merged.
-     - The connectivity test in tests/test_connectivity.py, which extracts the written GDS with
-       klayout.db and finds every dummy gate on the ring's net with both sides on the source
-       net, and LVS of the row cases with one and two dummies a side in the primitive sweep.
-       The mirror and pair sweep cases named by the finding are not built yet, because the
-       mirror and pair cells are not built yet.
+     - The connectivity tests in tests/test_connectivity.py, which extract the written GDS with
+       klayout.db and find every dummy gate on the ring's net with both sides on the source
+       net, for rows and for the mirror and pair cells. LVS of every case of the primitive sweep
+       (``signoff run signoff/primitives.toml``), where netgen matches the dummies of rows and
+       pairs (gate on the rail, both sides on the source strip) and drops those of the mirrors,
+       whose four terminals all sit on the rail, as shorted devices in both netlists.
    * - R2. Single-finger interdigitation cannot be drawn
      - In ``ABAB`` with shared strips, the first B finger has source on both sides and no drain.
        The smallest drawable row then misses an interdigitation tolerance of one finger pitch,
        and a planted swap of ``ABBA`` to ``BABA`` cannot be drawn either.
      - Medium
      - Patterns are written in units of two fingers (source, drain, source), interdigitation is
-       held to one unit pitch, and the planted swap exchanges whole units. The row generator in
-       rosca/mos.py already parses and draws two-finger units.
-     - Not built yet. The interdigitation tolerance of one unit pitch in the placement patterns,
-       the centroid check with its tests, and the planted ``ABBA`` to ``BABA`` swap fault in the
-       primitive signoff will cover it.
+       held to one unit pitch, and the planted swap exchanges whole units. rosca/placement.py
+       writes the patterns in two-finger units, and the row generator draws them.
+     - tests/test_placement.py (every common-centroid pattern puts each device at the centre,
+       interdigitated centroids lie within one unit), tests/test_centroid.py (5 nm passes and
+       10 nm fails, one unit pitch passes and 5 nm more fails), the centroid check on every
+       matched case in ``make test``, and the swap_units fault of
+       ``signoff run signoff/primitives.toml``, which draws ``BABA`` for ``ABBA`` and is caught
+       by the centroid check.
    * - R3. The router's pitch ignores via and contact pads
      - With a met1 pitch of 0.28 um, a via1 pad (0.26 um by 0.32 um) lies 0.08 um from a wire on
        the next track against 0.14 um of m1.2. Two via1 cuts on neighbouring tracks are 0.13 um
@@ -248,3 +252,13 @@ same form, with the test that now covers each.
        and gates are the nets that the router wires, so LVS compares real connections.
      - LVS of nfet_route_bus, nfet_route_pair and pfet_route_stack in the primitive sweep, and
        the extraction test of the three cases in tests/test_connectivity.py.
+   * - P6. The first sizes of the pfet mirror and the pair missed
+     - A 1:4 pfet mirror of 4 um by 2 um fingers with a two-unit reference spread 1.20 % over
+       seeds 1 to 30 and 0.91 % over seeds 1 to 130 against a 1 % row. A pair of 2 um by 2 um
+       fingers, four units a side, left 0.2015 V on its common source at ss, 1.62 V and −40 °C
+       against 0.2 V. Both came from schematic runs of 2026-12-25 (doc/primitives.md).
+     - Medium
+     - The pfet mirror has 6 um by 3 um fingers (0.57 % over 130 seeds, 0.238 V of headroom),
+       and the pair 4 um by 2 um fingers (0.242 V).
+     - Not judged yet. The mirror_p and pair_n benches on the extracted netlists, which stand
+       on signoff/pending, will hold the rows.
