@@ -39,7 +39,7 @@ def _segments(inner, width):
     ]
 
 
-def draw_ring(canvas, inner, device, net):
+def draw_ring(canvas, inner, device, net, label=True):
     """Closed tap ring around `inner`: p+ tap for an nfet, n+ tap in an n-well for a pfet.
     Tap, li1 and met1 are each four segments that overlap at the corners."""
     info = DEVICES[device]
@@ -71,6 +71,6 @@ def draw_ring(canvas, inner, device, net):
         well = outer.enlarged(rule("difftap.10"), rule("difftap.10"))
         canvas.rect(info["well"], well.left, well.bottom, well.right, well.top)
 
-    bottom = segments[0][1]
-    canvas.label("met1", net, bottom)
+    if label:
+        canvas.label("met1", net, segments[0][1])
     return Ring(net=net, inner=inner, outer=outer, segments=[box for _, box in segments])

@@ -5,9 +5,10 @@ from rosca import mos
 from rosca.build import build_case
 from rosca.tech import LAYERS
 
-CONDUCTORS = ["nwell", "tap", "poly", "licon", "li1", "mcon", "met1", "via", "met2"]
+CONDUCTORS = ["nwell", "tap", "poly", "licon", "li1", "mcon", "met1", "via", "met2", "via2", "met3"]
 STACK = [("tap", "licon"), ("poly", "licon"), ("licon", "li1"), ("li1", "mcon"),
-         ("mcon", "met1"), ("met1", "via"), ("via", "met2"), ("nwell", "tap")]
+         ("mcon", "met1"), ("met1", "via"), ("via", "met2"), ("met2", "via2"), ("via2", "met3"),
+         ("nwell", "tap")]
 
 
 def _extract(path, cut_gates=False):

@@ -10,4 +10,6 @@ def build_pair(name, device, width, length, units, style, dummies=1):
     rows = placement.rows([1, 1], units, style, dummies)
     nets = {"A": {"drain": "outp", "gate": "inp"}, "B": {"drain": "outn", "gate": "inn"}}
     ports = {"left": ["inp", "outp"], "right": ["inn", "outn"], "bottom": ["tail"]}
-    return build_routed(name, device, width, length, rows, nets, ports, source="tail")
+    array = build_routed(name, device, width, length, rows, nets, ports, source="tail")
+    array.ports = ["inp", "inn", "outp", "outn", "tail", array.ports[-1]]
+    return array

@@ -2,6 +2,8 @@
 
 import re
 
+import klayout.db as db
+
 from rosca import mos
 from rosca.geometry import Canvas, snap_down
 from rosca.guard import contact_line, draw_ring
@@ -34,6 +36,28 @@ def _tracks(required, low, high, pitch):
         tracks.insert(0, step)
         step -= pitch
     return tracks
+
+
+def _source_bus(canvas, row, y, width, middle, tap):
+    """A met3 bus over the row, joined to every source strip by columns of via1 and via2
+    along the strip and fed through one more via2 at `tap`, right of the row. Routed met1
+    and met2 alone leave the sources of a mirror a few hundred ohms apart, which skews its
+    copy by 0.2 %, and a feed on one strip favours that strip's fingers."""
+    cut = rule("via2.1a") // 2
+    across = cut + rule("via2.4")
+    along = cut + rule("via2.5")
+    sources = [center for center, role in row.strips if role == "s"]
+    for center in sources:
+        strip = db.Box(center - cut, y, center + cut, y + width)
+        vias = canvas.cuts("via", strip, rule("via.1a"), rule("via.2"), 0, 0)
+        tops = canvas.cuts("via2", strip, rule("via2.1a"), rule("via2.2"), 0, rule("m3.4"))
+        low = min(min(v.bottom for v in vias) - rule("m2.5"), tops[0].bottom - rule("via2.5"))
+        high = max(max(v.top for v in vias) + rule("m2.5"), tops[-1].top + rule("via2.5"))
+        canvas.rect("met2", center - across, low, center + across, high)
+    canvas.rect("met2", tap - across, middle - along, tap + across, middle + along)
+    canvas.rect("via2", tap - cut, middle - cut, tap + cut, middle + cut)
+    reach = cut + rule("m3.4")
+    canvas.rect("met3", sources[0] - reach, y, tap + reach, y + width)
 
 
 def check_nets(letters, nets, ports, bulk, source):
@@ -82,7 +106,7 @@ def build_routed(name, device, width, length, rows, nets, ports, source="s"):
     letters = sorted({u for p in patterns for u in p.units})
     order = check_nets(letters, nets, ports, bulk, source)
 
-    # rows
+    # rows, each with its source bus fed two tracks right of its last strip
     pitch = max(Grid.pitches(LAYERS).values())
     levels = mos.row_levels(width, "top")
     floor = min(levels.column_bottom, -rule("poly.8"))
@@ -94,12 +118,14 @@ def build_routed(name, device, width, length, rows, nets, ports, source="s"):
         y = index * row_pitch
         row = mos.draw_devices(canvas, y, pattern, device, width, length, "top")
         middle = y + snap_down(width // 2)
-        for center, _ in row.strips:
+        for center, role in row.strips:
             half = mos.COLUMN_WIDTH // 2
             canvas.rect("met1", center - half, y + levels.column_bottom,
                         center + half, y + levels.column_top)
-            cut = rule("via.1a") // 2
-            canvas.rect("via", center - cut, middle - cut, center + cut, middle + cut)
+            if role != "s":
+                cut = rule("via.1a") // 2
+                canvas.rect("via", center - cut, middle - cut, center + cut, middle + cut)
+        _source_bus(canvas, row, y, width, middle, row.strips[-1][0] + 2 * pitch)
         placed.append((row, middle, y + (levels.bar_bottom + levels.bar_top) // 2))
 
     # tracks
@@ -110,14 +136,16 @@ def build_routed(name, device, width, length, rows, nets, ports, source="s"):
     required_y = sorted(y for _, middle, bar in placed for y in (middle, bar))
     ys = _tracks(required_y, floor - below * pitch, required_y[-1] + above * pitch, pitch)
     columns = [center for center, _ in placed[0][0].strips]
-    xs = _tracks(columns, columns[0] - beside * pitch, columns[-1] + 2 * pitch, pitch)
+    xs = _tracks(columns, columns[0] - beside * pitch, columns[-1] + 3 * pitch, pitch)
     grid = Grid(xs, ys, LAYERS)
 
     # pins of the devices and the ports
     pins = {net: [] for net in order}
     for row, middle, bar in placed:
         for center, role in row.strips:
-            pins[source if role == "s" else nets[role]["drain"]].append(Pin("met2", center, middle))
+            if role != "s":
+                pins[nets[role]["drain"]].append(Pin("met2", center, middle))
+        pins[source].append(Pin("met2", row.strips[-1][0] + 2 * pitch, middle))
         for run in row.runs:
             pins[nets[run.letter]["gate"]].append(Pin("met1", run.drains[0], bar))
     port_pins = {}
@@ -152,7 +180,7 @@ def build_routed(name, device, width, length, rows, nets, ports, source="s"):
             f"contacts, and {info['latchup']} allows less than "
             f"{rule(info['latchup']) / 1000:g} um, so stack fewer rows"
         )
-    ring = draw_ring(canvas, inner, device, bulk)
+    ring = draw_ring(canvas, inner, device, bulk, label=source != bulk)
     for row, _, _ in placed:
         for side, bar in row.dummy_bars:
             if side == "left":
@@ -160,7 +188,9 @@ def build_routed(name, device, width, length, rows, nets, ports, source="s"):
             else:
                 canvas.rect("li1", bar.left, bar.bottom, inner.right, bar.top)
 
-    # port labels on the routed pads, and the rail's port tied to the ring
+    # Port labels on the routed pads. A source on the rail is strapped into the ring and
+    # labelled where the strap meets it, so that no source current flows along the ring and
+    # shifts the bulk of one finger against another.
     pads = {}
     for route in routes:
         pads.update(route.pads)
@@ -168,10 +198,12 @@ def build_routed(name, device, width, length, rows, nets, ports, source="s"):
         pad = pads[grid.node(net, pin)]
         if net != bulk:
             canvas.label(pin.layer, net, pad)
-        elif pin.x == xs[0]:
-            canvas.rect("met1", ring.outer.left, pad.bottom, pad.left, pad.top)
+            continue
+        if pin.x == xs[0]:
+            strap = canvas.rect("met1", ring.outer.left, pad.bottom, pad.left, pad.top)
         else:
-            canvas.rect("met1", pad.right, pad.bottom, ring.outer.right, pad.top)
+            strap = canvas.rect("met1", pad.right, pad.bottom, ring.outer.right, pad.top)
+        canvas.label("met1", net, strap)
 
     # devices
     devices = []

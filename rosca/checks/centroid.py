@@ -15,9 +15,10 @@ from rosca.placement import STYLES
 from rosca.tech import LAYERS
 
 LIMIT_NM = 5
-CONDUCTORS = ["nwell", "tap", "poly", "licon", "li1", "mcon", "met1", "via", "met2"]
+CONDUCTORS = ["nwell", "tap", "poly", "licon", "li1", "mcon", "met1", "via", "met2", "via2", "met3"]
 STACK = [("tap", "licon"), ("poly", "licon"), ("licon", "li1"), ("li1", "mcon"),
-         ("mcon", "met1"), ("met1", "via"), ("via", "met2"), ("nwell", "tap")]
+         ("mcon", "met1"), ("met1", "via"), ("via", "met2"), ("met2", "via2"), ("via2", "met3"),
+         ("nwell", "tap")]
 CASES = Path("tests/cases/primitives")
 
 
