@@ -148,8 +148,11 @@ name the part that will carry the check.
      - High
      - The pair's drains sit at vdd − vload, and each MiM row gives the reason that the bank has
        no supply.
-     - Not built yet. The first primitives run that judges the mirror, pair and MiM rows will
-       cover it, once their benches exist.
+     - The mirror and pair benches (benches/primitives/) feed the cells from {vdd}, the pair's
+       drains at vdd − vload, and ``signoff run signoff/primitives.toml`` of 2026-12-25 at
+       commit 8b0cda4 judged all nine of their rows at every corner. The MiM rows carry their
+       reason in the limits file, and the bank is not built yet, so they stand on
+       signoff/pending.
    * - R15. Multi-finger instances break the models, nominal as well as mismatch
      - At tt, an nfet_01v8 with w = 4, l = 1 and nf = 4 stops ngspice on a BSIM check of Dsub,
        and the pfet of the same size solves to a drain at −6198 V. Our netlists were written
@@ -170,15 +173,20 @@ name the part that will carry the check.
      - High
      - Headroom rows at every corner (0.2 V across the mirror's reference source and 0.2 V on
        the pair's common source), with vcm = 1.0 V.
-     - Not built yet. The headroom rows of the mirror and pair benches will cover it.
+     - The rows mirror_n_headroom, mirror_p_headroom and pair_tail, judged at every corner in
+       the same run: worst 0.676 V, 0.236 V (ss, 1.62 V, −40 °C) and 0.241 V (the same
+       corner).
    * - R17. The copy-error and offset rows cannot fail with capacitance-only extraction
      - With no wire resistance, identical fingers give exactly zero, so a resistive source strap
        that costs several percent would pass a row of ±0.2 %.
      - Medium
      - The mirrors and the pair are extracted with wire resistance (parasitics = "rc"). The MiM
        bank keeps capacitance only.
-     - Not built yet. A mirror whose source strap is drawn narrow in a patched copy must miss
-       the copy row, in a run outside CI whose result goes into doc/primitives.md.
+     - The three cells are extracted with "rc" in signoff/primitives.toml. With
+       tests/faults/narrow_source_strap.patch in a scratch clone, which joins the sources by
+       0.26 um routed wires alone, mirror_p_copy missed at all five corners (0.209 % to
+       0.282 %), and the same layout extracted with capacitance only printed 1.3e-10 %
+       (doc/primitives.md, runs of 2026-12-25).
 
 Findings of the primitive sweep
 -------------------------------
@@ -260,5 +268,16 @@ same form, with the test that now covers each.
      - Medium
      - The pfet mirror has 6 um by 3 um fingers (0.57 % over 130 seeds, 0.238 V of headroom),
        and the pair 4 um by 2 um fingers (0.242 V).
-     - Not judged yet. The mirror_p and pair_n benches on the extracted netlists, which stand
-       on signoff/pending, will hold the rows.
+     - The rows mirror_p_mismatch (0.603 % over signoff's 30 samples) and pair_tail (0.241 V)
+       in ``signoff run signoff/primitives.toml`` of 2026-12-25 at commit 8b0cda4.
+   * - P7. Source wiring skewed the matched cells
+     - On extracted netlists with wire resistance, sources joined by routed met1 and met2 of
+       0.26 um gave the pfet mirror a copy error of 0.246 % against ±0.2 %. A met3 bus fed from
+       one of its strips gave the pair an offset of −0.065 mV, and the mirror's rail label at
+       the bottom of the guard ring sent the source current along the ring.
+     - High
+     - A met3 source bus over every row, joined to each source strip by columns of via1 and
+       via2 and fed through its own via2 beside the row, and the rail labelled where its strap
+       meets the ring (doc/primitives.md).
+     - The copy and offset rows in ``signoff run signoff/primitives.toml`` (mirrors at most
+       0.138 %, the pair −0.017 mV), and the narrow strap run of R17.

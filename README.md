@@ -107,10 +107,11 @@ The builder refuses a case that it cannot draw cleanly, and writes no file for i
 
 A row can hold several devices, for example `dABd`, when the case names each device's nets and
 places every port on a side of the array. Neighbouring units share their source strip, so all
-devices have a common source `s`. Every strip gets a met1 column and a via1 on the row's centre
-line, every run of units of one device gets a contacted gate bar with a met1 bus, and the grid
-router wires strips and bars to the ports on met1 and met2. A drain and a gate may share a net,
-as in a diode.
+devices have a common source `s`. Every strip gets a met1 column, every drain strip a via1 on
+the row's centre line, and every run of units of one device a contacted gate bar with a met1
+bus. The source strips are joined under a met3 bus by columns of via1 and via2, and the bus is
+fed through one more via2 two tracks right of the row. The grid router wires drains, gate bars
+and that feed to the ports on met1 and met2. A drain and a gate may share a net, as in a diode.
 
 | Key | Meaning |
 |---|---|
@@ -152,10 +153,23 @@ middle unit, and two rows need every count even. Other ratios are refused with t
 | claim | the rows that the centroid check holds the layout to, and each device's drain net |
 
 A mirror has its reference `A` on `in` (diode-connected) and outputs `B`, `C` on `out`, or on
-`out1`, `out2` where there are several, with sources and dummies on the rail. Its ports are
-`in`, the outputs and the rail. A pair has `A` on `inp` and `outp`, `B` on `inn` and `outn`, and
-sources on `tail`, with ports `inp`, `inn`, `outp`, `outn`, `tail` and `vss`. The cells that the
-specification names are sized in doc/primitives.md.
+`out1`, `out2` where there are several, with sources and dummies on the rail. Its subcircuit
+ports are `in`, the outputs and the rail, in that order. The rail's port is strapped into the
+guard ring and labelled there, so that no source current flows along the ring. A pair has `A`
+on `inp` and `outp`, `B` on `inn` and `outn`, and sources on `tail`, with ports `inp`, `inn`,
+`outp`, `outn`, `tail` and `vss`.
+
+The cells that the specification names are judged by the benches in benches/primitives/ on
+their netlists extracted with wire resistance. Each deck takes iref, itail, vcm and vload from
+the corner's parameters.
+
+| Bench | Cell | Prints |
+|---|---|---|
+| mirror_n, mirror_p | mirror_n_1to4, mirror_p_1to4 | `copy_error_pct`, Iout/(4·iref) − 1 with the output held at v(in), and `headroom_v`, the voltage left across the reference source |
+| pair_n | pair_n | `offset_mv`, the differential input that nulls the drain current difference, and `tail_v` |
+
+`signoff sim signoff/primitives.toml mirror_n` prints one bench's figures while designing. The
+sizes, the signed-off figures and the runs that check the benches are in doc/primitives.md.
 
 ### The centroid check
 

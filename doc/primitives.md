@@ -2,31 +2,83 @@
 
 The specification holds three matched cells to figures of their own: the 1:4 mirrors
 mirror_n_1to4 and mirror_p_1to4, and the nfet pair pair_n. Each is routed from a placement
-pattern (see the README) inside its guard ring. This note gives the sizes and the runs that
-chose them. The signed-off figures come from the benches on the extracted netlists, which are
-not written yet, so every row of these cells stands on signoff/pending.
+pattern (see the README) inside its guard ring, and each is judged on its netlist extracted with
+wire resistance, because with capacitance alone identical fingers give a copy error and an
+offset of exactly zero.
 
 ## Sizes
 
-| Cell | Device | Finger W / L | Units | Pattern |
-|---|---|---|---|---|
-| mirror_n_1to4 | nfet_01v8 | 2 um / 3 um | 1 : 4 | `dBBABBd` |
-| mirror_p_1to4 | pfet_01v8 | 6 um / 3 um | 2 : 8 | `dBBABBd` over `dBBABBd` |
-| pair_n | nfet_01v8 | 4 um / 2 um | 4 : 4 | `dABBAABBAd` |
+| Cell | Device | Finger W / L | Units | Pattern | Ports |
+|---|---|---|---|---|---|
+| mirror_n_1to4 | nfet_01v8 | 2 um / 3 um | 1 : 4 | `dBBABBd` | in, out, vss |
+| mirror_p_1to4 | pfet_01v8 | 6 um / 3 um | 2 : 8 | `dBBABBd` over `dBBABBd` | in, out, vdd |
+| pair_n | nfet_01v8 | 4 um / 2 um | 4 : 4 | `dABBAABBAd` | inp, inn, outp, outn, tail, vss |
 
 Length is the lever for the mismatch spread and width for the headroom. The pfet mirror is the
 tight one. Its reference must leave 0.2 V at ss, 1.62 V and −40 °C, which wants wide fingers,
 and a long gate keeps the copy spread down.
 
+## Figures
+
+These come from `signoff run signoff/primitives.toml` of 2026-12-25 at commit 8b0cda4, on the
+extracted netlists, with the spreads over signoff's 30 fixed-seed samples at tt. Every row was
+met.
+
+| Figure | tt 1.8 V 27 °C | ss 1.62 V 125 °C | ff 1.98 V −40 °C | ss 1.62 V −40 °C | ff 1.62 V 125 °C | Spread | Limit |
+|---|---|---|---|---|---|---|---|
+| mirror_n copy error (%) | 0.0845 | 0.0667 | 0.1040 | 0.1006 | 0.0693 | 0.641 | ±0.2, spread 1 |
+| mirror_n headroom (V) | 0.884 | 0.676 | 1.087 | 0.684 | 0.724 | | ≥ 0.2 |
+| mirror_p copy error (%) | 0.1200 | 0.1024 | 0.1383 | 0.1364 | 0.1038 | 0.603 | ±0.2, spread 1 |
+| mirror_p headroom (V) | 0.503 | 0.430 | 0.620 | 0.236 | 0.455 | | ≥ 0.2 |
+| pair_n offset (mV) | −0.0168 | −0.0168 | −0.0168 | −0.0168 | −0.0168 | 0.700 | ±0.1, spread 2 |
+| pair_n tail voltage (V) | 0.288 | 0.316 | 0.270 | 0.241 | 0.345 | | ≥ 0.2 |
+
+## Source wiring
+
+The copy error of a mirror on its extracted netlist comes almost wholly from resistance in the
+source wiring, and the layout was drawn to keep it small. The probes below replaced chosen
+resistors of an extracted netlist by 0.1 mΩ and reran the bench in plain ngspice at tt.
+
+1. With the sources joined only by routed met1 and met2 of 0.26 um, the pfet mirror printed
+   +0.215 %, +0.055 % with the vdd resistors shorted and 0.0001 % with all of them shorted.
+   Every row of sources therefore sits under a met3 bus, joined to each source strip by columns
+   of via1 and via2.
+2. A bus fed from the middle source strip gave the two pair fingers on that strip a path to the
+   tail port that skipped the bus, and an offset of −0.065 mV. The bus is now fed through its
+   own via2 two tracks right of the row, which took the offset to −0.024 mV, and the via
+   columns took it to −0.017 mV.
+3. The rail's label sat on the bottom of the guard ring, so the mirror's source current ran
+   along the ring to it and shifted each finger's bulk by its own amount. The rail is now
+   labelled where its strap meets the ring.
+
+What remains, about +0.1 %, comes from the source strips themselves. Magic gives each strip
+about 34 Ω common to the two fingers that share it. A strip next to a dummy carries one
+finger's current, where an inner strip carries two, so the outermost output fingers sit a little
+lower and conduct a little more. No common-centroid pattern of 1:4 gives both devices the same
+share of such fingers, and the rows hold with 30 % of their limit to spare, so this is left.
+
+## Runs that check the benches
+
+Each was run once on 2026-12-25 at commit 8b0cda4.
+
+| Check | How | Result |
+|---|---|---|
+| copy row can fail | tests/faults/narrow_source_strap.patch in a scratch clone, which leaves out the met3 bus, then `signoff sim signoff/primitives.toml mirror_p` | missed at all five corners, 0.209 % to 0.282 %; mirror_n met at 0.126 % to 0.197 %; mirror_p extracted with capacitance only printed 1.3e-10 % |
+| offset against a second method | `scripts/crosscheck_primitives.py offset` on the pair's extracted netlist from signoff, tt with mismatch, seed 7 | −0.58316 mV from the bench and from a 1 uV sweep for the null, a ratio of 1.0000 |
+| spread against single fingers | `scripts/crosscheck_primitives.py spread --compare 0.641107`: 200 independent 2 um by 3 um fingers at the mirror's gate voltage, seed 7 | 0.791 % a finger, so 0.625 % for two reference and eight output fingers, against 0.641 % from signoff, a ratio of 1.025 |
+| sense and factor | tests/test_benches.py, the mirror bench on outputs of five and of three units | +25 % and −25 % |
+| headroom and tail | tests/test_benches.py, the benches against a plain .op of the same netlist | agree to 1 uV |
+
 ## Sizing runs
 
-The runs were made on 2026-12-25 with ngspice 45 on the schematic netlists that the generators
-write (one line a finger), with the kit's combined library, in decks written for the purpose and
-not kept. The mirror deck fed iref = 20 uA into `in` and held `out` at v(in) with an ideal source.
-The pair deck held both inputs at 1.0 V and both drains at vdd − 0.4 V on a 40 uA tail, and took
-the offset from the drain current difference over the differential transconductance of a second
-operating point at ±0.5 mV. Headroom ran at the five corners of the specification, and the spread
-over fixed seeds 1 to 130 (`set rndseed`) at tt with the kit's mismatch section.
+The sizes were chosen on 2026-12-25 with ngspice 45 on the schematic netlists that the
+generators write (one line a finger), with the kit's combined library, in decks written for the
+purpose and not kept. The mirror deck fed iref = 20 uA into `in` and held `out` at v(in) with an
+ideal source. The pair deck held both inputs at 1.0 V and both drains at vdd − 0.4 V on a 40 uA
+tail, and took the offset from the drain current difference over the differential
+transconductance of a second operating point at ±0.5 mV. Headroom ran at the five corners of the
+specification, and the spread over fixed seeds 1 to 130 (`set rndseed`) at tt with the kit's
+mismatch section.
 
 | Cell | Worst headroom | At | Spread, seeds 1 to 30 | Spread, seeds 1 to 130 |
 |---|---|---|---|---|
@@ -34,12 +86,7 @@ over fixed seeds 1 to 130 (`set rndseed`) at tt with the kit's mismatch section.
 | mirror_p_1to4 | 0.238 V | ss, 1.62 V, −40 °C | 0.45 % | 0.57 % |
 | pair_n | 0.242 V | ss, 1.62 V, −40 °C | 0.69 mV | 0.60 mV |
 
-The limits are 0.2 V of headroom (tail voltage for the pair), a 1 % spread for the mirrors and
-2 mV for the pair. Two first sizes missed. A pfet mirror of 4 um by 2 um fingers with a reference
-of two units left 0.251 V but spread 1.20 % over seeds 1 to 30 and 0.91 % over 1 to 130, too
-close to the row. A pair of 2 um by 2 um fingers left only 0.2015 V at ss, 1.62 V and −40 °C.
-
-Note that 30 samples give a spread to about ±13 %, so the sizes keep a margin for the row's own
-30 samples. The copy error and offset without mismatch printed 0 to within 1e-9 % and 1e-9 mV on
-these schematic netlists, as identical fingers must. They can only be judged on the extracted
-netlists with wire resistance.
+Two first sizes missed. A pfet mirror of 4 um by 2 um fingers with a reference of two units left
+0.251 V but spread 1.20 % over seeds 1 to 30 and 0.91 % over 1 to 130, too close to the row. A
+pair of 2 um by 2 um fingers left only 0.2015 V at ss, 1.62 V and −40 °C. Note that 30 samples
+give a spread to about ±13 %, so the sizes keep a margin for the row's own 30 samples.
