@@ -8,7 +8,7 @@ import tempfile
 import tomllib
 from pathlib import Path
 
-from rosca import mos, netlist, placement
+from rosca import mim, mos, netlist, placement
 from rosca.cells import routed
 from rosca.cells.mirror import build_mirror
 from rosca.cells.pair import build_pair
@@ -21,6 +21,7 @@ MATCHED_KEYS = {
     "mirror": {"cell", "device", "width", "length", "ratio", "units", "placement", "dummies",
                "claim"},
     "pair": {"cell", "device", "width", "length", "units", "placement", "dummies", "claim"},
+    "mim": {"cell", "width", "rows", "nets", "ports", "claim", "placement"},
 }
 
 
@@ -64,6 +65,8 @@ def load_case(path):
     unknown = sorted(set(data) - keys)
     if unknown:
         fail(unknown[0], "unknown parameter")
+    if kind == "mim":
+        return _mim_case(path, data, fail)
     for key in ("device", "width", "length"):
         if key not in data:
             fail(key, "missing")
@@ -99,6 +102,25 @@ def load_case(path):
     else:
         case.update(_matched_keys(data, kind, fail))
     return case
+
+
+def _mim_case(path, data, fail):
+    for key in ("width", "rows", "nets", "ports"):
+        if key not in data:
+            fail(key, "missing")
+    value = data["width"]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        fail("width", f"{value!r} is not a number of microns")
+    try:
+        side = to_nm(value)
+        mim.check_side(side)
+    except (GeometryError, mim.MimError) as error:
+        fail("width", str(error))
+    if not isinstance(data["nets"], dict) or not isinstance(data["ports"], dict):
+        fail("nets", "expected tables of nets and of ports")
+    return {"name": path.stem, "source": path.as_posix(), "kind": "mim", "width": side,
+            "rows": data["rows"], "nets": data["nets"], "ports": data["ports"],
+            "pattern_key": "rows"}
 
 
 def _array_keys(data, fail):
@@ -190,7 +212,10 @@ def build_case(path, out="build"):
 def _build(path, out):
     case = load_case(path)
     try:
-        if case["kind"] == "mirror":
+        if case["kind"] == "mim":
+            array = mim.build_mim(case["name"], case["width"], case["rows"], case["nets"],
+                                  case["ports"])
+        elif case["kind"] == "mirror":
             array = build_mirror(case["name"], case["device"], case["width"], case["length"],
                                  case["ratio"], case["units"], case["placement"], case["dummies"])
         elif case["kind"] == "pair":
@@ -202,7 +227,7 @@ def _build(path, out):
         else:
             array = routed.build_routed(case["name"], case["device"], case["width"],
                                         case["length"], case["rows"], case["nets"], case["ports"])
-    except (mos.PatternError, placement.PlacementError) as error:
+    except (mos.PatternError, placement.PlacementError, mim.MimError) as error:
         raise CaseError(f"{case['source']}: {case['pattern_key']}: {error}") from None
     except routed.NetError as error:
         raise CaseError(f"{case['source']}: {error.parameter}: {error}") from None

@@ -108,6 +108,7 @@ class Device:
     source: str
     bulk: str
     dummy: bool = False
+    kind: str = "mos"
 
     @property
     def width(self):

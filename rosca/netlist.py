@@ -30,7 +30,7 @@ def instances(devices):
     lines = []
     for device in devices:
         for _ in range(device.fingers):
-            prefix = "XD" if device.dummy else "XM"
+            prefix = "XD" if device.dummy else ("XC" if device.kind == "cap" else "XM")
             lines.append((f"{prefix}{len(lines) + 1}", device))
     return lines
 

@@ -236,6 +236,11 @@ class Router:
             for box in (shape.bbox() for shape in cuts.each()):
                 self._block_cuts(position, box.enlarged(via.spacing, via.spacing))
 
+    def reserve(self, layer, box, net=BLOCKED):
+        """Keep the nodes and wires of `layer` that overlap `box` for `net` alone, or for no
+        net at all."""
+        self._block(self.grid.layers.index(layer), box, net)
+
     def _span(self, values, low, high, reach):
         return range(bisect_right(values, low - reach), bisect_left(values, high + reach))
 

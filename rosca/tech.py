@@ -119,6 +119,13 @@ RULES = {
     "m4.2": 300,
     "m4.3": 65,          # met4 enclosure of via3
     "m4.4a": 240000,
+    # MiM capacitor
+    "capm.1": 1000,      # capm width
+    "capm.2a": 840,      # capm spacing
+    "capm.2b": 1200,     # bottom plate to bottom plate and to other met3
+    "capm.3": 140,       # met3 enclosure of capm
+    "capm.4": 140,       # capm enclosure of via3
+    "capm.5": 140,       # capm spacing to via3
     # latch-up, measured by Magic to the centre of the nearest tap licon
     "LU.2": 15000,       # n+ diffusion to p+ tap, under
     "LU.3": 15000,       # p+ diffusion to n+ tap, under

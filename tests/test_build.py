@@ -45,6 +45,11 @@ BAD = {
     "route_gate_both.toml": ("gate_contacts", "routed rows are contacted on the top only"),
     "route_nets_garbled.toml": ("nets", "expected a table of devices"),
     "route_ports_garbled.toml": ("ports", "expected a table of sides"),
+    "mim_side_off_track.toml": ("width", "unit side 4.5 um does not put the bottom plate's via3"),
+    "mim_nets_missing.toml": ("nets", "nets name ['A'], and the rows hold ['A', 'B']"),
+    "mim_net_on_bottom.toml": ("nets", "'bot' is not a net name other than bot"),
+    "mim_rows_unequal.toml": ("rows", "differ in length"),
+    "mim_port_missing.toml": ("ports", "each net needs exactly one port"),
 }
 
 

@@ -21,7 +21,7 @@ class NetError(ValueError):
         self.parameter = parameter
 
 
-def _tracks(required, low, high, pitch):
+def tracks(required, low, high, pitch):
     """Required tracks, and fill tracks a pitch apart out to `low` and `high`."""
     tracks = []
     for index, track in enumerate(required):
@@ -60,6 +60,37 @@ def _source_bus(canvas, row, y, width, middle, tap):
     canvas.rect("met3", sources[0] - reach, y, tap + reach, y + width)
 
 
+def place_ports(sides, xs, ys, across, upward):
+    """Port pins at the outermost tracks: on the horizontal layer `across` at the left and
+    right, counted up from the second track, and on the vertical layer `upward` at the bottom
+    and top, counted from the second track on the left."""
+    pins = {}
+    for side in SIDES:
+        for index, net in enumerate(sides.get(side, [])):
+            position = index + 1
+            if side in ("left", "right"):
+                if position >= len(ys):
+                    raise NetError("ports", f"too many on the {side} side")
+                pins[net] = Pin(across, xs[0] if side == "left" else xs[-1], ys[position])
+            else:
+                if position >= len(xs):
+                    raise NetError("ports", f"too many on the {side} side")
+                pins[net] = Pin(upward, xs[position], ys[0] if side == "bottom" else ys[-1])
+    return pins
+
+
+def check_sides(ports, names):
+    """Every net has exactly one port, on a known side; the nets in port order."""
+    unknown = sorted(set(ports) - set(SIDES))
+    if unknown:
+        raise NetError("ports", f"unknown side {unknown[0]!r}")
+    listed = [name for side in SIDES for name in ports.get(side, [])]
+    if sorted(listed) != sorted(names):
+        raise NetError("ports", f"ports list {sorted(listed)}, and the nets are {sorted(names)}: "
+                               "each net needs exactly one port")
+    return listed
+
+
 def check_nets(letters, nets, ports, bulk, source):
     """Every device names its drain and gate nets, and every net has exactly one port."""
     missing = [letter for letter in letters if letter not in nets]
@@ -78,13 +109,7 @@ def check_nets(letters, nets, ports, bulk, source):
                 raise NetError("nets", f"device {letter}: {terminal} net {name!r} is not a net "
                                        f"name other than {bulk} and the source {source}")
             names.add(name)
-    listed = [name for side in SIDES for name in ports.get(side, [])]
-    unknown = sorted(set(ports) - set(SIDES))
-    if unknown:
-        raise NetError("ports", f"unknown side {unknown[0]!r}")
-    if sorted(listed) != sorted(names):
-        raise NetError("ports", f"ports list {sorted(listed)}, and the nets are {sorted(names)}: "
-                               "each net needs exactly one port")
+    listed = check_sides(ports, names)
     if source == bulk and source not in ports.get("left", []) + ports.get("right", []):
         raise NetError("ports", f"the source on the ring's rail {bulk} needs its port on the "
                                 "left or the right, where it is tied to the ring")
@@ -134,9 +159,9 @@ def build_routed(name, device, width, length, rows, nets, ports, source="s"):
     above = len(order) + 1
     beside = max(len(sides["bottom"]), len(sides["top"])) + 2
     required_y = sorted(y for _, middle, bar in placed for y in (middle, bar))
-    ys = _tracks(required_y, floor - below * pitch, required_y[-1] + above * pitch, pitch)
+    ys = tracks(required_y, floor - below * pitch, required_y[-1] + above * pitch, pitch)
     columns = [center for center, _ in placed[0][0].strips]
-    xs = _tracks(columns, columns[0] - beside * pitch, columns[-1] + 3 * pitch, pitch)
+    xs = tracks(columns, columns[0] - beside * pitch, columns[-1] + 3 * pitch, pitch)
     grid = Grid(xs, ys, LAYERS)
 
     # pins of the devices and the ports
@@ -148,20 +173,9 @@ def build_routed(name, device, width, length, rows, nets, ports, source="s"):
         pins[source].append(Pin("met2", row.strips[-1][0] + 2 * pitch, middle))
         for run in row.runs:
             pins[nets[run.letter]["gate"]].append(Pin("met1", run.drains[0], bar))
-    port_pins = {}
-    for side in SIDES:
-        for index, net in enumerate(sides[side]):
-            position = index + 1
-            if side in ("left", "right"):
-                if position >= len(ys):
-                    raise NetError("ports", f"too many on the {side} side")
-                pin = Pin("met1", xs[0] if side == "left" else xs[-1], ys[position])
-            else:
-                if position >= len(xs):
-                    raise NetError("ports", f"too many on the {side} side")
-                pin = Pin("met2", xs[position], ys[0] if side == "bottom" else ys[-1])
-            port_pins[net] = pin
-            pins[net].append(pin)
+    port_pins = place_ports(sides, xs, ys, "met1", "met2")
+    for net, pin in port_pins.items():
+        pins[net].append(pin)
 
     # routing, all nets or none
     router = Router(grid)

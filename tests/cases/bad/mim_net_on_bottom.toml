@@ -1,0 +1,9 @@
+cell = "mim"
+width = 4.56
+rows = ["A"]
+
+[nets]
+A = "bot"
+
+[ports]
+right = ["bot"]

@@ -1,0 +1,9 @@
+cell = "mim"
+width = 4.56
+rows = ["A"]
+
+[nets]
+A = "top"
+
+[ports]
+left = ["top"]
