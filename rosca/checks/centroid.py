@@ -3,6 +3,7 @@ its case file claims."""
 
 import argparse
 import math
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -47,9 +48,10 @@ class Claim:
     placement: str
     rows: list
     drains: dict
+    per_unit: int = 2
 
     def fingers(self, letter):
-        return sum(2 * parse_pattern(row).units.count(letter) for row in self.rows)
+        return sum(self.per_unit * row.count(letter) for row in self.rows)
 
 
 def read_claim(path):
@@ -64,8 +66,12 @@ def read_claim(path):
     if not isinstance(claim, dict) or not isinstance(claim.get("rows"), list) or \
             not isinstance(claim.get("drains"), dict):
         raise CheckError(f"{path}: no [claim] table with rows and drains")
+    capacitors = data.get("cell") == "mim"
     try:
-        letters = {u for row in claim["rows"] for u in parse_pattern(row).units}
+        if capacitors:
+            letters = {u for row in claim["rows"] for u in _mim_units(row)}
+        else:
+            letters = {u for row in claim["rows"] for u in parse_pattern(row).units}
     except PatternError as error:
         raise CheckError(f"{path}: claim: {error}") from None
     drains = claim["drains"]
@@ -74,7 +80,13 @@ def read_claim(path):
                          f"{sorted(letters)} of the rows")
     if len(set(drains.values())) != len(drains):
         raise CheckError(f"{path}: claim: two devices share a drain net")
-    return Claim(style, claim["rows"], drains)
+    return Claim(style, claim["rows"], drains, 1 if capacitors else 2)
+
+
+def _mim_units(row):
+    if not isinstance(row, str) or not re.fullmatch(r"[A-Zd]+", row):
+        raise PatternError(f"row {row!r} is not capital letters and d")
+    return row.replace("d", "")
 
 
 def read_fingers(path, cell=None):
@@ -113,6 +125,8 @@ def read_fingers(path, cell=None):
                                                        f"{metal}.label"))
     l2n.extract_netlist()
 
+    if gates.is_empty():
+        return _read_units(path, layout, top)
     fingers = []
     for gate in gates.each():
         box = gate.bbox()
@@ -128,6 +142,45 @@ def read_fingers(path, cell=None):
     if not fingers:
         raise CheckError(f"{path}: no gate finger (poly over diffusion) in cell {top.name}")
     return fingers
+
+
+def _read_units(path, layout, top):
+    """Every MiM unit (capm) of a cell, with the nets of its top plate and its bottom plate."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layer = {name: l2n.make_polygon_layer(layout.layer(*LAYERS[name]), name)
+             for name in ("met1", "via", "met2", "via2", "met3", "via3", "met4", "capm")}
+    # via3 over capm contacts the top plate, elsewhere met3
+    on_top = layer["via3"] & layer["capm"]
+    off_top = layer["via3"] - layer["capm"]
+    l2n.register(on_top, "via3_on_capm")
+    l2n.register(off_top, "via3_on_met3")
+    for name in layer:
+        l2n.connect(layer[name])
+    for lower, upper in (("met1", "via"), ("via", "met2"), ("met2", "via2"), ("via2", "met3")):
+        l2n.connect(layer[lower], layer[upper])
+    for region in (on_top, off_top):
+        l2n.connect(region)
+        l2n.connect(region, layer["met4"])
+    l2n.connect(layer["capm"], on_top)
+    l2n.connect(layer["met3"], off_top)
+    for metal in ("met1", "met2", "met3", "met4"):
+        l2n.connect(layer[metal], l2n.make_text_layer(layout.layer(*LAYERS[f"{metal}.label"]),
+                                                      f"{metal}.label"))
+    l2n.extract_netlist()
+
+    units = []
+    for plate in layer["capm"].merged().each():
+        box = plate.bbox()
+        centre = box.center()
+        nets = [l2n.probe_net(layer[name], centre) for name in ("capm", "met3")]
+        if None in nets:
+            raise CheckError(f"{path}: capm at ({centre.x / 1000:g}, {centre.y / 1000:g}) um "
+                             "has no met3 plate under it")
+        units.append(Finger(centre.x, centre.y, *(net.expanded_name() for net in nets)))
+    if not units:
+        raise CheckError(f"{path}: no gate finger (poly over diffusion) and no MiM unit (capm) "
+                         f"in cell {top.name}")
+    return units
 
 
 def judge(fingers, claim):
