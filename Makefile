@@ -4,7 +4,7 @@ VENV := .venv
 PY := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build centroid test clean
+.PHONY: all build centroid guard_ring test clean
 
 all: build
 
@@ -20,12 +20,17 @@ build: $(VENV)/.installed
 centroid: $(VENV)/.installed
 	$(PY) -m rosca.checks.centroid --all
 
+guard_ring: $(VENV)/.installed
+	$(PY) -m rosca.checks.guard_ring --all
+
 # Every step runs even after a failure, so that one run shows every failing check.
 test: $(VENV)/.installed
 	@status=0; \
 	$(MAKE) --no-print-directory build || status=1; \
 	$(PY) -m rosca.checks.centroid --all > build/centroid.txt || { cat build/centroid.txt; status=1; }; \
 	grep '^centroid:' build/centroid.txt; \
+	$(PY) -m rosca.checks.guard_ring --all > build/guard_ring.txt || { cat build/guard_ring.txt; status=1; }; \
+	grep '^guard_ring:' build/guard_ring.txt; \
 	$(PY) -m pytest -q || status=1; \
 	$(PY) scripts/sweep_cells.py --check || status=1; \
 	for config in $(CONFIGS); do \

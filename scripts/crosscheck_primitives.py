@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Second methods for the pair's offset and the nfet mirror's spread, in plain ngspice."""
+"""Second methods for the pair's offset, the nfet mirror's spread and the MiM unit's
+capacitance, in plain ngspice."""
 
 import argparse
 import math
@@ -79,6 +80,24 @@ def spread(args):
     return 0
 
 
+def unit(args):
+    # the bench's method on one unit: its top plate driven, the current into the bottom plate
+    deck = (f"one MiM unit\n.lib {LIBRARY} tt\n.include {args.netlist}\n"
+            f"Vtop top 0 dc 0 ac 1\nVbot bot 0 0\nX1 top bot {args.cell}\n"
+            f".control\nac lin 1 1meg 1meg\nlet unit_ff = 1e15 * abs(i(vbot)) / (2 * pi * 1meg)\n"
+            f"print unit_ff\n.endc\n.end\n")
+    measured = ngspice(deck)["unit_ff"]
+
+    # the kit's cap_mim_m3_1: 2 fF/um2 over the plate grown by 0.15 um each way
+    side = args.side + 0.15
+    hand = 2.0 * side * side
+    ratio = measured / hand
+    print(f"netlist {args.netlist}, tt")
+    print(f"unit {measured:.3f} fF from the bench's method, {hand:.3f} fF by hand for a "
+          f"{args.side} um unit, ratio {ratio:.4f}")
+    return 0 if abs(ratio - 1) <= 0.05 else 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     commands = parser.add_subparsers(dest="command", required=True)
@@ -94,9 +113,13 @@ def main(argv=None):
     second.add_argument("--reference", type=int, default=2)
     second.add_argument("--output", type=int, default=8)
     second.add_argument("--compare", type=float, help="the spread that signoff printed, in %")
+    third = commands.add_parser("unit")
+    third.add_argument("--netlist", default=str(ROOT / "build/signoff/primitives/netlists/mim_unit_1x1.spice"))
+    third.add_argument("--cell", default="mim_unit_1x1")
+    third.add_argument("--side", type=float, default=4.56)
     args = parser.parse_args(argv)
     args.netlist = Path(args.netlist).resolve()
-    return offset(args) if args.command == "offset" else spread(args)
+    return {"offset": offset, "spread": spread, "unit": unit}[args.command](args)
 
 
 if __name__ == "__main__":
