@@ -150,9 +150,9 @@ name the part that will carry the check.
        no supply.
      - The mirror and pair benches (benches/primitives/) feed the cells from {vdd}, the pair's
        drains at vdd − vload, and ``signoff run signoff/primitives.toml`` of 2026-12-25 at
-       commit 8b0cda4 judged all nine of their rows at every corner. The MiM rows carry their
-       reason in the limits file, and the bank is not built yet, so they stand on
-       signoff/pending.
+       commit 8b0cda4 judged all nine of their rows at every corner. The MiM bank's bench has
+       no supply, and its rows carry that reason in the limits file. The run of 2026-12-25 at
+       commit 9cc8598 judged all twelve rows and ended SIGNOFF PASS.
    * - R15. Multi-finger instances break the models, nominal as well as mismatch
      - At tt, an nfet_01v8 with w = 4, l = 1 and nf = 4 stops ngspice on a BSIM check of Dsub,
        and the pfet of the same size solves to a drain at −6198 V. Our netlists were written
@@ -281,3 +281,15 @@ same form, with the test that now covers each.
        meets the ring (doc/primitives.md).
      - The copy and offset rows in ``signoff run signoff/primitives.toml`` (mirrors at most
        0.138 %, the pair −0.017 mV), and the narrow strap run of R17.
+   * - P8. Wiring to the bottom plate skewed the MiM bank's ratios
+     - With 4.56 um units whose bottom plates were joined in met4 beside the top plates'
+       routes, C2 came out 1.28 % over twice C1 against ±0.5 %. With the bottom plates routed
+       under the array, both ratios fell to −0.52 % and −0.62 % at tt, from 0.3 fF more
+       coupling on the single unit of C1 (doc/primitives.md).
+     - Medium
+     - The bottom plates are routed on met1 and met2 under the plates and the top plates on
+       met3 and met4 between them, and the unit grew to 7.08 um, which dilutes the coupling
+       as its area.
+     - The rows mim_ratio_2 and mim_ratio_4 in ``signoff run signoff/primitives.toml`` of
+       2026-12-25 at commit 9cc8598: −0.298 % and −0.413 % at worst. The stretch row of
+       ±0.1 % is missed at −0.314 % at best, and gates nothing.

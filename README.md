@@ -103,6 +103,10 @@ The builder refuses a case that it cannot draw cleanly, and writes no file for i
 `scripts/sweep_cells.py` writes the cell list of signoff/primitives.toml from the case files, and
 `make test` fails when that list is stale.
 
+doc/primitives.md is the guide to the primitives, with a table of the cases and their signed-off
+figures. Its pictures in doc/images/ are generated: `scripts/render_layouts.py` draws them with
+KLayout from the GDS files that `make` builds.
+
 ### Routed rows
 
 A row can hold several devices, for example `dABd`, when the case names each device's nets and
@@ -186,6 +190,36 @@ claimed device that the layout lacks. `make test` runs it on every case with a c
 and the planted fault tests/faults/swap_units.patch, which draws `BABA` where a case claims
 `ABBA`, must make it fail.
 
+### MiM arrays
+
+A MiM array (`cell = "mim"`) is drawn from square units of cap_mim_m3_1, each capm on a met3
+plate of its own, on a fixed pitch inside a ring of dummy units whose two plates sit on `bot`.
+Units are assigned to capacitors by rows of letters and `d`, one character a unit, and the
+netlist lists one line a unit with its top plate first. Top plates are routed on met3 and met4
+between the units, and bottom plates on met1 and met2 under them.
+
+| Key | Meaning |
+|---|---|
+| width | capm side in um; the bottom plate's via must land on a 0.63 um track, so 3.3, 4.56, 5.82 or 7.08 um and so on |
+| rows | the core, for example `["CBC", "dAd", "CBC"]`; the ring of dummies is added around it |
+| nets | each letter's top plate net (the bottom plate is always `bot`) |
+| ports | sides, as for routed rows |
+| claim, placement | optional, for the centroid check |
+
+The bench benches/primitives/mim_bank.sp drives each top plate of mim_bank_124 in turn with the
+others at AC ground and prints `ratio2_error_pct` and `ratio4_error_pct` from the current into
+`bot`.
+
+### The guard-ring check
+
+Extraction cannot see a gap in a guard ring either, so `python -m rosca.checks.guard_ring GDS`
+(or `rosca-guard-ring`) finds every closed loop of tap in the layout and checks that its li1 and
+met1 cover are closed loops too, that no stretch of it goes more than 2 um without a licon or
+an mcon, and that every transistor of its type lies inside a ring. It exits 1 on a failure,
+including a cell with no ring, and 2 when it cannot read the layout. `make test` runs it on
+every transistor case (`--all`), and the planted fault tests/faults/cut_guard_ring.patch, which
+leaves out one segment of one ring, must make it fail.
+
 ## The grid router
 
 rosca/router.py keeps its own table of widths, spacings, minimum areas, via sizes and
@@ -207,6 +241,10 @@ nets never use nodes of one track closer than a pad plus a spacing. Each net is 
 by an A* search in pin order, at a cost of one nanometre a nanometre of wire and 1 um a via. A
 net that fails moves to the front and all nets are routed again, up to eight times. Nothing is
 drawn unless every net routed, and each route reports its wire length, via count and layers.
+
+The MiM arrays route their top plates on met3 and met4 (0.63 um pitch), where each unit's
+footprint on met4 is reserved for its own net and met3 is reserved for no net within 1.2 um of a
+bottom plate (capm.2b).
 
 `scripts/bench_router.py` routes 50 two-pin nets on an empty 200 by 200 grid of met1 and met2
 and prints the route time and peak memory. On 2026-12-25, on the 8-core development machine, it

@@ -1,12 +1,55 @@
-# Matched primitives
+# Primitives
 
-The specification holds three matched cells to figures of their own: the 1:4 mirrors
-mirror_n_1to4 and mirror_p_1to4, and the nfet pair pair_n. Each is routed from a placement
-pattern (see the README) inside its guard ring, and each is judged on its netlist extracted with
-wire resistance, because with capacitance alone identical fingers give a copy error and an
-offset of exactly zero.
+Release 0.1 is a set of primitives that every later block is drawn from: transistor rows
+with dummies and guard rings, rows of several devices wired by the grid router, current mirrors
+and differential pairs in matched placement, and MiM capacitor arrays. Each comes from a case
+file in tests/cases/primitives/, and `make` draws its GDS file and netlist into build/. The
+README gives the keys of the case files.
 
-## Sizes
+## Cases
+
+The sweep holds 42 cases, and `signoff run signoff/primitives.toml` holds every one to DRC, LVS
+and extraction.
+
+| Family | Cases | What they cover |
+|---|---|---|
+| Rows of one device | the 22 cases named `nfet_w…` and `pfet_w…` | fingers of 0.42 um to 5 um by 0.15 um to 2 um, one to eight units, no dummy to two a side, one to five stacked rows, gates contacted on top or on both sides, and the two five-row stacks just inside the latch-up limit |
+| Routed rows | nfet_route_pair, pfet_route_stack, nfet_route_bus | two devices in a row, two stacked rows with a shared gate, and eight devices whose drains fan out over a staircase of vias and whose gates cross them |
+| Mirrors | mirror_n_1to4, mirror_p_1to4, mirror_n_1to1_cc, mirror_p_1to1_cc2d, mirror_p_1to1_id, mirror_n_1to2_cc, mirror_p_1to2_id, mirror_n_1to4_id, mirror_n_1to2to4 | ratios 1:1, 1:2, 1:4 and 1:2:4 in all three placements |
+| Pairs | pair_n, pair_n_cc2d, pair_n_id, pair_p_cc | both devices and all three placements |
+| MiM arrays | mim_unit_1x1, mim_unit_2x2, mim_unit_4x4, mim_bank_124 | one capacitor of 1, 4 and 16 units, and the 1:2:4 bank, each in a ring of dummy units |
+
+Three of them, drawn by KLayout from the built GDS files with `scripts/render_layouts.py`:
+
+![pair_n](images/pair_n.png)
+
+![mirror_p_1to4](images/mirror_p_1to4.png)
+
+![mim_bank_124](images/mim_bank_124.png)
+
+## Figures
+
+Four cells carry figures of their own. They come from `signoff run signoff/primitives.toml` of
+2026-12-25 at commit 9cc8598, which ended SIGNOFF PASS, on the extracted netlists (with wire
+resistance for the mirrors and the pair, capacitance only for the bank), with the spreads over
+signoff's 30 fixed-seed samples at tt.
+
+| Figure | tt 1.8 V 27 °C | ss 1.62 V 125 °C | ff 1.98 V −40 °C | ss 1.62 V −40 °C | ff 1.62 V 125 °C | Spread | Limit |
+|---|---|---|---|---|---|---|---|
+| mirror_n copy error (%) | 0.0845 | 0.0667 | 0.1040 | 0.1006 | 0.0693 | 0.641 | ±0.2, spread 1 |
+| mirror_n headroom (V) | 0.884 | 0.676 | 1.087 | 0.684 | 0.724 | | ≥ 0.2 |
+| mirror_p copy error (%) | 0.1200 | 0.1024 | 0.1383 | 0.1364 | 0.1038 | 0.603 | ±0.2, spread 1 |
+| mirror_p headroom (V) | 0.503 | 0.430 | 0.620 | 0.236 | 0.455 | | ≥ 0.2 |
+| pair_n offset (mV) | −0.0168 | −0.0168 | −0.0168 | −0.0168 | −0.0168 | 0.700 | ±0.1, spread 2 |
+| pair_n tail voltage (V) | 0.288 | 0.316 | 0.270 | 0.241 | 0.345 | | ≥ 0.2 |
+| mim_bank C2 / 2·C1 − 1 (%) | −0.259 | −0.227 | −0.298 | −0.298 | −0.227 | | ±0.5 |
+| mim_bank C4 / 4·C1 − 1 (%) | −0.359 | −0.314 | −0.413 | −0.413 | −0.314 | | ±0.5, stretch ±0.1 |
+
+Every binding row was met. The stretch row of the bank, C4 against four C1 within ±0.1 %, was
+missed at every corner, at best −0.314 %. It gates nothing, and what was tried is under "The
+MiM bank" below.
+
+## Matched cells
 
 | Cell | Device | Finger W / L | Units | Pattern | Ports |
 |---|---|---|---|---|---|
@@ -18,20 +61,30 @@ Length is the lever for the mismatch spread and width for the headroom. The pfet
 tight one. Its reference must leave 0.2 V at ss, 1.62 V and −40 °C, which wants wide fingers,
 and a long gate keeps the copy spread down.
 
-## Figures
+## The MiM bank
 
-These come from `signoff run signoff/primitives.toml` of 2026-12-25 at commit 8b0cda4, on the
-extracted netlists, with the spreads over signoff's 30 fixed-seed samples at tt. Every row was
-met.
+Each unit of mim_bank_124 is a 7.08 um square of capm on a met3 plate of its own. The top plate
+reaches met4 through a via3 array in its middle, and the bottom plate reaches met2 through a
+via2 under a tab of the plate. The three capacitors sit in a 3 by 3 core (`CBC`, `dAd`, `CBC`,
+so C1 in the middle, C2 above and below it, C4 at the corners) inside a ring of dummy units
+whose top and bottom plates are both on `bot`. The top plates are routed on met3 and met4 in the
+gaps between units, each unit's footprint on met4 kept for its own capacitor and met3 kept
+1.2 um from every plate, and the bottom plates on met1 and met2 under the plates, so that the
+two meet only where they cross.
 
-| Figure | tt 1.8 V 27 °C | ss 1.62 V 125 °C | ff 1.98 V −40 °C | ss 1.62 V −40 °C | ff 1.62 V 125 °C | Spread | Limit |
-|---|---|---|---|---|---|---|---|
-| mirror_n copy error (%) | 0.0845 | 0.0667 | 0.1040 | 0.1006 | 0.0693 | 0.641 | ±0.2, spread 1 |
-| mirror_n headroom (V) | 0.884 | 0.676 | 1.087 | 0.684 | 0.724 | | ≥ 0.2 |
-| mirror_p copy error (%) | 0.1200 | 0.1024 | 0.1383 | 0.1364 | 0.1038 | 0.603 | ±0.2, spread 1 |
-| mirror_p headroom (V) | 0.503 | 0.430 | 0.620 | 0.236 | 0.455 | | ≥ 0.2 |
-| pair_n offset (mV) | −0.0168 | −0.0168 | −0.0168 | −0.0168 | −0.0168 | 0.700 | ±0.1, spread 2 |
-| pair_n tail voltage (V) | 0.288 | 0.316 | 0.270 | 0.241 | 0.345 | | ≥ 0.2 |
+The ratio error comes from wiring that couples a top plate to the bottom plate, counted by the
+bench as capacitance. Three layouts were tried, each through `signoff sim` on 2026-12-25.
+
+| Attempt | C2 / 2·C1 − 1 | C4 / 4·C1 − 1 | Extracted coupling to bot, c1 / c2 / c4 |
+|---|---|---|---|
+| 4.56 um units, bottom plates joined by met4 beside the top plates' routes | +1.28 % | −0.10 % | 1.86 / 4.90 / 7.23 fF |
+| 4.56 um units, bottom plates routed under the array on met1 and met2 | −0.52 % | −0.62 % | 1.57 / 2.67 / 5.17 fF |
+| 7.08 um units, the same wiring | −0.26 % | −0.36 % | |
+
+The figures are at tt. The coupling that is left is about 1.3 fF a unit for C2 and C4 and 1.6 fF
+for the single unit of C1, which sits in the middle with the longest route a unit. Larger units
+dilute it as the square of their side. By that scaling alone, the stretch row would want units
+of about 14.7 um, four times the area, and the binding rows are met at 7.08 um.
 
 ## Source wiring
 
@@ -59,7 +112,8 @@ share of such fingers, and the rows hold with 30 % of their limit to spare, so t
 
 ## Runs that check the benches
 
-Each was run once on 2026-12-25 at commit 8b0cda4.
+Each was run once on 2026-12-25, at commit 8b0cda4 for the transistor cells and at commit
+9cc8598 for the MiM unit.
 
 | Check | How | Result |
 |---|---|---|
@@ -68,6 +122,8 @@ Each was run once on 2026-12-25 at commit 8b0cda4.
 | spread against single fingers | `scripts/crosscheck_primitives.py spread --compare 0.641107`: 200 independent 2 um by 3 um fingers at the mirror's gate voltage, seed 7 | 0.791 % a finger, so 0.625 % for two reference and eight output fingers, against 0.641 % from signoff, a ratio of 1.025 |
 | sense and factor | tests/test_benches.py, the mirror bench on outputs of five and of three units | +25 % and −25 % |
 | headroom and tail | tests/test_benches.py, the benches against a plain .op of the same netlist | agree to 1 uV |
+| MiM unit capacitance | `scripts/crosscheck_primitives.py unit`: the bench's method on the extracted 1 by 1 array at tt, against 2 fF/um² over a 4.56 um unit grown by 0.15 um each way, the kit's coefficients | 45.691 fF against 44.368 fF, a ratio of 1.030 |
+| MiM bank centroids | tests/test_mim.py, the centroid check on the bank against the centre unit worked by hand | (20.16, 25.2) um for every capacitor, exact |
 
 ## Sizing runs
 
