@@ -16,6 +16,7 @@ $(VENV)/.installed: pyproject.toml
 build: $(VENV)/.installed
 	rm -rf build/gds build/spice build/devices
 	$(PY) -m rosca build --all --out build
+	$(PY) -m rosca ring --out build
 
 centroid: $(VENV)/.installed
 	$(PY) -m rosca.checks.centroid --all

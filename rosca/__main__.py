@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from rosca.build import CaseError, build_case
+from rosca.ring.netlist import ring5
 
 CASES = Path("tests/cases/primitives")
 
@@ -17,7 +18,16 @@ def main(argv=None):
     build.add_argument("--all", action="store_true",
                        help=f"every case of the primitive sweep, in {CASES} under the current folder")
     build.add_argument("--out", type=Path, default=Path("build"))
+    ring = commands.add_parser("ring", help="write the ring oscillator's netlist")
+    ring.add_argument("--out", type=Path, default=Path("build"))
     args = parser.parse_args(argv)
+
+    if args.command == "ring":
+        target = args.out / "spice" / "ring5.spice"
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text(ring5())
+        print(f"wrote {target}")
+        return 0
 
     cases = list(args.cases)
     if args.all:

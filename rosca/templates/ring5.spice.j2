@@ -1,0 +1,30 @@
+* ring5: written by rosca.ring.netlist from {{ source }}
+{%- macro device(name, d, g, s, b, size) %}
+{%- for index in range(size.fingers) %}
+X{{ name }}_{{ index }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ size.device }} W={{ size.width | um }} L={{ size.length | um }}
+{%- endfor %}
+{%- endmacro %}
+.subckt ring5 vdd vddo vss vctrl vfine out
+* header: vfine starves the ring's supply vring
+{{- device("H", "vring", "vfine", "vdd", "vdd", sizes.header) }}
+{%- for stage in range(1, 5) %}
+* stage {{ stage }}: NAND cell, P2 on vctrl in parallel with P1
+{{- device("P1S" ~ stage, "n" ~ stage, "n" ~ (stage - 1 if stage > 1 else 5), "vring", "vring", sizes.p1) }}
+{{- device("P2S" ~ stage, "n" ~ stage, "vctrl", "vring", "vring", sizes.p2) }}
+{{- device("N1S" ~ stage, "n" ~ stage, "n" ~ (stage - 1 if stage > 1 else 5), "vss", "vss", sizes.n1) }}
+{%- endfor %}
+* stage 5: inverter
+{{- device("PI", "n5", "n4", "vring", "vring", sizes.inverter_p) }}
+{{- device("NI", "n5", "n4", "vss", "vss", sizes.inverter_n) }}
+* buffer: first stage on vring, level shifter to vddo, inverter chain on vddo
+{{- device("PB", "b1", "n5", "vring", "vring", sizes.buffer_p) }}
+{{- device("NB", "b1", "n5", "vss", "vss", sizes.buffer_n) }}
+{{- device("NLA", "la", "n5", "vss", "vss", sizes.shifter_n) }}
+{{- device("NLB", "lb", "b1", "vss", "vss", sizes.shifter_n) }}
+{{- device("PLA", "la", "lb", "vddo", "vddo", sizes.shifter_p) }}
+{{- device("PLB", "lb", "la", "vddo", "vddo", sizes.shifter_p) }}
+{{- device("PO1", "o1", "lb", "vddo", "vddo", sizes.chain1_p) }}
+{{- device("NO1", "o1", "lb", "vss", "vss", sizes.chain1_n) }}
+{{- device("PO2", "out", "o1", "vddo", "vddo", sizes.chain2_p) }}
+{{- device("NO2", "out", "o1", "vss", "vss", sizes.chain2_n) }}
+.ends ring5
