@@ -43,3 +43,47 @@ def test_ring_pfets_sit_in_wells_on_vring():
             assert bulk == "vring", name
         else:
             assert (source, bulk) == ("vddo", "vddo"), name
+
+
+def _fmax_point(root, folder, process="tt", temp=27, vdd=1.8):
+    """The fmax bench's deck on the schematic netlist in plain ngspice, measured."""
+    import os
+    import subprocess
+    from pathlib import Path
+
+    from rosca.ring import measure
+
+    folder.mkdir()
+    (folder / "ring5.spice").write_text(ring5())
+    library = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    body = (root / "benches/ring5/fmax.sp").read_text().split("\n", 1)[1]
+    (folder / "deck.sp").write_text(
+        f"* fmax\n.lib {library} {process}\n.include ring5.spice\n.temp {temp}\n"
+        f".param vdd={vdd} vctrl_lo=0 vctrl_hi=0.6 vfine_hi=0.4 cload=20f\n{body}")
+    subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                   env={**os.environ, "HOME": str(folder)})
+    point, = measure.read_points(folder)
+    measure.measure(point, measure.read_wave(folder / "point_0.txt"), vdd)
+    assert not point.stalled
+    return point
+
+
+def test_hand_estimate_within_a_factor_of_two_at_tt(root, tmp_path):
+    point = _fmax_point(root, tmp_path / "sim")
+    estimated = sizing.estimate("tt", 27, 1.8, 0.6, 0)["frequency"]
+    assert 0.5 <= estimated / point.meas_hz <= 2.0
+
+
+# Listed miss: at the fmax point P2 still conducts (vctrl 0.6 V against about 1.58 V of
+# vring), so it draws a fight current through N1 for the whole low half of every NAND
+# stage's cycle. At tt the ring drew 115 uA against 50.5 uA of C·V·f on 2026-12-25.
+@pytest.mark.xfail(strict=True, reason="C·V·f leaves out P2's fight current through N1")
+def test_ring_current_against_cv_f(root, tmp_path):
+    # every stage node swings once a period, so the ring draws about C·V·f from its supply
+    point = _fmax_point(root, tmp_path / "sim")
+    hand = sizing.estimate("tt", 27, 1.8, 0.6, 0)
+    sweep = sizing.device_sweep("tt", 27, 1.8, 0.6, 0, sizing.SIZES)
+    nearest = min(sweep, key=lambda p: abs(p["vring"] - hand["vring"]))
+    load = sum(capacitance for *_, capacitance in sizing.stage_delays(nearest, sizing.SIZES))
+    expected = load * hand["vring"] * point.meas_hz
+    assert point.iring_ua * 1e-6 == pytest.approx(expected, rel=0.3)

@@ -2,7 +2,10 @@
 
 import argparse
 import json
+import os
+import subprocess
 import sys
+import tempfile
 from importlib import resources
 from pathlib import Path
 
@@ -67,7 +70,11 @@ def read(path=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m rosca.ring.sizing")
     parser.add_argument("--check", action="store_true", help="fail if the data file is stale")
+    parser.add_argument("--report", type=Path, metavar="LIMITS",
+                        help="estimate and budgets at every corner of a limits file")
     args = parser.parse_args(argv)
+    if args.report:
+        return report(args.report)
     if args.check:
         expected = {name: {"device": d, "width": w, "length": l, "fingers": f}
                     for name, (d, w, l, f) in SIZES.items()}
@@ -78,6 +85,178 @@ def main(argv=None):
     write()
     print(f"wrote {DATA}")
     return 0
+
+
+
+# Hand estimate, after the reference paper's t_d = C·V/(2·I) for each edge and
+# f = 1/(2·N·t_d), from single devices at their operating points in ngspice.
+
+STAGES = 5
+LIBRARY = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+QUANTITIES = ("id", "cgg", "cdd", "cgd")
+
+# device groups biased as the ring uses them: (group, state, drain, gate, source) against
+# vring "r", mid-swing "h" and vctrl "c". "on" devices have a full gate and half the swing
+# across them, "low" ones half a gate and the full swing, and "off" ones only load a gate.
+PROBES = [
+    ("p1", "on", "h", "0", "r"), ("p2", "on", "h", "c", "r"), ("n1", "on", "h", "r", "0"),
+    ("inverter_p", "on", "h", "0", "r"), ("inverter_n", "on", "h", "r", "0"),
+    ("p1", "off", "h", "r", "r"), ("n1", "off", "h", "0", "0"),
+    ("inverter_p", "off", "h", "r", "r"), ("inverter_n", "off", "h", "0", "0"),
+    ("buffer_p", "on", "h", "0", "r"), ("buffer_n", "on", "h", "r", "0"),
+    ("shifter_n", "on", "h", "r", "0"),
+    ("p1", "low", "0", "h", "r"), ("n1", "low", "r", "h", "0"),
+    ("inverter_p", "low", "0", "h", "r"), ("inverter_n", "low", "r", "h", "0"),
+]
+
+
+def _model(device):
+    return f"sky130_fd_pr__{device}"
+
+
+def _ngspice(deck):
+    with tempfile.TemporaryDirectory() as folder:
+        Path(folder, "deck.sp").write_text(deck)
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                                text=True, env={**os.environ, "HOME": folder})
+        out = Path(folder, "out.txt")
+        if result.returncode or not out.exists():
+            raise SizingError(f"ngspice failed:\n{(result.stdout + result.stderr)[-1500:]}")
+        rows = [[float(v) for v in line.split()] for line in out.read_text().splitlines() if line.strip()]
+    return rows
+
+
+def device_sweep(process, temp, vdd, vctrl, vfine, sizes):
+    """Per finger, each probe's current and capacitances against vring, and the header's
+    current into vring, from one DC sweep of vring."""
+    lines, names = [], []
+    for index, (group, state, drain, gate, source) in enumerate(PROBES):
+        device, width, length, _ = sizes[group]
+        bulk = "r" if device.startswith("pfet") else "0"
+        if group == "p2":
+            gate = "c"
+        lines.append(f"X{index} {drain} {gate} {source} {bulk} {_model(device)} "
+                     f"W={width / 1000} L={length / 1000}")
+        names += [f"@m.x{index}.m{_model(device)}[{q}]" for q in QUANTITIES]
+    device, width, length, fingers = sizes["header"]
+    lines.append(f"XH r f v v {_model(device)} W={width / 1000} L={length / 1000}")
+    names.append(f"@m.xh.m{_model(device)}[id]")
+    deck = (f"* hand estimate\n.lib {LIBRARY} {process}\n.temp {temp}\n"
+            f"Vr r 0 {vdd}\nEh h 0 r 0 0.5\nVc c 0 {vctrl}\nVf f 0 {vfine}\nVv v 0 {vdd}\n"
+            + "\n".join(lines) +
+            f"\n.control\nsave {' '.join(names)}\ndc vr 0.3 {vdd} 0.01\n"
+            f"wrdata out.txt {' '.join(names)}\n.endc\n.end\n")
+    rows = _ngspice(deck)
+    sweep = []
+    for row in rows:
+        values = row[1::2]
+        point = {"vring": row[0], "header": abs(values[-1]) * fingers}
+        for index, probe in enumerate(PROBES):
+            width = len(QUANTITIES)
+            for q, value in zip(QUANTITIES, values[width * index:width * (index + 1)]):
+                point[(probe[0], probe[1], q)] = abs(value)
+        sweep.append(point)
+    return sweep
+
+
+def stage_delays(point, sizes):
+    """Rise and fall delays of the five stages at one vring, t = C·V/(2·I); None where a
+    NAND cell's pull-down cannot beat P2."""
+    fingers = {name: size[3] for name, size in sizes.items()}
+    v = point["vring"]
+    # The switching device's input is itself mid-edge, so it drives the effective current
+    # (I_H + I_L) / 2. P2 sits on vctrl and drives its full current.
+    current = {g: fingers[g] * (point[(g, "on", "id")] + point[(g, "low", "id")]) / 2
+               for g in ("p1", "n1", "inverter_p", "inverter_n")}
+    current["p2"] = fingers["p2"] * point[("p2", "on", "id")]
+
+    # A gate-drain capacitance sees its two ends swing apart, so it counts twice: once more
+    # on the driven stage's input and once more on the switching devices' output.
+    def gate(group):
+        on, off = point[(group, "on", "cgg")], point[(group, "off", "cgg")]
+        return fingers[group] * ((on + off) / 2 + point[(group, "on", "cgd")])
+
+    def drains(*groups):
+        return sum(fingers[g] * (point[(g, "on", "cdd")] + point[(g, "on", "cgd")] * (g != "p2"))
+                   for g in groups)
+
+    nand_load = gate("p1") + gate("n1")
+    inverter_load = gate("inverter_p") + gate("inverter_n")
+    buffer_load = sum(fingers[g] * point[(g, "on", "cgg")] for g in ("buffer_p", "buffer_n", "shifter_n"))
+    delays = []
+    for stage in range(1, STAGES + 1):
+        if stage < STAGES:
+            load = (nand_load if stage < STAGES - 1 else inverter_load) + drains("p1", "p2", "n1")
+            rise, fall = current["p1"] + current["p2"], current["n1"] - current["p2"]
+        else:
+            load = nand_load + buffer_load + drains("inverter_p", "inverter_n")
+            rise, fall = current["inverter_p"], current["inverter_n"]
+        if fall <= 0:
+            return None
+        delays.append((load * v / (2 * rise), load * v / (2 * fall), load))
+    return delays
+
+
+def estimate(process, temp, vdd, vctrl, vfine, sizes=None):
+    """Frequency at one point of the control plane, with vring where the header carries the
+    ring's average current C·V·f."""
+    sizes = sizes or SIZES
+    best = None
+    for point in device_sweep(process, temp, vdd, vctrl, vfine, sizes):
+        delays = stage_delays(point, sizes)
+        if delays is None:
+            continue
+        period = sum(rise + fall for rise, fall, _ in delays)
+        frequency = 1 / period
+        demand = sum(load for *_, load in delays) * point["vring"] * frequency
+        # vring settles where the header's current meets the ring's demand
+        gap = point["header"] - demand
+        if best is None or abs(gap) < abs(best[0]):
+            best = (gap, point["vring"], frequency, demand)
+    if best is None:
+        return {"frequency": 0.0, "vring": 0.0, "current": 0.0}
+    return {"frequency": best[2], "vring": best[1], "current": best[3]}
+
+
+RATIO_BUDGET = 1.5 * 1.1
+STALL_BUDGET = 0.2
+
+
+def stall_margin(process, temp, vdd, vctrl, vfine, sizes=None):
+    """How far a NAND cell's pull-down current exceeds P2's, as a share of it, at the vring
+    that the header settles to (R4); at or under zero the cell's low level cannot fall."""
+    sizes = sizes or SIZES
+    vring = estimate(process, temp, vdd, vctrl, vfine, sizes)["vring"] or vdd
+    sweep = device_sweep(process, temp, vdd, vctrl, vfine, sizes)
+    point = min(sweep, key=lambda p: abs(p["vring"] - vring))
+    pull_down = sizes["n1"][3] * (point[("n1", "on", "id")] + point[("n1", "low", "id")]) / 2
+    fight = sizes["p2"][3] * point[("p2", "on", "id")]
+    return (pull_down - fight) / pull_down
+
+
+def budgets(process, temp, vdd, params, sizes=None):
+    """The estimate at the fmax point, the coarse-times-fine ratio and the stall margin."""
+    low, high, fine = params["vctrl_lo"], params["vctrl_hi"], params["vfine_hi"]
+    top = estimate(process, temp, vdd, high, 0, sizes)["frequency"]
+    bottom = min(estimate(process, temp, vdd, low, vfine, sizes)["frequency"]
+                 for vfine in (0, fine))
+    return {"fmax_mhz": top / 1e6, "ratio": top / bottom if bottom else 0.0,
+            "stall_margin": stall_margin(process, temp, vdd, low, fine, sizes)}
+
+
+def report(limits):
+    import tomllib
+    corners = tomllib.loads(Path(limits).read_text())["corner"]
+    status = 0
+    print("corner          fmax estimate  ratio  stall margin")
+    for corner in corners:
+        values = budgets(corner["process"], corner["temp"], corner["vdd"], corner["params"])
+        short = [name for name, ok in (("ratio", values["ratio"] >= RATIO_BUDGET),
+                                       ("stall", values["stall_margin"] >= STALL_BUDGET)) if not ok]
+        print(f"{corner['name']:15s} {values['fmax_mhz']:8.0f} MHz  {values['ratio']:5.2f}  "
+              f"{values['stall_margin']:6.2f}  {'short of ' + ' and '.join(short) if short else ''}")
+        status |= bool(short)
+    return status
 
 
 if __name__ == "__main__":
