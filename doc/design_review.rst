@@ -67,8 +67,10 @@ name the part that will carry the check.
      - High
      - Sizing holds a stall margin at (vctrl_lo, vfine_hi) at ss and fs with 1.62 V. Every sweep
        point must oscillate, and a start at that point is added to the start-up bench.
-     - Not built yet. The no_stall row of the ring signoff and the start at (vctrl_lo, vfine_hi)
-       in the startup bench will cover it.
+     - The no_stall row of ``signoff run signoff/ring5.toml``, whose tune bench counts every
+       point that stops; on the first sizes two points stall at fs_1v62_m40c, and the row is
+       pending. The stall margin of rosca/ring/sizing.py (``--report``). The start at
+       (vctrl_lo, vfine_hi) in the start-up bench is not built yet.
    * - R5. Fixed-length transients void the slow points
      - At the specification's own limits (fmax of 500 MHz and a ratio of 1.5), fmin is 333 MHz
        and 19 periods take 57 ns of a 60 ns window. One failed .meas voids the whole run, and a
@@ -76,7 +78,11 @@ name the part that will carry the check.
      - High
      - Transients are sized in periods from half the hand-estimated frequency. Every point prints
        a number, stalled points are counted, and any stall forces the printed ratio to 0.
-     - Not built yet. A test of the tune bench on a netlist that stalls will cover it.
+     - tests/test_measure.py (a stalled waveform is counted and prints a ratio of 0, a window
+       with too few crossings is a stall), and the tune bench at fs_1v62_m40c, which printed
+       two stalled points and a ratio of 0 instead of voiding the run. Each point's transient
+       is sized from a probe run of its own period, because a deck cannot know its process
+       corner.
    * - R6. The open-feedback fault would crash instead of failing
      - With the loop cut, no start reaches a fifth cycle. Every start measurement fails and the
        run is voided, which counts as no catch.
@@ -92,23 +98,25 @@ name the part that will carry the check.
      - The inverter pfet is drawn with a multiple of four fingers of at least 0.42 um each, and
        the fault patch divides the finger count. Sizing rejects a finger narrower than the model
        minimum, and the fault names the one duty row it breaks.
-     - Not built yet. The quartered-pfet fault entry and a sizing test with a 0.41 um finger will
-       cover it.
+     - tests/test_ring.py refuses a 0.41 um finger and an inverter pfet of six fingers. The
+       quartered-pfet fault entry is not built yet.
    * - R8. The buffer switches at vddo/2 on a swing that reaches only vring
      - At ss, 1.62 V and −40 °C with vfine at 0.4 V, vring falls to about 1.0 V to 1.14 V. The
        buffer then trips at 71 % to 81 % of the swing, and the duty cycle falls to 34 % to 40 %.
      - High
      - The first buffer stage runs on vring, and a cross-coupled level shifter hands the clock to
        the inverter chain on vddo.
-     - Not built yet. The duty rows (duty_min_pct and duty_max_pct) at every corner over the
-       three sweeps will cover it.
+     - The duty_low and duty_high rows at every corner over the three sweeps in
+       ``signoff run signoff/ring5.toml``. On the first sizes they are missed (29.98 % and
+       70.15 %) and pending, with the attempts recorded in doc/ring5-design.md.
    * - R9. The header flattens the coarse curve at vfine_hi
      - With vring near 1.14 V, P2 conducts only below about 0.34 V of vctrl. The curve at
        vfine_hi is then flat from 0.35 V to 0.6 V, and no figure measured it.
      - Medium
      - The vctrl sweep is repeated at vfine_hi and its smallest step is printed as a stretch row.
        The n-wells of the ring's pfets sit on vring.
-     - Not built yet. The rising_fine_hi row of the ring signoff will cover it.
+     - tests/test_ring.py holds every ring pfet's well on vring, and the rising_fine_hi
+       stretch row is measured at every corner.
    * - R10. Coarse and fine ratios pull against each other across corners
      - At ff with 1.98 V, a header gives a fine ratio of only 1.08 to 1.17, while the same header
        eats the coarse headroom at ss, 1.62 V and −40 °C.
@@ -116,14 +124,15 @@ name the part that will carry the check.
      - Sizing holds a budget on the coarse ratio times the fine ratio at every corner and closes
        those two corners first. A long header that acts as a current source is one way to meet
        it.
-     - Not built yet. The sizing report of the ring and the tuning_ratio row will cover it.
+     - The ratio budget of rosca/ring/sizing.py (``--report``) and the tuning_ratio row, which
+       is missed at the five 1.98 V, 125 °C corners on the first sizes and pending.
    * - R11. The two frequency methods used different windows
      - A fit over every crossing, start-up included, moved the frequency by 0.28 % against a
        0.1 % row.
      - High
      - The zero-crossing fit uses exactly the crossings that .meas used.
-     - Not built yet. The freq_agreement row and a test of the ring measurements on a waveform
-       with a slow start will cover it.
+     - tests/test_measure.py (a waveform with a slow start), and the freq_agreement row,
+       met on the schematic at 0.0083 % at worst.
    * - R12. The ring's signoff time breaks the CI budget
      - Twenty-one corners of 18 transients of 60 ns, with pushing, start-up, the hand estimate,
        mismatch and the rerun for the duty fault, come to about 4,500 CPU seconds. That is
@@ -132,7 +141,9 @@ name the part that will carry the check.
      - Transients are sized in periods (about a fifth of the cost), all points of a corner run in
        one ngspice process, sweeps use 0.1 V steps, and the time of the first extracted run is
        recorded.
-     - Not built yet. The CI time of the first ring signoff run will cover it.
+     - The ring's schematic run (tune at 21 corners and fmax over 30 samples) took 92 s wall
+       and 10 CPU minutes on the 8-core development machine on 2026-12-25, so about 5 minutes
+       on 2 cores. The first extracted run is not made yet.
    * - R13. A spectral phase-noise run cannot fit in CI
      - Reading L(1 MHz) from a spectrum needs a 10 us record, which takes about 830 CPU seconds at
        schematic speed and more when extracted.

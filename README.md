@@ -220,6 +220,18 @@ including a cell with no ring, and 2 when it cannot read the layout. `make test`
 every transistor case (`--all`), and the planted fault tests/faults/cut_guard_ring.patch, which
 leaves out one segment of one ring, must make it fail.
 
+## The ring oscillator
+
+Release 0.2 is a five-stage NAND ring oscillator with a coarse control on vctrl and a fine one
+on the header gate vfine. Its sizes live in rosca/ring/sizing.py, which writes them to
+rosca/ring/ring5_sizes.json (`python -m rosca.ring.sizing`) and estimates the frequency and the
+stall and ratio budgets at every corner (`--report signoff/ring5.limits.toml`). `make` writes
+its netlist to build/spice/ring5.spice, one transistor line a finger. The layout is not drawn
+yet, so `signoff run signoff/ring5.toml` judges every row on the schematic. The benches are in
+benches/ring5/, with rosca/ring/measure.py as the tune bench's post step, and
+doc/ring5-design.md gives the sizing, the hand estimate beside simulation and the rows that are
+not met yet.
+
 ## The grid router
 
 rosca/router.py keeps its own table of widths, spacings, minimum areas, via sizes and
