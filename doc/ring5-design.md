@@ -164,5 +164,16 @@ the duty cycle from the falling crossings between them and the ring current over
 periods, counts a point with too few crossings as stalled, and prints a ratio of 0 when any
 point stalled. The fmax bench runs the fmax point alone for the mismatch samples.
 
+## Checks of the measurements
+
+| Check | How | Result |
+|---|---|---|
+| frequency, duty, stalls, worst-of | tests/test_measure.py on synthetic waveforms: unequal edges in both senses, a slow start, stalls, points in two orders, missing and garbled files | pass |
+| hand estimate | tests/test_ring.py, the estimate against the fmax deck at tt | 1.82 |
+| ring current | tests/test_ring.py, the fmax point at tt against C·V·f from the estimate's stage capacitances | missed, listed: 115 uA against 50.5 uA, because P2 still conducts at the fmax point and draws a fight current through N1 for half of every cycle, which C·V·f leaves out |
+| mismatch spread | `scripts/crosscheck_ring.py --compare 0.01998542`: 200 independent fingers of each ring device size at tt with mismatch, seed 7, their current spreads weighted by each edge's share of the period | 2.19 % against the 2.00 % that signoff printed over its 30 samples, a ratio of 0.91 |
+
+Each was run on 2026-12-25 on the sizes of commit 3d16e51.
+
 The ring's schematic run, tune at 21 corners and fmax over 30 samples, took 92 s wall and
 10 CPU minutes on the 8-core development machine on 2026-12-25.
