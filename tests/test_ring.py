@@ -1,3 +1,4 @@
+import json
 import re
 
 import pytest
@@ -13,7 +14,15 @@ from rosca.ring.netlist import ring5
 ])
 def test_sizing_refuses_what_cannot_be_drawn(name, change, words):
     with pytest.raises(sizing.SizingError, match=words):
-        sizing.check({**sizing.SIZES, name: change})
+        sizing.check_design({**sizing.SIZES, name: change})
+
+
+def test_a_data_file_with_the_inverter_pfet_quartered_still_reads(tmp_path):
+    data = {name: {"device": d, "width": w, "length": l, "fingers": f}
+            for name, (d, w, l, f) in sizing.SIZES.items()}
+    data["inverter_p"]["fingers"] = 1
+    (tmp_path / "sizes.json").write_text(json.dumps({"sizes": data}))
+    assert sizing.read(tmp_path / "sizes.json")["inverter_p"]["fingers"] == 1
 
 
 def test_the_data_file_is_current():

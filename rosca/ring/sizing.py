@@ -37,7 +37,7 @@ class SizingError(ValueError):
 
 
 def check(sizes):
-    """Every finger drawable, and the inverter pfet in whole quarters (R7)."""
+    """Every finger drawable."""
     for name, (device, width, length, fingers) in sizes.items():
         try:
             check_size(device, width, length)
@@ -45,13 +45,20 @@ def check(sizes):
             raise SizingError(f"{name}: {error}") from None
         if fingers < 1:
             raise SizingError(f"{name}: {fingers} fingers")
+
+
+def check_design(sizes):
+    """The chosen sizes also keep the inverter pfet in whole quarters (R7), so that the planted
+    quartered pfet is still a legal device. Data files are read without it, because that fault
+    edits them."""
+    check(sizes)
     if sizes["inverter_p"][3] % 4:
         raise SizingError(f"inverter_p: {sizes['inverter_p'][3]} fingers, not a multiple of "
                           "four, so a quarter of it cannot be drawn")
 
 
 def write(sizes=SIZES, path=DATA):
-    check(sizes)
+    check_design(sizes)
     data = {"generated": "by rosca/ring/sizing.py; edit the sizes there, not here",
             "sizes": {name: {"device": device, "width": width, "length": length,
                              "fingers": fingers}
@@ -76,6 +83,7 @@ def main(argv=None):
     if args.report:
         return report(args.report)
     if args.check:
+        check_design(SIZES)
         expected = {name: {"device": d, "width": w, "length": l, "fingers": f}
                     for name, (d, w, l, f) in SIZES.items()}
         if json.loads(DATA.read_text())["sizes"] != expected:
@@ -126,9 +134,10 @@ def _ngspice(deck):
     return rows
 
 
-def device_sweep(process, temp, vdd, vctrl, vfine, sizes):
+def device_sweep(process, temp, vdd, vctrl, vfine, sizes, header=None):
     """Per finger, each probe's current and capacitances against vring, and the header's
-    current into vring, from one DC sweep of vring."""
+    current into vring, from one DC sweep of vring. A header file (signoff's) replaces the
+    kit library and temperature lines."""
     lines, names = [], []
     for index, (group, state, drain, gate, source) in enumerate(PROBES):
         device, width, length, _ = sizes[group]
@@ -141,7 +150,8 @@ def device_sweep(process, temp, vdd, vctrl, vfine, sizes):
     device, width, length, fingers = sizes["header"]
     lines.append(f"XH r f v v {_model(device)} W={width / 1000} L={length / 1000}")
     names.append(f"@m.xh.m{_model(device)}[id]")
-    deck = (f"* hand estimate\n.lib {LIBRARY} {process}\n.temp {temp}\n"
+    models = f".include {header}\n" if header else f".lib {LIBRARY} {process}\n.temp {temp}\n"
+    deck = (f"* hand estimate\n{models}"
             f"Vr r 0 {vdd}\nEh h 0 r 0 0.5\nVc c 0 {vctrl}\nVf f 0 {vfine}\nVv v 0 {vdd}\n"
             + "\n".join(lines) +
             f"\n.control\nsave {' '.join(names)}\ndc vr 0.3 {vdd} 0.01\n"
@@ -159,9 +169,11 @@ def device_sweep(process, temp, vdd, vctrl, vfine, sizes):
     return sweep
 
 
-def stage_delays(point, sizes):
+def stage_delays(point, sizes, wiring=None):
     """Rise and fall delays of the five stages at one vring, t = C·V/(2·I); None where a
-    NAND cell's pull-down cannot beat P2."""
+    NAND cell's pull-down cannot beat P2. wiring holds each stage output's own capacitance
+    from an extracted netlist."""
+    wiring = wiring or [0.0] * STAGES
     fingers = {name: size[3] for name, size in sizes.items()}
     v = point["vring"]
     # The switching device's input is itself mid-edge, so it drives the effective current
@@ -191,19 +203,20 @@ def stage_delays(point, sizes):
         else:
             load = nand_load + buffer_load + drains("inverter_p", "inverter_n")
             rise, fall = current["inverter_p"], current["inverter_n"]
+        load += wiring[stage - 1]
         if fall <= 0:
             return None
         delays.append((load * v / (2 * rise), load * v / (2 * fall), load))
     return delays
 
 
-def estimate(process, temp, vdd, vctrl, vfine, sizes=None):
+def estimate(process, temp, vdd, vctrl, vfine, sizes=None, header=None, wiring=None):
     """Frequency at one point of the control plane, with vring where the header carries the
     ring's average current C·V·f."""
     sizes = sizes or SIZES
     best = None
-    for point in device_sweep(process, temp, vdd, vctrl, vfine, sizes):
-        delays = stage_delays(point, sizes)
+    for point in device_sweep(process, temp, vdd, vctrl, vfine, sizes, header):
+        delays = stage_delays(point, sizes, wiring)
         if delays is None:
             continue
         period = sum(rise + fall for rise, fall, _ in delays)

@@ -1,0 +1,173 @@
+"""The ring's hand bench: the sizing estimate on the netlist that signoff hands over, against
+the simulated frequency of that netlist at the fmax point."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from rosca.ring import sizing
+
+# instance name prefixes of the ring netlist, by sizing group; NAND groups are counted in
+# stage one and must repeat unchanged in stages two to four
+GROUPS = {
+    "XH": "header", "XP1": "p1", "XP2": "p2", "XN1": "n1",
+    "XPI": "inverter_p", "XNI": "inverter_n", "XPB": "buffer_p", "XNB": "buffer_n",
+    "XNLA": "shifter_n", "XNLB": "shifter_n", "XPLA": "shifter_p", "XPLB": "shifter_p",
+    "XPO1": "chain1_p", "XNO1": "chain1_n", "XPO2": "chain2_p", "XNO2": "chain2_n",
+}
+PAIRED = {"XNLB": "XNLA", "XPLB": "XPLA"}
+DEVICE = re.compile(r"^(X[A-Z0-9]+?)(S[1-4])?_(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+"
+                    r"sky130_fd_pr__(\w+)\s+W=([\d.]+)\s+L=([\d.]+)\s*$", re.IGNORECASE)
+CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+([\d.eE+-]+)([fpn]?)F?\s*$", re.IGNORECASE)
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9}
+STAGE_NODES = ("n1", "n2", "n3", "n4", "n5")
+CROSSINGS = (10, 30)
+
+
+class HandError(Exception):
+    """The bench cannot give a figure; never a pass."""
+
+
+def _subckt(text, name="ring5"):
+    lines, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+            inside = True
+        elif words[0].lower() == ".ends" and inside:
+            return lines
+        elif inside and not line.startswith("*"):
+            lines.append(line.strip())
+    raise HandError(f"no complete .subckt {name} in the netlist")
+
+
+def read_netlist(text):
+    """Sizes of every group, and the capacitance on each stage output, from the ring's
+    subcircuit. Any line that is neither a known device nor a capacitor fails."""
+    found, wiring = {}, [0.0] * len(STAGE_NODES)
+    for line in _subckt(text):
+        device = DEVICE.match(line)
+        if device:
+            prefix, stage, _, *_, model, width, length = device.groups()
+            prefix = prefix.upper()
+            if prefix not in GROUPS:
+                raise HandError(f"unknown device {line!r}")
+            key = (PAIRED.get(prefix, prefix), stage or "")
+            size = (model, round(float(width) * 1000), round(float(length) * 1000))
+            found.setdefault(key, []).append((prefix, size))
+            continue
+        capacitor = CAPACITOR.match(line)
+        if capacitor:
+            ends = capacitor.group(1), capacitor.group(2)
+            value = float(capacitor.group(3)) * SCALE[capacitor.group(4).lower()]
+            for index, node in enumerate(STAGE_NODES):
+                # an extracted net's other pieces are NET__*
+                if any(end == node or end.startswith(node + "__") for end in ends):
+                    wiring[index] += value
+            continue
+        raise HandError(f"unparsed netlist line {line!r}")
+
+    sizes = {}
+    for (prefix, stage), members in found.items():
+        group = GROUPS[prefix]
+        if stage not in ("", "S1"):
+            continue
+        kinds = {size for _, size in members}
+        if len(kinds) != 1:
+            raise HandError(f"{group}: fingers of unequal size {sorted(kinds)}")
+        (model, width, length), = kinds
+        count = len(members)
+        if prefix in PAIRED.values():
+            if count % 2:
+                raise HandError(f"{group}: the two shifter halves differ")
+            count //= 2
+        sizes[group] = (model, width, length, count)
+
+    for (prefix, stage), members in found.items():
+        if stage not in ("", "S1") and sorted(members) != sorted(
+                (p, s) for p, s in found.get((prefix, "S1"), [])):
+            raise HandError(f"stage {stage[1]} of {GROUPS[prefix]} differs from stage 1")
+    missing = sorted(set(GROUPS.values()) - set(sizes))
+    if missing:
+        raise HandError(f"the netlist has no {', '.join(missing)}")
+    return sizes, wiring
+
+
+def simulate(header, netlist, vdd, folder):
+    """Frequency of the netlist at the fmax point, from 20 periods of out after ten."""
+    deck = f"""* hand bench: simulated frequency at the fmax point
+.include {header}
+.include {netlist}
+Vdd vdd 0 {{vdd}}
+Vddo vddo 0 {{vdd}}
+Vss vss 0 0
+Vctrl vctrl 0 {{vctrl_hi}}
+Vfine vfine 0 0
+X1 vdd vddo vss vctrl vfine out ring5
+Cload out 0 {{cload}}
+.ic v(x1.n1)=0
+.control
+set num_threads=1
+tran 5p 40n 0 5p
+meas tran t_a when v(out)={vdd / 2} rise={CROSSINGS[0]}
+meas tran t_b when v(out)={vdd / 2} rise={CROSSINGS[1]}
+echo "$&t_a $&t_b" > hand_times.txt
+.endc
+.end
+"""
+    Path(folder, "hand.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=folder, capture_output=True,
+                            text=True, env={**os.environ, "HOME": str(folder)})
+    Path(folder, "hand_sim.log").write_text(result.stdout + result.stderr)
+    return frequency(Path(folder, "hand_times.txt"), result.returncode)
+
+
+def frequency(path, returncode=0):
+    if returncode:
+        raise HandError(f"ngspice exited {returncode}")
+    if not path.exists():
+        raise HandError(f"{path.name} was not written, so the crossings were not found")
+    words = path.read_text().split()
+    try:
+        first, last = (float(word) for word in words)
+    except ValueError:
+        raise HandError(f"{path.name}: expected two crossing times, read {words!r}") from None
+    if not 0 < first < last:
+        raise HandError(f"{path.name}: crossings {first} and {last} out of order")
+    return (CROSSINGS[1] - CROSSINGS[0]) / (last - first)
+
+
+def main(argv=None):
+    argparse.ArgumentParser(prog="python3 -m rosca.ring.hand").parse_args(argv)
+    try:
+        names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_PROCESS",
+                 "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_VCTRL_HI")
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise HandError(f"not set: {', '.join(missing)}")
+        env = {name: os.environ[name] for name in names}
+        vdd, vctrl = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VCTRL_HI"])
+        sizes, wiring = read_netlist(Path(env["SIGNOFF_NETLIST"]).read_text())
+        hand = sizing.estimate(env["SIGNOFF_PROCESS"], float(env["SIGNOFF_TEMP"]), vdd, vctrl, 0,
+                               sizes, header=env["SIGNOFF_HEADER"], wiring=wiring)
+        if hand["frequency"] <= 0:
+            raise HandError("the estimate finds no vring at which every stage can switch")
+        simulated = simulate(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, env["SIGNOFF_DIR"])
+    except (HandError, sizing.SizingError, OSError) as error:
+        print(f"hand: {error}", file=sys.stderr)
+        return 1
+    print(f"estimate_mhz = {hand['frequency'] / 1e6:.2f}")
+    print(f"simulated_mhz = {simulated / 1e6:.2f}")
+    print(f"vring_estimate_v = {hand['vring']:.3f}")
+    print(f"wiring_ff = {sum(wiring) * 1e15:.3f}")
+    print(f"estimate_ratio = {hand['frequency'] / simulated:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,98 @@
+import pytest
+
+from rosca.ring import hand, sizing
+from rosca.ring.netlist import ring5
+
+
+def test_sizes_read_back_from_the_netlist():
+    sizes, wiring = hand.read_netlist(ring5())
+    assert sizes == {name: tuple(size) for name, size in sizing.SIZES.items()}
+    assert wiring == [0.0] * 5
+
+
+def test_extracted_capacitors_land_on_their_stage():
+    text = ring5().replace(".ends ring5", "C1 n3 vss 1.5f\nC2 n3__4 0 0.5f\nC3 n1 n2 2e-15\n"
+                                          "C4 vring 0 9f\n.ends ring5")
+    _, wiring = hand.read_netlist(text)
+    assert wiring == pytest.approx([2e-15, 2e-15, 2e-15, 0, 0])
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda t: t.replace(".ends ring5", "R1 n1 n2 10\n.ends ring5"), "unparsed"),
+    (lambda t: t.replace(".ends ring5", "XQ_0 a b c d sky130_fd_pr__nfet_01v8 W=1 L=0.15\n"
+                                        ".ends ring5"), "unknown device"),
+    (lambda t: t.replace("XP1S3_1 n3 n2 vring vring sky130_fd_pr__pfet_01v8 W=1",
+                         "XP1S3_1 n3 n2 vring vring sky130_fd_pr__pfet_01v8 W=2"), "stage 3"),
+    (lambda t: "\n".join(l for l in t.splitlines() if not l.startswith("XNO2")), "chain2_n"),
+    (lambda t: t.replace(".ends ring5", ""), "no complete"),
+    (lambda t: t.replace("XPI_3 n5 n4 vring vring sky130_fd_pr__pfet_01v8 W=0.42",
+                         "XPI_3 n5 n4 vring vring sky130_fd_pr__pfet_01v8 W=0.84"), "unequal"),
+])
+def test_a_netlist_that_cannot_be_read_fails(edit, words):
+    with pytest.raises(hand.HandError, match=words):
+        hand.read_netlist(edit(ring5()))
+
+
+def test_wiring_adds_to_the_stage_load():
+    point = {"vring": 1.5}
+    for group in ("p1", "p2", "n1", "inverter_p", "inverter_n", "buffer_p", "buffer_n",
+                  "shifter_n"):
+        for state in ("on", "off", "low"):
+            for quantity, value in (("id", 1e-4), ("cgg", 1e-15), ("cdd", 5e-16), ("cgd", 2e-16)):
+                point[(group, state, quantity)] = value
+    point[("p2", "on", "id")] = 2e-5
+    bare = sizing.stage_delays(point, sizing.SIZES)
+    loaded = sizing.stage_delays(point, sizing.SIZES, wiring=[0, 0, 10e-15, 0, 0])
+    assert loaded[0] == bare[0]
+    # t = C·V/(2·I), so the added 10 fF shows up in full on both edges of stage three
+    rise, fall, load = bare[2]
+    assert loaded[2][2] == pytest.approx(load + 10e-15)
+    assert loaded[2][0] == pytest.approx(rise * (load + 10e-15) / load)
+    assert loaded[2][1] == pytest.approx(fall * (load + 10e-15) / load)
+
+
+def test_frequency_from_the_two_crossings(tmp_path):
+    (tmp_path / "t.txt").write_text("1e-9 21e-9\n")
+    assert hand.frequency(tmp_path / "t.txt") == pytest.approx(1e9)
+
+
+@pytest.mark.parametrize("text", ["", "1e-9", "1e-9 nan-ish", "2e-9 1e-9", "-1e-9 1e-9"])
+def test_garbled_crossings_fail(tmp_path, text):
+    (tmp_path / "t.txt").write_text(text)
+    with pytest.raises(hand.HandError):
+        hand.frequency(tmp_path / "t.txt")
+
+
+def test_missing_crossings_or_a_failed_run_fail(tmp_path):
+    with pytest.raises(hand.HandError, match="not written"):
+        hand.frequency(tmp_path / "t.txt")
+    (tmp_path / "t.txt").write_text("1e-9 2e-9")
+    with pytest.raises(hand.HandError, match="exited"):
+        hand.frequency(tmp_path / "t.txt", returncode=1)
+
+
+def _environment(monkeypatch, tmp_path):
+    (tmp_path / "cells.spice").write_text(ring5())
+    for name, value in (("DIR", tmp_path), ("HEADER", tmp_path / "header.spice"),
+                        ("NETLIST", tmp_path / "cells.spice"), ("PROCESS", "tt"),
+                        ("TEMP", "27"), ("VDD", "1.8"), ("VCTRL_HI", "0.6")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+
+
+@pytest.mark.parametrize("estimate, simulated, ratio", [(2e9, 1e9, 2.0), (1e9, 2e9, 0.5)])
+def test_the_ratio_is_estimate_over_simulation(monkeypatch, tmp_path, capsys, estimate,
+                                               simulated, ratio):
+    _environment(monkeypatch, tmp_path)
+    monkeypatch.setattr(sizing, "estimate", lambda *a, **k: {"frequency": estimate, "vring": 1.5})
+    monkeypatch.setattr(hand, "simulate", lambda *a: simulated)
+    assert hand.main([]) == 0
+    assert f"estimate_ratio = {ratio:.4f}" in capsys.readouterr().out
+
+
+def test_a_missing_environment_or_no_estimate_fails(monkeypatch, tmp_path, capsys):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert hand.main([]) == 1
+    _environment(monkeypatch, tmp_path)
+    monkeypatch.setattr(sizing, "estimate", lambda *a, **k: {"frequency": 0.0, "vring": 0.0})
+    assert hand.main([]) == 1
+    assert "estimate_ratio" not in capsys.readouterr().out
