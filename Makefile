@@ -4,7 +4,7 @@ VENV := .venv
 PY := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build centroid guard_ring test clean
+.PHONY: all build centroid guard_ring test characterise clean
 
 all: build
 
@@ -40,6 +40,12 @@ test: $(VENV)/.installed
 	echo "== signoff/pending"; \
 	grep -v '^#' signoff/pending; \
 	exit $$status
+
+# Long characterisation, kept out of CI. It runs at most JOBS ngspice processes at once (3 unless
+# given), and rewrites doc/ring5-characterisation.md even when a part fails.
+characterise: $(VENV)/.installed
+	$(PY) -m rosca ring --out build
+	$(PY) scripts/characterise_ring.py run --out build/characterise --jobs $(or $(JOBS),3)
 
 clean:
 	rm -rf build
