@@ -35,8 +35,7 @@ def test_a_netlist_that_cannot_be_read_fails(edit, words):
 
 def test_wiring_adds_to_the_stage_load():
     point = {"vring": 1.5}
-    for group in ("p1", "p2", "n1", "inverter_p", "inverter_n", "buffer_p", "buffer_n",
-                  "shifter_n"):
+    for group in ("p1", "p2", "n1", "inverter_p", "inverter_n", "pair_n"):
         for state in ("on", "off", "low"):
             for quantity, value in (("id", 1e-4), ("cgg", 1e-15), ("cdd", 5e-16), ("cgd", 2e-16)):
                 point[(group, state, quantity)] = value

@@ -39,7 +39,7 @@ def test_netlist_has_a_line_a_finger_and_no_multiplier():
     assert not re.search(r"\b(m|nf)=", text, re.IGNORECASE)
     assert len(_lines()) == sum(fingers for *_, fingers in sizing.SIZES.values()) + \
         3 * sum(sizing.SIZES[name][3] for name in ("p1", "p2", "n1")) + \
-        sizing.SIZES["shifter_n"][3] + sizing.SIZES["shifter_p"][3]
+        sizing.SIZES["pair_n"][3]
 
 
 def test_ring_pfets_sit_in_wells_on_vring():
@@ -96,3 +96,26 @@ def test_ring_current_against_cv_f(root, tmp_path):
     load = sum(capacitance for *_, capacitance in sizing.stage_delays(nearest, sizing.SIZES))
     expected = load * hand["vring"] * point.meas_hz
     assert point.iring_ua * 1e-6 == pytest.approx(expected, rel=0.3)
+
+
+@pytest.mark.parametrize("process, temp, vdd", [("tt", 27, 1.8), ("ss", -40, 1.62),
+                                                ("fs", 125, 1.98)])
+def test_power_down_rests_out_high(tmp_path, process, temp, vdd):
+    # vfine at vdd stops the ring; the pair then lets go of lb, and only the keeper holds it
+    import os
+    import subprocess
+    from pathlib import Path
+
+    library = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    (tmp_path / "ring5.spice").write_text(ring5())
+    (tmp_path / "deck.sp").write_text(
+        f"* power-down\n.lib {library} {process}\n.include ring5.spice\n.temp {temp}\n"
+        f"Vdd vdd 0 {vdd}\nVddo vddo 0 {vdd}\nVss vss 0 0\nVctrl vctrl 0 0\nVfine vfine 0 {vdd}\n"
+        "X1 vdd vddo vss vctrl vfine out ring5\nCload out 0 20f\n"
+        ".control\nset num_threads=1\nop\n"
+        "echo \"$&v(out) $&v(x1.lb) $&i(vddo)\" > op.txt\n.endc\n.end\n")
+    subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True,
+                   env={**os.environ, "HOME": str(tmp_path)})
+    out, lb, supply = (float(word) for word in (tmp_path / "op.txt").read_text().split())
+    assert out >= 0.9 * vdd and lb >= 0.9 * vdd
+    assert abs(supply) < 1e-6

@@ -14,11 +14,11 @@ from rosca.ring import sizing
 # stage one and must repeat unchanged in stages two to four
 GROUPS = {
     "XH": "header", "XP1": "p1", "XP2": "p2", "XN1": "n1",
-    "XPI": "inverter_p", "XNI": "inverter_n", "XPB": "buffer_p", "XNB": "buffer_n",
-    "XNLA": "shifter_n", "XNLB": "shifter_n", "XPLA": "shifter_p", "XPLB": "shifter_p",
+    "XPI": "inverter_p", "XNI": "inverter_n", "XNDA": "pair_n", "XNDB": "pair_n",
+    "XPMA": "mirror_in_p", "XPMB": "mirror_out_p", "XPK": "keeper_p",
     "XPO1": "chain1_p", "XNO1": "chain1_n", "XPO2": "chain2_p", "XNO2": "chain2_n",
 }
-PAIRED = {"XNLB": "XNLA", "XPLB": "XPLA"}
+PAIRED = {"XNDB": "XNDA"}
 DEVICE = re.compile(r"^(X[A-Z0-9]+?)(S[1-4])?_(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+"
                     r"sky130_fd_pr__(\w+)\s+W=([\d.]+)\s+L=([\d.]+)\s*$", re.IGNORECASE)
 CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+([\d.eE+-]+)([fpn]?)F?\s*$", re.IGNORECASE)
@@ -84,7 +84,7 @@ def read_netlist(text):
         count = len(members)
         if prefix in PAIRED.values():
             if count % 2:
-                raise HandError(f"{group}: the two shifter halves differ")
+                raise HandError(f"{group}: the two halves of the pair differ")
             count //= 2
         sizes[group] = (model, width, length, count)
 

@@ -21,10 +21,10 @@ SIZES = {
     "n1": ("nfet_01v8", 500, 150, 1),
     "inverter_p": ("pfet_01v8", 420, 150, 4),
     "inverter_n": ("nfet_01v8", 420, 150, 2),
-    "buffer_p": ("pfet_01v8", 420, 150, 2),
-    "buffer_n": ("nfet_01v8", 420, 150, 1),
-    "shifter_n": ("nfet_01v8", 1000, 150, 1),
-    "shifter_p": ("pfet_01v8", 420, 150, 1),
+    "pair_n": ("nfet_01v8", 1000, 150, 1),
+    "mirror_in_p": ("pfet_01v8", 420, 150, 2),
+    "mirror_out_p": ("pfet_01v8", 420, 150, 7),
+    "keeper_p": ("pfet_01v8", 420, 1000, 1),
     "chain1_p": ("pfet_01v8", 420, 150, 2),
     "chain1_n": ("nfet_01v8", 420, 150, 1),
     "chain2_p": ("pfet_01v8", 1000, 150, 3),
@@ -111,8 +111,7 @@ PROBES = [
     ("inverter_p", "on", "h", "0", "r"), ("inverter_n", "on", "h", "r", "0"),
     ("p1", "off", "h", "r", "r"), ("n1", "off", "h", "0", "0"),
     ("inverter_p", "off", "h", "r", "r"), ("inverter_n", "off", "h", "0", "0"),
-    ("buffer_p", "on", "h", "0", "r"), ("buffer_n", "on", "h", "r", "0"),
-    ("shifter_n", "on", "h", "r", "0"),
+    ("pair_n", "on", "h", "r", "0"),
     ("p1", "low", "0", "h", "r"), ("n1", "low", "r", "h", "0"),
     ("inverter_p", "low", "0", "h", "r"), ("inverter_n", "low", "r", "h", "0"),
 ]
@@ -194,14 +193,16 @@ def stage_delays(point, sizes, wiring=None):
 
     nand_load = gate("p1") + gate("n1")
     inverter_load = gate("inverter_p") + gate("inverter_n")
-    buffer_load = sum(fingers[g] * point[(g, "on", "cgg")] for g in ("buffer_p", "buffer_n", "shifter_n"))
+    # the output pair's gates hang on n4 and n5
+    pair_load = fingers["pair_n"] * point[("pair_n", "on", "cgg")]
     delays = []
     for stage in range(1, STAGES + 1):
         if stage < STAGES:
-            load = (nand_load if stage < STAGES - 1 else inverter_load) + drains("p1", "p2", "n1")
+            load = (nand_load if stage < STAGES - 1 else inverter_load + pair_load) + \
+                drains("p1", "p2", "n1")
             rise, fall = current["p1"] + current["p2"], current["n1"] - current["p2"]
         else:
-            load = nand_load + buffer_load + drains("inverter_p", "inverter_n")
+            load = nand_load + pair_load + drains("inverter_p", "inverter_n")
             rise, fall = current["inverter_p"], current["inverter_n"]
         load += wiring[stage - 1]
         if fall <= 0:

@@ -16,13 +16,16 @@ X{{ name }}_{{ index }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ size.de
 * stage 5: inverter
 {{- device("PI", "n5", "n4", "vring", "vring", sizes.inverter_p) }}
 {{- device("NI", "n5", "n4", "vss", "vss", sizes.inverter_n) }}
-* buffer: first stage on vring, level shifter to vddo, inverter chain on vddo
-{{- device("PB", "b1", "n5", "vring", "vring", sizes.buffer_p) }}
-{{- device("NB", "b1", "n5", "vss", "vss", sizes.buffer_n) }}
-{{- device("NLA", "la", "n5", "vss", "vss", sizes.shifter_n) }}
-{{- device("NLB", "lb", "b1", "vss", "vss", sizes.shifter_n) }}
-{{- device("PLA", "la", "lb", "vddo", "vddo", sizes.shifter_p) }}
-{{- device("PLB", "lb", "la", "vddo", "vddo", sizes.shifter_p) }}
+* buffer: nfet pair on n5 and n4 with a mirror load on vddo, then an inverter chain on vddo.
+* The pair switches where n5 and n4 cross, so the duty cycle does not hang on a threshold
+* that moves with vring.
+{{- device("NDA", "da", "n5", "vss", "vss", sizes.pair_n) }}
+{{- device("NDB", "lb", "n4", "vss", "vss", sizes.pair_n) }}
+{{- device("PMA", "da", "da", "vddo", "vddo", sizes.mirror_in_p) }}
+{{- device("PMB", "lb", "da", "vddo", "vddo", sizes.mirror_out_p) }}
+* When vfine at vdd stops the ring, vring collapses and the pair lets go of lb. A long pfet
+* gated by vring then holds lb high, so out rests high instead of floating.
+{{- device("PK", "lb", "vring", "vddo", "vddo", sizes.keeper_p) }}
 {{- device("PO1", "o1", "lb", "vddo", "vddo", sizes.chain1_p) }}
 {{- device("NO1", "o1", "lb", "vss", "vss", sizes.chain1_n) }}
 {{- device("PO2", "out", "o1", "vddo", "vddo", sizes.chain2_p) }}
