@@ -101,7 +101,7 @@ def main(argv=None):
 
 STAGES = 5
 LIBRARY = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-QUANTITIES = ("id", "cgg", "cdd", "cgd")
+QUANTITIES = ("id", "cgg", "cdd", "cgd", "vth")
 
 # device groups biased as the ring uses them: (group, state, drain, gate, source) against
 # vring "r", mid-swing "h" and vctrl "c". "on" devices have a full gate and half the swing
@@ -211,6 +211,26 @@ def stage_delays(point, sizes, wiring=None):
     return delays
 
 
+# velocity saturation index of the alpha-power law for short channels
+ALPHA = 1.3
+
+
+def slow_input_period(point, delays):
+    """The period with each edge slowed by its input ramp, after Sakurai and Newton
+    ("Alpha-power law MOSFET model and its applications to CMOS inverter and other formulas",
+    section IV): t = t_step + (1/2 - (1 - v_T)/(1 + alpha))·t_in, where the input ramp t_in
+    is the previous stage's opposite edge taken over the full swing, 2·t_step."""
+    v = point["vring"]
+    share = {edge: 0.5 - (1 - abs(point[(group, "on", "vth")]) / v) / (1 + ALPHA)
+             for edge, group in (("rise", "p1"), ("fall", "n1"))}
+    period = 0.0
+    for stage, (rise, fall, _) in enumerate(delays):
+        before_rise, before_fall, _ = delays[stage - 1]
+        period += rise + share["rise"] * 2 * before_fall
+        period += fall + share["fall"] * 2 * before_rise
+    return period
+
+
 def estimate(process, temp, vdd, vctrl, vfine, sizes=None, header=None, wiring=None):
     """Frequency at one point of the control plane, with vring where the header carries the
     ring's average current C·V·f."""
@@ -220,9 +240,12 @@ def estimate(process, temp, vdd, vctrl, vfine, sizes=None, header=None, wiring=N
         delays = stage_delays(point, sizes, wiring)
         if delays is None:
             continue
-        period = sum(rise + fall for rise, fall, _ in delays)
+        period = slow_input_period(point, delays)
         frequency = 1 / period
-        demand = sum(load for *_, load in delays) * point["vring"] * frequency
+        # Besides C·V·f, P2 of each NAND cell feeds N1 for the half period that the cell's
+        # output is low, which at the fmax point is more than the switching current itself.
+        fight = (STAGES - 1) * 0.5 * sizes["p2"][3] * point[("p2", "on", "id")]
+        demand = sum(load for *_, load in delays) * point["vring"] * frequency + fight
         # vring settles where the header's current meets the ring's demand
         gap = point["header"] - demand
         if best is None or abs(gap) < abs(best[0]):
