@@ -3,7 +3,9 @@ Design review
 
 Each row below is a case in which the design as first drawn up would have failed, the fix
 that is now part of the design, and the test or signoff run that covers it. R1 to R13 were
-found before any design work, and R14 to R17 when the primitives gained benches of their own.
+found before any design work, R14 to R17 when the primitives gained benches of their own, and
+O1 to O9 when the ring's output stage was changed from a vring buffer and a cross-coupled level
+shifter to an nfet pair with a mirror load on vddo.
 Most parts of the ring oscillator and the matched primitives are not built yet, and their rows
 name the part that will carry the check.
 
@@ -304,3 +306,70 @@ same form, with the test that now covers each.
      - The rows mim_ratio_2 and mim_ratio_4 in ``signoff run signoff/primitives.toml`` of
        2026-12-25 at commit 9cc8598: −0.298 % and −0.413 % at worst. The stretch row of
        ±0.1 % is missed at −0.314 % at best, and gates nothing.
+   * - O1. duty_low still fails at fs, 1.62 V, −40 °C
+     - With the pair first drawn (a 4:1 mirror), the output's duty cycle was 33.3 % at vctrl 0 V
+       and vfine 0.4 V at fs_1v62_m40c, because n4 fell only to 0.22 V against P2 fully on,
+       while n5 reached 0 V.
+     - High
+     - N1 has two fingers, so the NAND cell's low level falls further against P2, and the
+       mirror is 3.5:1.
+     - The duty rows of the tune bench at all 21 corners in ``signoff run signoff/ring5.toml``
+       (doc/ring5-design.md, "Status on the schematic").
+   * - O2. tuning_ratio still fails at the 1.98 V, 125 °C corners
+     - 1.37 to 1.40 at the five 1.98 V, 125 °C corners, with or without the new stage.
+     - High
+     - None found yet. A longer header (0.4 um) met the ratio but then missed duty_low at fs and
+       sf, 1.62 V, −40 °C, or rising at sf, 1.62 V, −40 °C, in eleven header and NAND sizings
+       (doc/ring5-design.md). The row stays pending with its best figure.
+     - The tuning_ratio row of the tune bench.
+   * - O3. The sizing that is committed was never simulated
+     - The plan's figures came from a 4:1 mirror and from the first N1.
+     - High
+     - The committed sizes ran at all 21 corners through every bench of the ring, mismatch,
+       start-up, push, hand and pnoise included. The extracted netlist waits for the layout.
+     - ``signoff run signoff/ring5.toml`` of the committed sizes.
+   * - O4. The quartered inverter pfet fault may prove nothing
+     - The old stage's duty_low already failed on the clean design, so the fault could not turn
+       it from a pass to a fail.
+     - High
+     - The fault is rerun on the new stage. There it breaks duty_low on the schematic (33.9 % at
+       sf, 1.62 V, −40 °C, against 43.50 % clean) and leaves duty_high met, so the [[fault]]
+       names duty_low's schematic item while the layout is missing. n5 stays an input of the
+       pair, so the slow n5 edge reaches the output.
+     - The quarter_inverter_pfet [[fault]] of ``signoff run signoff/ring5.toml``.
+   * - O5. Ring current and vddo current
+     - The pair draws current from vddo while n5 is high. The vddo current at the fmax point is
+       143 uA to 404 uA over the 21 corners, against 108 uA to 254 uA at five corners before.
+     - Medium
+     - None to the design. The locked ring_current row counts the ring's supply with the buffer
+       excluded, and no part of the output path runs on vring any more, so the current into vdd
+       is the ring's own. The vddo current is given in the design note from scratch runs.
+     - The ring_current row, and the scratch runs named in doc/ring5-design.md.
+   * - O6. Power-down leaves out floating
+     - With vfine at vdd, vring collapses, both nfets of the pair turn off and the mirror's
+       output node holds only leakage (1.34 V of 1.62 V at ss, −40 °C).
+     - Medium
+     - A pfet keeper of 0.42 um by 1 um, gated by vring, holds that node at vddo once vring
+       collapses and is off while the ring runs.
+     - tests/test_ring.py, an operating point at vfine = vdd at tt, ss and fs that needs out and
+       the node at 90 % of vddo and less than 1 uA from vddo; the start-up bench's header
+       release.
+   * - O7. Duty under mismatch
+     - The pair's 1 um nfets and the mirror's 0.42 um pfets mismatch, which moves the output
+       edges.
+     - Medium
+     - None before the run. The duty rows over the 30 samples at tt decide.
+     - duty_low_mc and duty_high_mc in ``signoff run signoff/ring5.toml``.
+   * - O8. The pair loads n4 and n5 unequally, and the estimate leaves out its Miller term
+     - The nfet on n4 has a drain that swings the full vddo.
+     - Low
+     - The hand estimate counts the pair's gate capacitance on n4 and n5. The Miller term is
+       left out, because the estimate must only land within a factor of 2.
+     - The hand bench at all 21 corners.
+   * - O9. The open-feedback cut must sit on the right side of the pair's tap
+     - A cut between stage five and the pair's tap on n5 would leave the pair's gate floating, and
+       a floating node can stop ngspice, which is no catch.
+     - Low
+     - The layout's cut goes between the pair's tap and stage one's input. Not built yet, so
+       the fault stays on the list of parts not built.
+     - The open_feedback [[fault]] once the layout exists.

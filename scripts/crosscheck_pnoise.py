@@ -16,7 +16,7 @@ LIMIT_DB = 3.0
 # single-ended CMOS rings: L = 8/(3 eta) kT/P Vdd/Vchar (f0/df)^2 with eta close to 0.75.
 ETA = 0.75
 
-# the switching devices of a NAND stage, one finger each, as in the ring's netlist
+# the switching devices of a NAND stage; I/S and so Vchar do not depend on the finger count
 DEVICES = {"n1": ("sky130_fd_pr__nfet_01v8", "W=0.5 L=0.15", 1),
            "p1": ("sky130_fd_pr__pfet_01v8", "W=1 L=0.15", 2)}
 

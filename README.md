@@ -228,9 +228,15 @@ rosca/ring/ring5_sizes.json (`python -m rosca.ring.sizing`) and estimates the fr
 stall and ratio budgets at every corner (`--report signoff/ring5.limits.toml`). `make` writes
 its netlist to build/spice/ring5.spice, one transistor line a finger. The layout is not drawn
 yet, so `signoff run signoff/ring5.toml` judges every row on the schematic. The benches are in
-benches/ring5/, with rosca/ring/measure.py as the tune bench's post step, and
-doc/ring5-design.md gives the sizing, the hand estimate beside simulation and the rows that are
-not met yet.
+benches/ring5/ (tune, fmax, startup and push, with their post steps in rosca/ring/), and the
+hand and pnoise benches are the commands `python3 -m rosca.ring.hand` and
+`python3 -m rosca.ring.pnoise`. doc/ring5-design.md gives the sizing, the hand estimate beside
+simulation and the rows that are not met yet.
+
+`make characterise` runs what stays out of CI: the spectral phase-noise run of 10 us at tt
+(about 25 CPU minutes), the tuning sweeps at 0.02 V steps at six corners, and the fmax point
+between the corners. It takes about half an hour on three cores and rewrites
+doc/ring5-characterisation.md, which names its run.
 
 ## The grid router
 
