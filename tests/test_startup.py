@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from rosca.ring import startup
+from rosca.ring import sizing, startup
 from rosca.ring.netlist import ring5
 
 VDD = 1.8
@@ -216,7 +216,7 @@ def test_ring_with_its_feedback_cut_never_starts(root, tmp_path):
     text = ring5()
     stage_one = re.compile(r"^(X[PN]1S1_\d+ n1) n5 ", re.M)
     cut, count = stage_one.subn(r"\1 cut ", text)
-    assert count == 3
+    assert count == sizing.SIZES["p1"][3] + sizing.SIZES["n1"][3]
     values = _deck(root, tmp_path / "cut", cut)
     assert values["startup_ns"] == pytest.approx(WINDOW / NS)
     for name in startup.STARTS:
