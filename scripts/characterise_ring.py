@@ -396,6 +396,9 @@ def run(out, jobs):
     out.mkdir(parents=True, exist_ok=True)
     record = {"started": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
               "jobs": jobs, "parts": {}}
+    # the commit as the run starts, because the tree may move on during a half-hour run
+    record["describe"] = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
+                                        capture_output=True, text=True).stdout.strip() or "unknown"
     begun = time.monotonic()
 
     # The spectral run holds one ngspice process throughout, so the sims get one core less.
@@ -425,8 +428,6 @@ def run(out, jobs):
 
     thread.join()
     record["wall_s"] = round(time.monotonic() - begun)
-    record["describe"] = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
-                                        capture_output=True, text=True).stdout.strip() or "unknown"
     (out / "run.json").write_text(json.dumps(record, indent=1) + "\n", encoding="utf-8")
     return record
 

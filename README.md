@@ -235,8 +235,8 @@ simulation and the rows that are not met yet.
 
 `make characterise` runs what stays out of CI: the spectral phase-noise run of 10 us at tt
 (about 25 CPU minutes), the tuning sweeps at 0.02 V steps at six corners, and the fmax point
-between the corners. It takes about half an hour on three cores and rewrites
-doc/ring5-characterisation.md, which names its run.
+between the corners. Its run of 2026-12-25 took 42 minutes of wall time with at most three
+ngspice processes, and it rewrites doc/ring5-characterisation.md, which names its run.
 
 ## The grid router
 
