@@ -322,5 +322,8 @@ output stage, and have not been repeated on the new one.
 | phase noise, closed form | `scripts/crosscheck_pnoise.py`: Hajimiri, Limotyrakis and Lee, "Jitter and phase noise in ring oscillators", single-ended ring, η = 0.75, 207.7 uW and 1.735 V swing from the same run, Vchar = 8kT·I/S of N1 and P1 while they drive | −88.8 dBc/Hz, 0.7 dB from the jitter figure; with the paper's ΔV at half the supply, −82.0 dBc/Hz, 7 dB off |
 | hand bench | tests/test_hand.py: sizes read back from the netlist, extracted capacitors on their stages, the ratio's sense in both orders, damaged netlists and crossings | pass |
 
-The ring's schematic run, tune at 21 corners and fmax over 30 samples, took 92 s wall and
-10 CPU minutes on the 8-core development machine on 2026-12-25.
+The whole ring configuration on the schematic (`signoff run signoff/ring5.toml`: tune,
+startup, push and hand at 21 corners, fmax over 30 samples, pnoise at tt and the quartered-pfet
+fault) took 16 min 43 s of wall time and 30.5 CPU minutes held to two cores with taskset, on a
+clean clone at commit e0883ae on 2026-12-25. The spec check took 618 s of that and the fault
+384 s. The budget is 30 minutes on two cores, and the extracted netlist will take longer.
