@@ -50,24 +50,50 @@ def test_wiring_adds_to_the_stage_load():
     assert loaded[2][1] == pytest.approx(fall * (load + 10e-15) / load)
 
 
-def test_frequency_from_the_two_crossings(tmp_path):
-    (tmp_path / "t.txt").write_text("1e-9 21e-9\n")
-    assert hand.frequency(tmp_path / "t.txt") == pytest.approx(1e9)
+PERIOD = 1e-9
 
 
-@pytest.mark.parametrize("text", ["", "1e-9", "1e-9 nan-ish", "2e-9 1e-9", "-1e-9 1e-9"])
-def test_garbled_crossings_fail(tmp_path, text):
-    (tmp_path / "t.txt").write_text(text)
-    with pytest.raises(hand.HandError):
-        hand.frequency(tmp_path / "t.txt")
+def _fmax_output(folder, meas_hz=1 / PERIOD, cycles=46, flat=False):
+    """points.txt and point_0.txt as the fmax deck writes them, for a square wave on out."""
+    settle = 6 * PERIOD
+    (folder / "points.txt").write_text(
+        "# index sweep vctrl vfine meas_hz t_first t_last\n"
+        f"0 coarse 0.6 0 {meas_hz} {settle + 0.005 * PERIOD} {settle + 19.005 * PERIOD}\n")
+    rows = []
+    for cycle in range(cycles):
+        start = cycle * PERIOD
+        for time, volt in ((start, 0.0), (start + 0.01 * PERIOD, 1.8),
+                           (start + 0.5 * PERIOD, 1.8), (start + 0.51 * PERIOD, 0.0)):
+            rows.append(f"{time:.6e} {0.0 if flat else volt} {time:.6e} -1e-4")
+    (folder / "point_0.txt").write_text("\n".join(rows) + "\n")
 
 
-def test_missing_crossings_or_a_failed_run_fail(tmp_path):
-    with pytest.raises(hand.HandError, match="not written"):
-        hand.frequency(tmp_path / "t.txt")
-    (tmp_path / "t.txt").write_text("1e-9 2e-9")
+def test_frequency_from_the_fmax_deck_output(tmp_path):
+    _fmax_output(tmp_path)
+    assert hand.measured(tmp_path, 1.8) == pytest.approx(1e9)
+
+
+def test_a_stalled_ring_fails(tmp_path):
+    _fmax_output(tmp_path, meas_hz=0, flat=True)
+    with pytest.raises(hand.HandError, match="stalls"):
+        hand.measured(tmp_path, 1.8)
+
+
+@pytest.mark.parametrize("damage", ["points.txt", "point_0.txt"])
+def test_missing_or_garbled_fmax_output_fails(tmp_path, damage):
+    _fmax_output(tmp_path)
+    (tmp_path / damage).unlink()
+    with pytest.raises(hand.HandError, match="cannot be measured"):
+        hand.measured(tmp_path, 1.8)
+    (tmp_path / damage).write_text("0 coarse nan-ish\n")
+    with pytest.raises(hand.HandError, match="cannot be measured"):
+        hand.measured(tmp_path, 1.8)
+
+
+def test_a_failed_run_fails(tmp_path):
+    _fmax_output(tmp_path)
     with pytest.raises(hand.HandError, match="exited"):
-        hand.frequency(tmp_path / "t.txt", returncode=1)
+        hand.measured(tmp_path, 1.8, returncode=1)
 
 
 def _environment(monkeypatch, tmp_path):

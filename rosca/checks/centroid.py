@@ -11,6 +11,7 @@ from pathlib import Path
 import klayout.db as db
 
 from rosca.build import CaseError, read_toml
+from rosca.checks.layout import CheckError, read_layout
 from rosca.mos import PatternError, parse_pattern
 from rosca.placement import STYLES
 from rosca.tech import LAYERS
@@ -21,10 +22,6 @@ STACK = [("tap", "licon"), ("poly", "licon"), ("licon", "li1"), ("li1", "mcon"),
          ("mcon", "met1"), ("met1", "via"), ("via", "met2"), ("met2", "via2"), ("via2", "met3"),
          ("nwell", "tap")]
 CASES = Path("tests/cases/primitives")
-
-
-class CheckError(Exception):
-    """The check could not run; never a pass."""
 
 
 @dataclass
@@ -91,23 +88,7 @@ def _mim_units(row):
 
 def read_fingers(path, cell=None):
     """Every gate finger of a GDS cell, with the nets of the diffusion on its two sides."""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: GDS file not found")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"{path}: cannot be read as GDS ({str(error).splitlines()[0]})") from None
-    if cell is not None:
-        top = layout.cell(cell)
-        if top is None:
-            raise CheckError(f"{path}: no cell {cell!r}")
-    else:
-        tops = list(layout.top_cells())
-        if len(tops) != 1:
-            raise CheckError(f"{path}: {len(tops)} top cells, name one")
-        top = tops[0]
+    layout, top = read_layout(path, cell)
 
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     layers = {name: l2n.make_polygon_layer(layout.layer(*LAYERS[name]), name)

@@ -9,14 +9,11 @@ from pathlib import Path
 import klayout.db as db
 
 from rosca.build import CaseError, read_toml
+from rosca.checks.layout import CheckError, read_layout
 from rosca.tech import LAYERS
 
 GAP_LIMIT_NM = 2000
 CASES = Path("tests/cases/primitives")
-
-
-class CheckError(Exception):
-    """The check could not run; never a pass."""
 
 
 @dataclass
@@ -29,26 +26,6 @@ class Ring:
 
 def _region(layout, cell, name):
     return db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
-
-
-def read_layout(path, cell=None):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: GDS file not found")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"{path}: cannot be read as GDS ({str(error).splitlines()[0]})") from None
-    if cell is not None:
-        top = layout.cell(cell)
-        if top is None:
-            raise CheckError(f"{path}: no cell {cell!r}")
-        return layout, top
-    tops = list(layout.top_cells())
-    if len(tops) != 1:
-        raise CheckError(f"{path}: {len(tops)} top cells, name one")
-    return layout, tops[0]
 
 
 def find_rings(layout, cell):

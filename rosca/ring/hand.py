@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from rosca.ring import sizing
+from rosca.ring import measure, sizing
 
 # instance name prefixes of the ring netlist, by sizing group; NAND groups are counted in
 # stage one and must repeat unchanged in stages two to four
@@ -24,7 +24,7 @@ DEVICE = re.compile(r"^(X[A-Z0-9]+?)(S[1-4])?_(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\
 CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+([\d.eE+-]+)([fpn]?)F?\s*$", re.IGNORECASE)
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9}
 STAGE_NODES = ("n1", "n2", "n3", "n4", "n5")
-CROSSINGS = (10, 30)
+FMAX_DECK = Path(__file__).resolve().parents[2] / "benches/ring5/fmax.sp"
 
 
 class HandError(Exception):
@@ -99,47 +99,31 @@ def read_netlist(text):
 
 
 def simulate(header, netlist, vdd, folder):
-    """Frequency of the netlist at the fmax point, from 20 periods of out after ten."""
-    deck = f"""* hand bench: simulated frequency at the fmax point
-.include {header}
-.include {netlist}
-Vdd vdd 0 {{vdd}}
-Vddo vddo 0 {{vdd}}
-Vss vss 0 0
-Vctrl vctrl 0 {{vctrl_hi}}
-Vfine vfine 0 0
-X1 vdd vddo vss vctrl vfine out ring5
-Cload out 0 {{cload}}
-.ic v(x1.n1)=0
-.control
-set num_threads=1
-tran 5p 40n 0 5p
-meas tran t_a when v(out)={vdd / 2} rise={CROSSINGS[0]}
-meas tran t_b when v(out)={vdd / 2} rise={CROSSINGS[1]}
-echo "$&t_a $&t_b" > hand_times.txt
-.endc
-.end
-"""
+    """Frequency of the netlist at the fmax point, from the fmax bench's own transient."""
+    body = FMAX_DECK.read_text().split("\n", 1)[1]
+    deck = f"* hand bench: the fmax bench on this netlist\n.include {header}\n.include {netlist}\n{body}"
     Path(folder, "hand.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=folder, capture_output=True,
                             text=True, env={**os.environ, "HOME": str(folder)})
     Path(folder, "hand_sim.log").write_text(result.stdout + result.stderr)
-    return frequency(Path(folder, "hand_times.txt"), result.returncode)
+    return measured(Path(folder), vdd, result.returncode)
 
 
-def frequency(path, returncode=0):
+def measured(folder, vdd, returncode=0):
+    """The .meas frequency of the one point that the fmax deck wrote."""
     if returncode:
         raise HandError(f"ngspice exited {returncode}")
-    if not path.exists():
-        raise HandError(f"{path.name} was not written, so the crossings were not found")
-    words = path.read_text().split()
     try:
-        first, last = (float(word) for word in words)
-    except ValueError:
-        raise HandError(f"{path.name}: expected two crossing times, read {words!r}") from None
-    if not 0 < first < last:
-        raise HandError(f"{path.name}: crossings {first} and {last} out of order")
-    return (CROSSINGS[1] - CROSSINGS[0]) / (last - first)
+        points = measure.read_points(folder)
+        if len(points) != 1:
+            raise HandError(f"the fmax deck wrote {len(points)} points, not one")
+        point, = points
+        measure.measure(point, measure.read_wave(folder / f"point_{point.index}.txt"), vdd)
+    except measure.MeasureError as error:
+        raise HandError(f"the fmax deck's output cannot be measured: {error}") from None
+    if point.stalled:
+        raise HandError("the ring stalls at the fmax point")
+    return point.meas_hz
 
 
 def main(argv=None):

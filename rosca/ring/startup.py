@@ -1,37 +1,19 @@
 """Start-up time of the ring, from the four waveforms that its startup deck wrote."""
 
 import argparse
-import math
 import os
 import sys
 from pathlib import Path
+
+from rosca.ring.measure import MeasureError, _lines, _number
 
 STARTS = ("ramp_lo", "ramp_hi", "ramp_fine", "release")
 CYCLES = 5
 LOW, HIGH = 0.1, 0.9
 
 
-class StartupError(Exception):
+class StartupError(MeasureError):
     """The start-up time cannot be measured; never a pass."""
-
-
-def _number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        value = math.nan
-    if not math.isfinite(value):
-        raise StartupError(f"{where}: {text!r} is not a finite number")
-    return value
-
-
-def _lines(path):
-    try:
-        return path.read_text(encoding="utf-8").splitlines()
-    except FileNotFoundError:
-        raise StartupError(f"{path} is missing") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise StartupError(f"{path} cannot be read: {error}") from None
 
 
 def read_starts(folder):
@@ -152,7 +134,7 @@ def run(folder, vdd_text):
         path = folder / f"startup_{name}.txt"
         try:
             values[name] = start_time(*read_wave(path), vddo, begin, window)
-        except StartupError as error:
+        except MeasureError as error:
             raise StartupError(f"start {name}: {error}") from None
 
     figures = {"startup_ns": max(values.values()) * 1e9}
@@ -170,7 +152,7 @@ def main(argv=None):
 
     try:
         values = run(args.dir, args.vdd)
-    except StartupError as error:
+    except MeasureError as error:
         print(f"startup: ERROR {error}", file=sys.stderr)
         return 2
     for name, value in values.items():

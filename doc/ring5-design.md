@@ -263,9 +263,9 @@ figure and both frequencies beside it.
 The hand bench is a command, rosca/ring/hand.py. It reads the device sizes back from the ring
 subcircuit that signoff hands it, and every capacitor on a stage output once the netlist is
 extracted, runs the sizing estimate at the fmax point under signoff's own model header, and
-simulates the same netlist for 20 periods after ten. It prints the estimate over the simulated
-frequency. A device line it does not know, a stage that differs from stage one, or a missing
-crossing fails the run. The extracted netlist will name its devices differently, so the reader
+runs the fmax bench's deck on the same netlist, measured by rosca/ring/measure.py. It prints the
+estimate over the simulated frequency. A device line it does not know, a stage that differs
+from stage one, a stalled ring or output that cannot be measured fails the run. The extracted netlist will name its devices differently, so the reader
 will need extending when the layout exists.
 
 The pnoise bench is a command, rosca/ring/pnoise.py, run at the fmax point. Each transistor of
