@@ -3,11 +3,17 @@ import re
 import klayout.db as db
 import pytest
 
+from rosca.build import build_case
 from rosca.checks import centroid
 from rosca.checks.centroid import CheckError, check, main
 from rosca.tech import LAYERS
 
 PITCH = 600
+ROW = """device = "nfet_01v8"
+width = 1.0
+length = 0.5
+pattern = "dAAAAAAAAd"
+"""
 
 
 def _layout(path, fingers, nets, name="hand"):
@@ -131,3 +137,49 @@ def test_command_line_exit_codes(root, tmp_path, capsys):
 
     assert main([claim, str(tmp_path / "none.gds")]) == 2
     assert "centroid: ERROR abba" in capsys.readouterr().out
+
+
+def _built_row(tmp_path, claim):
+    """A one-device row built from its case, and a claim file of the same name beside it.
+    A plain row takes no claim, so the claim lives in a folder of its own."""
+    case = tmp_path / "case" / "row.toml"
+    case.parent.mkdir()
+    case.write_text(ROW)
+    gds = build_case(case, out=tmp_path / "out")["gds"]
+    claimed = tmp_path / "claim" / "row.toml"
+    claimed.parent.mkdir()
+    claimed.write_text(ROW + 'placement = "interdigitated"\n\n[claim]\n' + claim)
+    return claimed, gds
+
+
+@pytest.mark.parametrize("claim, words", [
+    ('rows = ["dAAAAAAAAd"]\ndrains = { A = "d" }\n',
+     "claim: the rows name only device A, and a centroid claim compares two or more devices"),
+    ('rows = []\ndrains = {}\n',
+     "claim: the rows name no device, and a centroid claim compares two or more devices"),
+    ('rows = ["dd"]\ndrains = {}\n', "claim: pattern 'dd' is malformed"),
+], ids=["one device", "no rows", "dummies alone"])
+def test_a_claim_of_fewer_than_two_devices_is_refused(tmp_path, capsys, claim, words):
+    claimed, gds = _built_row(tmp_path, claim)
+    assert main([str(claimed), str(gds)]) == 2
+    out = capsys.readouterr().out
+    assert out.count("\n") == 1
+    assert out.startswith("centroid: ERROR row: ") and words in out
+
+
+def test_a_mim_claim_of_dummies_alone_is_refused(tmp_path):
+    case = tmp_path / "mim.toml"
+    case.write_text('cell = "mim"\nplacement = "common_centroid"\n\n'
+                    '[claim]\nrows = ["dd", "dd"]\ndrains = {}\n')
+    with pytest.raises(CheckError, match="the rows name no device"):
+        centroid.read_claim(case)
+
+
+def test_a_garbled_case_under_all_is_an_error_not_a_traceback(tmp_path, monkeypatch, capsys):
+    cases = tmp_path / "cases"
+    cases.mkdir()
+    (cases / "broken.toml").write_text("cell = [unclosed\n")
+    monkeypatch.setattr(centroid, "CASES", cases)
+    assert main(["--all"]) == 2
+    out = capsys.readouterr().out
+    assert "centroid: ERROR broken:" in out and "not a valid TOML case file" in out

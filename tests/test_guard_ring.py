@@ -1,9 +1,11 @@
+import random
 import re
 
 import klayout.db as db
 import pytest
 
-from rosca.checks.guard_ring import CheckError, check, main
+from rosca.build import build_case
+from rosca.checks.guard_ring import CheckError, check, find_rings, main
 from rosca.tech import LAYERS
 
 SIDE = 10000
@@ -15,9 +17,10 @@ def _draw(cell, layout, name, box):
     cell.shapes(layout.layer(*LAYERS[name])).insert(box)
 
 
-def _ring(layout, cell, x, y, gap, kind="substrate", missing=None, no_li1=None):
+def _ring(layout, cell, x, y, gap, kind="substrate", missing=None, no_li1=None, strap=True):
     """A square ring whose centre line runs SIDE nm a side from (x, y), with contacts every
-    0.5 um along it but for one stretch of `gap` nm on the bottom, around one transistor."""
+    0.5 um along it but for one stretch of `gap` nm on the bottom, around one transistor.
+    Without `strap` it stops at li1, with neither mcon nor met1."""
     inner = db.Box(x + WIDTH // 2, y + WIDTH // 2, x + SIDE - WIDTH // 2, y + SIDE - WIDTH // 2)
     outer = inner.enlarged(WIDTH, WIDTH)
     sides = {
@@ -31,7 +34,8 @@ def _ring(layout, cell, x, y, gap, kind="substrate", missing=None, no_li1=None):
         if side != missing:
             _draw(cell, layout, "tap", box)
             _draw(cell, layout, tap_implant, box.enlarged(125, 125))
-            _draw(cell, layout, "met1", box)
+            if strap:
+                _draw(cell, layout, "met1", box)
             if side != no_li1:
                 _draw(cell, layout, "li1", box)
     if kind == "n-well":
@@ -49,7 +53,7 @@ def _ring(layout, cell, x, y, gap, kind="substrate", missing=None, no_li1=None):
         side, offset = divmod(s, SIDE)
         px, py = [(x + offset, y), (x + SIDE, y + offset), (x + SIDE - offset, y + SIDE),
                   (x, y + SIDE - offset)][side]
-        for contact in ("licon", "mcon"):
+        for contact in ("licon", "mcon") if strap else ("licon",):
             _draw(cell, layout, contact, db.Box(px - CUT // 2, py - CUT // 2, px + CUT // 2,
                                                 py + CUT // 2))
 
@@ -108,6 +112,17 @@ def test_two_rings_in_both_orders(tmp_path):
                                       for line in failures)
 
 
+def test_rings_without_met1_in_both_orders(tmp_path):
+    bare = dict(x=0, y=0, gap=1000, kind="n-well", strap=False)
+    good = dict(x=20000, y=0, gap=1000)
+    verdicts = [check(_write(tmp_path / f"{index}.gds", rings))
+                for index, rings in enumerate([[bare, good], [good, bare]])]
+    assert verdicts[0] == verdicts[1]
+    _, failures = verdicts[0]
+    assert failures == ["ring 1 (n-well, 10.29 by 10.29 um at (-0.145, -0.145)): no met1 strap "
+                        "over the ring, which must carry met1 along its whole length"]
+
+
 def test_a_transistor_outside_its_ring_fails(tmp_path):
     path = _write(tmp_path / "ring.gds", [dict(x=0, y=0, gap=500)])
     layout = db.Layout()
@@ -148,7 +163,88 @@ def test_command_line_exit_codes(tmp_path, capsys):
     assert main([str(good)]) == 0
     assert main([str(bad)]) == 1
     assert main([str(tmp_path / "none.gds")]) == 2
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(bytes(random.Random(7).randrange(256) for _ in range(4096)))
+    assert main([str(garbled)]) == 2
     out = capsys.readouterr().out
     assert re.search(r"^guard_ring: PASS good$", out, re.M)
     assert re.search(r"^guard_ring: FAIL bad: ring 1 .* 3.000 um without licon", out, re.M)
     assert re.search(r"^guard_ring: ERROR none: .*GDS file not found", out, re.M)
+    assert re.search(r"^guard_ring: ERROR garbled: .*cannot be read as GDS", out, re.M)
+
+
+# one of our own cells, built and then edited
+CELL = "nfet_w1_l015_u4"
+NAME = r"ring 1 \(substrate, [\d.]+ by [\d.]+ um at \([-\d.]+, [-\d.]+\)\)"
+STRAP = "no met1 strap over the ring, which must carry met1 along its whole length"
+
+
+@pytest.fixture
+def built(root, tmp_path):
+    return build_case(root / f"tests/cases/primitives/{CELL}.toml", out=tmp_path / "out")["gds"]
+
+
+def _remove(source, target, layers, chosen):
+    """A copy of `source` without the shapes on `layers` that chosen(ring, polygon) picks."""
+    layout = db.Layout()
+    layout.read(str(source))
+    cell = layout.top_cell()
+    ring, = find_rings(layout, cell)
+    for name in layers:
+        shapes = cell.shapes(layout.layer(*LAYERS[name]))
+        for shape in [shape for shape in shapes.each() if chosen(ring, shape.polygon)]:
+            shapes.erase(shape)
+    layout.write(str(target))
+    return target
+
+
+def _on_ring(ring, polygon):
+    return not (ring.region & db.Region(polygon)).is_empty()
+
+
+def _in_top_segment(ring, polygon):
+    top = db.Box(ring.outer.left, ring.inner.top, ring.outer.right, ring.outer.top)
+    return polygon.bbox().inside(top)
+
+
+def test_the_built_ring_passes(built, capsys):
+    assert main([str(built)]) == 0
+    assert f"guard_ring: PASS {CELL}" in capsys.readouterr().out
+
+
+def test_a_ring_without_met1_fails_on_its_strap_alone(built, tmp_path, capsys):
+    bare = _remove(built, tmp_path / "bare.gds", ["mcon", "met1"], _on_ring)
+    assert main([str(bare)]) == 1
+    out = capsys.readouterr().out
+    failure, = [line for line in out.splitlines() if line.startswith("guard_ring: FAIL")]
+    assert re.fullmatch(f"guard_ring: FAIL bare: {NAME}: {STRAP}", failure)
+    for words in ("not one closed loop", "gap", "without mcon", "open", "broken"):
+        assert words not in out
+    assert re.search(r"longest stretch without licon [01]\.\d+ um", out)
+
+
+def test_a_ring_without_met1_but_with_mcon_still_measures_its_mcon(built, tmp_path):
+    bare = _remove(built, tmp_path / "bare.gds", ["met1"], _on_ring)
+    lines, failures = check(bare)
+    failure, = failures
+    assert re.fullmatch(f"{NAME}: {STRAP}", failure)
+    assert any(re.fullmatch(rf"{NAME}: longest stretch without mcon [01]\.\d+ um", line)
+               for line in lines)
+
+
+def test_a_ring_with_met1_in_pieces_is_open(built, tmp_path):
+    cut = _remove(built, tmp_path / "cut.gds", ["met1"], _in_top_segment)
+    _, failures = check(cut)
+    failure, = failures
+    assert re.fullmatch(f"{NAME}: its met1 cover is not one closed loop", failure)
+
+
+def test_the_planted_cut_fails(built, tmp_path, capsys):
+    # the top segment left out in tap, li1, met1 and its cuts
+    layers = ["tap", "li1", "met1", "licon", "mcon"]
+    cut = _remove(built, tmp_path / "cut.gds", layers, _in_top_segment)
+    assert main([str(cut)]) == 1
+    out = capsys.readouterr().out
+    assert "guard_ring: FAIL cut: no guard ring: no tap forms a closed loop" in out
+    assert re.search(r"^guard_ring: FAIL cut: \d+ nfet gates lie outside every substrate ring",
+                     out, re.M)

@@ -71,6 +71,10 @@ def read_claim(path):
             letters = {u for row in claim["rows"] for u in parse_pattern(row).units}
     except PatternError as error:
         raise CheckError(f"{path}: claim: {error}") from None
+    if len(letters) < 2:
+        named = f"only device {min(letters)}" if letters else "no device"
+        raise CheckError(f"{path}: claim: the rows name {named}, and a centroid claim "
+                         "compares two or more devices")
     drains = claim["drains"]
     if set(drains) != letters or not all(isinstance(n, str) and n for n in drains.values()):
         raise CheckError(f"{path}: claim: drains {sorted(drains)} do not name the devices "
@@ -251,9 +255,18 @@ def main(argv=None):
     if args.all:
         if not CASES.is_dir():
             parser.error(f"--all reads {CASES}, which is not under the current folder")
+        status = 0
         for case in sorted(CASES.glob("*.toml")):
-            if "claim" in read_toml(case):
+            try:
+                data = read_toml(case)
+            except CaseError as error:
+                print(f"centroid: ERROR {case.stem}: {error}")
+                status = 2
+                continue
+            if "claim" in data:
                 pairs.append((case, Path("build/gds") / f"{case.stem}.gds"))
+        if status:
+            return status
     if not pairs:
         parser.error("name a case file and its GDS file, or give --all")
 

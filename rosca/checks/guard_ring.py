@@ -105,10 +105,21 @@ def judge(layout, cell):
         name += f"{ring.outer.bottom / 1000:g}))"
         surrounded = gates[ring.kind].inside(db.Region(ring.inner)).count()
         lines.append(f"{name}: tap loop closed, {surrounded} gates of its type inside")
-        for layer in ("li1", "met1"):
+        layers, contacts = ["li1", "met1"], ["licon", "mcon"]
+
+        # Rings from other generators often stop at li1. Report the missing strap once,
+        # rather than as an open met1 loop and an mcon gap all the way round.
+        if (ring.region & cover["met1"]).is_empty():
+            failures.append(f"{name}: no met1 strap over the ring, which must carry met1 "
+                            "along its whole length")
+            layers.remove("met1")
+            if (ring.region & cover["mcon"]).is_empty():
+                contacts.remove("mcon")
+
+        for layer in layers:
             if not _loop(ring.region, cover[layer]):
                 failures.append(f"{name}: its {layer} cover is not one closed loop")
-        for contact in ("licon", "mcon"):
+        for contact in contacts:
             longest = max(_stretches(ring, cover[contact]))
             lines.append(f"{name}: longest stretch without {contact} {longest / 1000:.3f} um")
             if longest > GAP_LIMIT_NM:
