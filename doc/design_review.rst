@@ -5,9 +5,12 @@ Each row below is a case in which the design as first drawn up would have failed
 that is now part of the design, and the test or signoff run that covers it. R1 to R13 were
 found before any design work, R14 to R17 when the primitives gained benches of their own, and
 O1 to O9 when the ring's output stage was changed from a vring buffer and a cross-coupled level
-shifter to an nfet pair with a mirror load on vddo.
+shifter to an nfet pair with a mirror load on vddo. R18 to R24 were found when the ring's plan
+gained that output stage, a layout plan, the open-feedback fault and the views, and R25 to R30
+when the sample-and-hold gained its plan and its locked specification.
 Most parts of the ring oscillator and the matched primitives are not built yet, and their rows
-name the part that will carry the check.
+name the part that will carry the check. The sample-and-hold is specified but not built, so
+R25 to R30 are all open.
 
 .. list-table::
    :header-rows: 1
@@ -57,9 +60,9 @@ name the part that will carry the check.
      - The track pitch is the widest landing pad on the layer plus the layer's spacing (about
        0.40 um on met1). Every shape already drawn is grown by the spacing before grid cells are
        marked blocked.
-     - The sweep case nfet_route_bus, whose eight drains turn onto met1 in a staircase of via1
-       on neighbouring met1 and met2 tracks at the 0.40 um pitch, with the source vias beside
-       them and the gate bus crossing, passes drc in ``signoff run signoff/primitives.toml``.
+     - The sweep case nfet_route_bus, whose seventeen straps each drop a via1 on a track of
+       their own at the 0.40 um pitch and whose sixteen nets leave on neighbouring met1 and met2
+       tracks, passes drc in ``signoff run signoff/primitives.toml``.
        tests/test_router.py holds the pitch to the pad plus the spacing, refuses tracks at
        0.395 um, and blocks a wire 135 nm from a drawn shape but not one 140 nm from it.
    * - R4. The lowest point of the control plane stalls
@@ -196,10 +199,174 @@ name the part that will carry the check.
      - The mirrors and the pair are extracted with wire resistance (parasitics = "rc"). The MiM
        bank keeps capacitance only.
      - The three cells are extracted with "rc" in signoff/primitives.toml. With
-       tests/faults/narrow_source_strap.patch in a scratch clone, which joins the sources by
-       0.26 um routed wires alone, mirror_p_copy missed at all five corners (0.209 % to
-       0.282 %), and the same layout extracted with capacitance only printed 1.3e-10 %
-       (doc/primitives.md, runs of 2026-12-25).
+       tests/faults/narrow_source_strap.patch in a scratch clone, which hangs the source strap
+       under the diffusion so that every source current runs the length of its strip's li1,
+       mirror_p_copy missed at all five corners (0.208 % to 0.277 %), mirror_n_copy at three
+       (0.168 % to 0.262 %) and pair_offset at all five (−0.102 mV to −0.103 mV), in
+       ``signoff sim`` runs of 2026-12-25 on the routed rows with straps. An earlier form of
+       the patch, on the met3 source bus that the straps replaced, gave 0.209 % to 0.282 %
+       for mirror_p, and that layout extracted with capacitance only printed 1.3e-10 %.
+   * - R18. The open-feedback fault can keep oscillating
+     - The cut gate net has no DC path, and the supply ramp leaves it close to stage one's
+       switching point. A stand-in five-stage inverter ring with that net open and 0.2 fF to n5
+       ran at 1.85 GHz at tt, so spec:startup would pass and the fault would escape. Its DC
+       solve also failed under gmin and source stepping.
+     - High
+     - The layout cuts the wire at stage one's gate contact, so only the gate stub floats, and
+       n5's metal is kept away from the stub. The design note lists the stub's extracted
+       coupling to n5. The start-up bench prints a figure for a floating gate, and the fault is
+       run as soon as the first layout exists.
+     - In part. test_ring_with_its_feedback_cut_never_starts in tests/test_startup.py moves
+       stage one's gates from n5 to a node tied to nothing and holds every start, and the worst,
+       at the window length. The ring's layout and the open_feedback fault are not built yet,
+       so the row stays open. The fault in
+       ``signoff run --only faults signoff/ring5.toml`` on the first layout will cover the rest.
+   * - R19. The tuning ratio fails at 1.98 V and 125 °C
+     - The committed sizes give 1.37 at ss, 1.98 V, 125 °C against 1.5. The hot pfet threshold
+       (0.70 V to 0.77 V at L = 1 um) leaves the header a lever of only 1.46 to 1.50 at
+       vfine_hi, while P2 keeps 0.7 V to 0.9 V of overdrive at vctrl_hi, so both controls are
+       weakest at the same corners. Sizing had closed ff at 1.98 V and ss at 1.62 V, −40 °C
+       first.
+     - High
+     - Sizing works on the five 1.98 V, 125 °C corners first, and its report tabulates the
+       ratio budget and the stall margin at all 21 corners. No sizing tried so far meets the
+       ratio there without breaking another row (O2).
+     - Open. The tuning_ratio row is missed on the schematic (1.371 at ss, 1.98 V, 125 °C and
+       1.37 to 1.40 over the five 1.98 V, 125 °C corners) and is pending. The tune bench at all
+       21 corners in ``signoff run signoff/ring5.toml`` will cover it before the layout reads
+       the sizes.
+   * - R20. The router refuses the rows that the ring needs
+     - Short-channel pairs at L = 0.15 um to 0.5 um were refused ("cannot be reached, after 8
+       rip-ups") in 40 of 90 probe cases and 3 of 30 random ones. At L = 0.15 um a contacted
+       finger pitch is 0.43 um, so the strip pins drift off a track pitch of about 0.40 um.
+     - High
+     - The row generator wires its own source and drain strips and gate bars, with li1 on each
+       strip and bar and one met1 strap a net, and hands the router one on-grid pin a strap. A
+       device with an odd finger count is drawn with a row end whose outer strip is its drain.
+       Every row that the ring uses is a case through signoff before the ring's layout starts,
+       and sizing refuses a size that the row generator cannot draw.
+     - The short-channel pair and mirror cases of the primitive sweep, at L from 0.15 um to
+       0.5 um in all three placements, and the ring's row cases (names starting ``ring_``), each
+       through DRC, LVS and extraction in ``signoff run signoff/primitives.toml``.
+       tests/test_routed.py builds every pair and 1:4 mirror of both types and all three
+       placements at five lengths from 0.15 um to 0.5 um and five widths from 0.42 um to 3 um
+       (300 cells, none refused), and tests/test_connectivity.py extracts every routed case
+       against its netlist. test_sizing_refuses_what_cannot_be_drawn in tests/test_ring.py
+       refuses a P2 whose length differs from P1's and a finger off the grid.
+   * - R21. The Verilog-A model as planned does not build or runs at a wrong frequency
+     - OpenVAF has no $table_model ("'$table_model' was not found in the current scope"). An
+       idt without an initial condition, run without uic, started at 5000 V, and a tanh-shaped
+       VCO meant for 1.5 GHz ran at 424 MHz with no more than a warning.
+     - High
+     - The table is written into the model's source as constants with piecewise-linear
+       interpolation, and the phase integrator is given an explicit initial condition
+       (idt(x, 0)). The model's frequency is held within 0.1 % of its table before the 2 %
+       comparison with the transistor-level ring.
+     - Open. The ring's Verilog-A model is not built yet. A stand-alone test that drives the
+       model with constant inputs and holds its frequency within 0.1 % of the table will cover
+       it.
+   * - R22. Capacitance-only extraction understates the wires
+     - li1 is 12.8 ohm a square, so 10 um of minimum-width li1 comes to about 750 ohm, and one
+       contact is 150 ohm to 585 ohm. That is 5 % to 30 % of a short-channel device's channel
+       resistance, and an extraction without resistance leaves it out of fmax.
+     - Medium
+     - ring5 is extracted with wire resistance (parasitics = "rc"). Ring wires run on met1 and
+       met2 with at least two contacts a strip, and the design note records fmax at tt with and
+       without wire resistance.
+     - Open. The ring's layout is not built yet, and the ring's signoff still judges the
+       schematic. The ring's signoff run on the extracted layout, with both fmax figures in
+       doc/ring5-design.md, will cover it.
+   * - R23. The coarse range tops out on subthreshold current
+     - At L = 0.15 um the pfet threshold is 0.95 V to 1.0 V at ss and sf, −40 °C, not 0.8 V.
+       At sf, 1.62 V, −40 °C the last step of the tuning curve is then carried by P2's
+       subthreshold current.
+     - Low
+     - The architecture's description of the ring's circuit now gives 0.95 V at ss and 1.0 V at
+       sf. That step of the curve is the first one read after extraction.
+     - The rising row at sf_1v62_m40c in ``signoff run signoff/ring5.toml``, met on the
+       schematic at 1.76 MHz against 1 MHz. The reading after extraction waits for the ring's
+       layout, which is not built yet, so the row stays open.
+   * - R24. The keeper skews the duty cycle at low vring
+     - In a stand-in output stage at fs, 1.98 V, 125 °C with vring at 0.9 V, adding a keeper of
+       0.42 um by 4 um raised the duty cycle from 54.7 % to 56.4 %.
+     - Low
+     - The keeper is long and narrow (0.42 um by 1 um in the committed sizes), and the duty rows
+       are read first on the vfine_hi sweep at the hot 1.98 V corners.
+     - The duty_low and duty_high rows of the tune bench, met on the schematic at 43.50 % (sf,
+       1.62 V, −40 °C) and 56.37 % (ff, 1.98 V, 125 °C). The reading after extraction waits for
+       the ring's layout, which is not built yet, so the row stays open.
+   * - R25. Held samples would be read while the switch still tracks
+     - Each sample was to be read 5 ps before the sampling edge, which opens the switch, so every
+       figure would judge a buffer in track. Charge injection, the signal-dependent turn-off and
+       the bottom-plate kick all come later, and with zero differential input offset_mc would
+       pass any imbalance.
+     - High
+     - A sample is read late in hold, 5 ps before the edge that starts the next track. The post
+       step fails the run if either switch's gate is not below its source at a read instant.
+     - Open. The sample-and-hold is not built yet. A test of the sample reader on a synthetic
+       waveform whose track and hold values differ will cover it.
+   * - R26. The bandwidth row cannot come from an AC analysis
+     - At the DC operating point the boost capacitor is open and its top plate rests near vdd.
+       The switch then has about 0.72 V of gate-source voltage at ss, 1.62 V, −40 °C, against a
+       threshold near 0.75 V with body effect. An AC row would measure the circuit of the
+       no-bootstrap fault, fail a good design at the slow corners and never tell the two apart.
+     - High
+     - After a few normal periods the clock is stopped in track and the differential input
+       steps by 10 mV. The bandwidth is 1/(2πτ) of the fitted time constant, and it is compared
+       once with R_on·C_H from sizing.
+     - Open. The sample-and-hold is not built yet. The bandwidth bench and its one comparison
+       with R_on·C_H will cover it.
+   * - R27. The stress row was too loose and missed full scale and body bias
+     - The kit's models of the 1.8 V devices hold to 1.95 V on gate-source and drain-source
+       voltage, and to 0.3 V (nfet) and 0.1 V (pfet) of forward body bias. The row allowed
+       2.2 V, 0.58 V over the supply at the 1.62 V corners. It was read on the zero-input hold
+       bench, 0.3 V short of the full-scale peaks of the bootstrapped nodes, and counted no body
+       bias, so the −0.37 V bottom-plate kick of the first probe would have passed.
+     - High
+     - The stress rows are read on the nyquist bench, from the locked 10 ns supply ramp (tramp)
+       through a full-scale input. No level held for 50 ps or longer may pass 2.0 V, no instant
+       may pass 2.2 V, and no junction may be forward-biased by more than 0.4 V at any instant,
+       power-up included. Stretch rows hold the held level to the supply plus 25 mV and the
+       forward bias to 0.1 V. The best probed revision still misses two of the binding rows.
+     - Open. The sample-and-hold is not built yet. The rows stress, stress_peak and
+       forward_bias, and a test of the stress reader on synthetic pulses just shorter and just
+       longer than 50 ps in each sense, will cover it.
+   * - R28. The ring's jitter sets the SNR near Nyquist, and no bench saw it
+     - Integrated from one DFT bin (fs/64, 10.5 MHz) upward, −84.77 dBc/Hz at 1 MHz from
+       2.7 GHz comes to 1.5 ps rms, which allows 50.3 dB at a 327 MHz input. The system bench
+       had no noise sources and took its tone from the fclk parameter, so a ring 1 % off in
+       frequency would leave spurs within 10 dB of the tone and fail a good circuit.
+     - High
+     - A jitter_snr row at tt of at least 50 dB (stretch 56 dB) is read from a system run with
+       trrandom sources across the ring and the clock path, and the tone is set from the ring's
+       period measured in the same run. The figure pools four records of 64 samples, because
+       single records on the ring's schematic at tt ranged from 47.6 dB to 56.1 dB. The claim of
+       a 65 dB ceiling was removed from the architecture.
+     - Open. The sample-and-hold is not built yet. The jitter_snr row of the system bench will
+       cover it, with the figure compared once against the integrated phase noise of the ring
+       and against a DFT of held samples.
+   * - R29. The 20-minute budget did not close on the plan's own figures
+     - One run holds 18 long transients (nyquist and low at five corners, five for the fault and
+       three system runs) and 35 hold runs, before extraction slows them. A probe took 124 s to
+       149 s a nyquist run on one thread, and about 25 minutes on 2 cores without the system
+       runs.
+     - Medium
+     - The aim is 30 minutes on 2 cores. The hold bench stays a few periods long, and the time
+       step is chosen once against a half step (0.03 dB of SFDR in the probe, while a looser
+       reltol moved it 1.3 dB). The first schematic and extracted runs each record a table of
+       benches, runs and seconds. Cost is cut by period counts and steps, never by dropping a
+       row or a corner.
+     - Open. The sample-and-hold is not built yet. The timing tables of its first schematic run
+       and its first extracted run will cover it.
+   * - R30. Droop at zero differential input is zero by symmetry
+     - With both inputs at the common mode, both sides leak alike. The droop row read 0 uV at
+       every corner of every probed revision, while one side alone drooped by up to 3.5 mV at
+       ff. It was found by the schematic probe behind R27, not by the review.
+     - Medium
+     - Droop is read with a full-scale differential input of each sign (207 uV at worst in the
+       probe).
+     - Open. The sample-and-hold is not built yet. The droop row of the hold bench will cover
+       it.
 
 Findings of the primitive sweep
 -------------------------------
@@ -289,11 +456,15 @@ same form, with the test that now covers each.
        one of its strips gave the pair an offset of −0.065 mV, and the mirror's rail label at
        the bottom of the guard ring sent the source current along the ring.
      - High
-     - A met3 source bus over every row, joined to each source strip by columns of via1 and
-       via2 and fed through its own via2 beside the row, and the rail labelled where its strap
-       meets the ring (doc/primitives.md).
-     - The copy and offset rows in ``signoff run signoff/primitives.toml`` (mirrors at most
-       0.138 %, the pair −0.017 mV), and the narrow strap run of R17.
+     - The rail is labelled where its strap meets the ring. The sources first sat under a met3
+       bus joined to each strip by columns of via1 and via2. Since the routed rows wire their
+       own strips (R20), each row's source strap lies over the diffusion and every spare track
+       over it carries another source strap, so each source strip reaches met1 at several
+       points.
+     - The copy and offset rows in ``signoff run signoff/primitives.toml`` (with the straps,
+       mirrors at most 0.102 %, the pair −0.019 mV, in the run of 2026-12-25 before this
+       issue's commit; with the met3 bus 0.138 % and −0.017 mV), and the narrow strap run of
+       R17.
    * - P8. Wiring to the bottom plate skewed the MiM bank's ratios
      - With 4.56 um units whose bottom plates were joined in met4 beside the top plates'
        routes, C2 came out 1.28 % over twice C1 against ±0.5 %. With the bottom plates routed

@@ -16,7 +16,8 @@ from rosca.router import RouteError
 from rosca.geometry import GeometryError, to_nm
 from rosca.tech import DEVICES
 
-ARRAY_KEYS = {"device", "width", "length", "pattern", "rows", "gate_contacts", "nets", "ports"}
+ARRAY_KEYS = {"device", "width", "length", "pattern", "rows", "gate_contacts", "nets", "ports",
+              "source", "widths"}
 MATCHED_KEYS = {
     "mirror": {"cell", "device", "width", "length", "ratio", "units", "placement", "dummies",
                "claim"},
@@ -132,7 +133,7 @@ def _array_keys(data, fail):
     label = "rows" if "rows" in data else "pattern"
     for row in rows:
         try:
-            mos.parse_pattern(row)
+            mos.parse_pattern(row, lone_ends="nets" in data)
         except mos.PatternError as error:
             fail(label, str(error))
 
@@ -153,8 +154,24 @@ def _array_keys(data, fail):
             fail("ports", "expected a table of sides, each a list of net names")
         if gate_sides != "top":
             fail("gate_contacts", "routed rows are contacted on the top only")
+    for key in ("source", "widths"):
+        if key in data and nets is None:
+            fail(key, "only routed rows, with nets and ports, take it")
+    source = data.get("source", "s")
+    if not isinstance(source, str):
+        fail("source", f"{source!r} is not a net name")
+    widths = {}
+    if not isinstance(data.get("widths", {}), dict):
+        fail("widths", "expected a table of devices, each with its finger width in um")
+    for letter, value in data.get("widths", {}).items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            fail("widths", f"device {letter}: {value!r} is not a number of microns")
+        try:
+            widths[letter] = to_nm(value)
+        except GeometryError as error:
+            fail("widths", f"device {letter}: {error}")
     return {"rows": rows, "pattern_key": label, "gate_sides": gate_sides, "nets": nets,
-            "ports": ports}
+            "ports": ports, "source_net": source, "widths": widths}
 
 
 def _matched_keys(data, kind, fail):
@@ -226,9 +243,12 @@ def _build(path, out):
                                     case["rows"], case["gate_sides"])
         else:
             array = routed.build_routed(case["name"], case["device"], case["width"],
-                                        case["length"], case["rows"], case["nets"], case["ports"])
+                                        case["length"], case["rows"], case["nets"], case["ports"],
+                                        case["source_net"], case["widths"])
     except (mos.PatternError, placement.PlacementError, mim.MimError) as error:
         raise CaseError(f"{case['source']}: {case['pattern_key']}: {error}") from None
+    except mos.SizeError as error:
+        raise CaseError(f"{case['source']}: widths: {error}") from None
     except routed.NetError as error:
         raise CaseError(f"{case['source']}: {error.parameter}: {error}") from None
     except RouteError as error:

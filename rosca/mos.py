@@ -70,30 +70,48 @@ class Pattern:
     left: int
     units: str
     right: int
+    # lone fingers at the row ends, each with its drain on the outer strip
+    head: str = ""
+    tail: str = ""
 
     @property
     def fingers(self):
-        return ["d"] * self.left + [u for u in self.units for _ in range(2)] + ["d"] * self.right
+        return (["d"] * self.left + list(self.head) + [u for u in self.units for _ in range(2)]
+                + list(self.tail) + ["d"] * self.right)
+
+    @property
+    def letters(self):
+        return sorted(set(self.head + self.units + self.tail))
+
+    def count(self, letter):
+        return (self.head + self.tail).count(letter) + 2 * self.units.count(letter)
 
 
-def parse_pattern(text):
-    # two-finger units named by capital letters, dummies `d` at both ends (dAAAAd)
+def parse_pattern(text, lone_ends=False):
+    """Two-finger units named by capital letters, dummies `d` at both ends (dAAAAd). With
+    `lone_ends`, a unit at either end of the run may be a single finger, written with a
+    prime (dA'BBd), whose drain is the outer strip."""
     if not isinstance(text, str):
         raise PatternError(f"pattern {text!r} is not a string")
     if not text:
         raise PatternError("pattern is empty")
-    match = re.fullmatch(r"(d*)([A-Z]+)(d*)", text)
-    if not match:
+    match = re.fullmatch(r"(d*)(?:([A-Z])')?([A-Z]*)(?:([A-Z])')?(d*)", text)
+    if not match or not (match.group(2) or match.group(3) or match.group(4)):
+        lone = ", and a single finger (A') only at either end of the units" if "'" in text else ""
         raise PatternError(
             f"pattern {text!r} is malformed: dummies 'd' may stand only at the ends, "
-            "around units named by capital letters"
+            f"around units named by capital letters{lone}"
         )
-    left, units, right = match.groups()
+    left, head, units, tail, right = (group or "" for group in match.groups())
+    if (head or tail) and not lone_ends:
+        raise PatternError(
+            f"pattern {text!r} has a single-finger end unit, which only routed rows draw"
+        )
     if len(left) != len(right):
         raise PatternError(
             f"pattern {text!r} is odd: {len(left)} dummies on the left and {len(right)} on the right"
         )
-    return Pattern(text, len(left), units, len(right))
+    return Pattern(text, len(left), units, len(right), head, tail)
 
 
 @dataclass
@@ -135,6 +153,20 @@ class Run:
     letter: str
     buses: list
     drains: list
+    bar: db.Box = None
+
+
+@dataclass
+class Column:
+    """The contact column of a strip: its li1 from `bottom` to `top`, left edge at `x`."""
+    x: int
+    bottom: int
+    top: int
+    role: str
+
+    @property
+    def centre(self):
+        return self.x + rule("licon.1") // 2
 
 
 @dataclass
@@ -144,6 +176,8 @@ class RowShapes:
     runs: list
     dummy_bars: list
     levels: object
+    columns: list = field(default_factory=list)
+    islands: list = field(default_factory=list)
     source_bus: db.Box = None
     drain_bus: db.Box = None
     drain_columns: list = field(default_factory=list)
@@ -179,35 +213,6 @@ class Levels:
         if self.low_bar_bottom is not None:
             lowest = min(lowest, self.low_bar_bottom)
         return lowest
-
-
-def _strips(pattern, length):
-    # left and right edges, from x = 0
-    count = len(pattern.fingers)
-    strips, gates = [], []
-    x = 0
-    for index in range(count + 1):
-        width = END_STRIP if index in (0, count) else INNER_STRIP
-        strips.append((x, x + width))
-        x += width
-        if index < count:
-            gates.append((x, x + length))
-            x += length
-    return strips, gates
-
-
-def _strip_is_drain(pattern, index):
-    first = pattern.left
-    last = pattern.left + 2 * len(pattern.units)
-    return first < index < last and (index - first) % 2 == 1
-
-
-def _contact_x(strips, index):
-    # an end strip puts its spare width on the outer side
-    x0, x1 = strips[index]
-    if index == 0:
-        return x1 - rule("licon.11") - rule("licon.1")
-    return x0 + rule("licon.11")
 
 
 def _column_span(width):
@@ -266,45 +271,141 @@ def _npc(canvas, licons):
 
 
 def strip_roles(pattern):
-    """Letter of the device whose drain each strip is, or `s` for a source strip."""
-    roles = []
-    for index in range(len(pattern.fingers) + 1):
-        if _strip_is_drain(pattern, index):
-            roles.append(pattern.units[(index - pattern.left - 1) // 2])
-        else:
-            roles.append("s")
+    """Letter of the device whose drain each strip is, or `s` for a source strip. Strips
+    beside dummies take the role of the strip that the dummies share."""
+    roles = [None] * (len(pattern.fingers) + 1)
+    index = pattern.left
+    sides = [("d", "s")] * bool(pattern.head) + [("s", "d"), ("d", "s")] * len(pattern.units) \
+        + [("s", "d")] * bool(pattern.tail)
+    letters = list(pattern.head) + [u for u in pattern.units for _ in range(2)] + list(pattern.tail)
+    for letter, (left, right) in zip(letters, sides):
+        roles[index] = letter if left == "d" else "s"
+        roles[index + 1] = letter if right == "d" else "s"
+        index += 1
+    for position in range(pattern.left):
+        roles[position] = roles[pattern.left]
+    for position in range(index + 1, len(roles)):
+        roles[position] = roles[index]
     return roles
 
 
-def draw_devices(canvas, y, pattern, device, width, length, gate_sides):
-    """Diffusion, strip contacts up to mcon, gate fingers and a contacted bar over each run
-    of units of one device. Wiring above li1 is left to the caller."""
-    info = DEVICES[device]
-    strips, gates = _strips(pattern, length)
-    count = len(pattern.fingers)
-    row_length = strips[-1][1]
-    levels = row_levels(width, gate_sides)
+def _runs(fingers):
+    """(first, last, letter) for each bar: runs of one device, and the dummies of each end."""
+    runs = []
+    start = 0
+    for index in range(1, len(fingers) + 1):
+        if index < len(fingers) and fingers[index] == fingers[start]:
+            continue
+        runs.append((start, index - 1, fingers[start]))
+        start = index
+    return runs
 
-    diff = canvas.rect("diff", 0, y, row_length, y + width)
+
+def _bar_growth(fingers, length):
+    # a bar narrower than a contacted bar grows equally on both sides
+    span = fingers * length + (fingers - 1) * INNER_STRIP
+    return max(0, snap_up((BAR_MIN_WIDTH - span) / 2))
+
+
+def _finger_widths(pattern, width):
+    """Width of every finger. Dummies take the width of the device beside them."""
+    fingers = pattern.fingers
+    if isinstance(width, int):
+        return [width] * len(fingers)
+    devices = [f for f in fingers if f != "d"]
+    widths = []
+    for index, finger in enumerate(fingers):
+        if finger == "d":
+            finger = devices[0] if index < pattern.left else devices[-1]
+        widths.append(width[finger])
+    return widths
+
+
+def _layout_x(pattern, length, widths):
+    """Contact columns (left edge and island), gate spans and diffusion islands along x. A
+    strip between fingers of two widths is split into two end strips with a diffusion gap,
+    and a strip between two single-finger bars widens to keep their poly apart."""
+    fingers = pattern.fingers
+    count = len(fingers)
+    owner = [0] * count
+    growth = [0] * count
+    for number, (first, last, _) in enumerate(_runs(fingers)):
+        for index in range(first, last + 1):
+            owner[index] = number
+            growth[index] = _bar_growth(last - first + 1, length)
+
+    contacts, gates, islands = [], [], []
+    island_start = 0
+    x = 0
+    for index in range(count + 1):
+        if index == 0:
+            x += END_STRIP
+            contacts.append([(x - rule("licon.11") - rule("licon.1"), 0)])
+        elif index == count:
+            contacts.append([(x + rule("licon.11"), len(islands))])
+            x += END_STRIP
+        elif widths[index - 1] != widths[index]:
+            contacts.append([(x + rule("licon.11"), len(islands))])
+            x += END_STRIP
+            islands.append((island_start, x, widths[index - 1]))
+            x += rule("difftap.3")
+            island_start = x
+            x += END_STRIP
+            contacts[-1].append((x - rule("licon.11") - rule("licon.1"), len(islands)))
+        else:
+            strip = INNER_STRIP
+            if owner[index - 1] != owner[index]:
+                strip = max(strip, rule("poly.2") + growth[index - 1] + growth[index])
+            contacts.append([(x + snap_down((strip - rule("licon.1")) / 2), len(islands))])
+            x += strip
+        if index < count:
+            gates.append((x, x + length))
+            x += length
+    islands.append((island_start, x, widths[-1]))
+    return contacts, gates, islands
+
+
+def draw_devices(canvas, y, pattern, device, width, length, gate_sides, buses=True):
+    """Diffusion, strip contacts, gate fingers and a contacted bar over each run of fingers
+    of one device. `width` is one finger width or a width for each device letter. With
+    `buses`, strips get mcons along their length and bars a met1 bus; without, wiring above
+    li1 is left to the caller."""
+    info = DEVICES[device]
+    widths = _finger_widths(pattern, width)
+    contacts, gates, islands = _layout_x(pattern, length, widths)
+    fingers = pattern.fingers
+    count = len(fingers)
+    row_length = islands[-1][1]
+    widest = max(widths)
+    levels = row_levels(widest, gate_sides)
+
+    # diffusion islands under one implant
+    for x0, x1, island_width in islands:
+        canvas.rect("diff", x0, y, x1, y + island_width)
+    diff = db.Box(0, y, row_length, y + widest)
     grow = rule(info["implant_enclosure"])
-    canvas.rect(info["implant"], -grow, y - grow, row_length + grow, y + width + grow)
+    canvas.rect(info["implant"], -grow, y - grow, row_length + grow, y + widest + grow)
 
     # strip contacts
-    centres = []
+    roles = strip_roles(pattern)
+    centres, columns = [], []
     for index in range(count + 1):
-        left = _contact_x(strips, index)
-        cuts = canvas.cuts("licon", db.Box(left, y, left + rule("licon.1"), y + width),
-                           rule("licon.1"), rule("licon.2"), 0, rule("licon.5c"))
-        li_bottom = min(y, cuts[0].bottom - rule("li.5"))
-        li_top = max(y + width, cuts[-1].top + rule("li.5"))
-        canvas.rect("li1", left, li_bottom, left + rule("licon.1"), li_top)
-        canvas.cuts("mcon", db.Box(left, y, left + rule("ct.1"), y + width),
-                    rule("ct.1"), rule("ct.2"), 0, 0)
-        centres.append(left + rule("licon.1") // 2)
+        for left, island in contacts[index]:
+            island_width = islands[island][2]
+            cuts = canvas.cuts("licon", db.Box(left, y, left + rule("licon.1"), y + island_width),
+                               rule("licon.1"), rule("licon.2"), 0, rule("licon.5c"))
+            li_bottom = min(y, cuts[0].bottom - rule("li.5"))
+            li_top = max(y + island_width, cuts[-1].top + rule("li.5"))
+            canvas.rect("li1", left, li_bottom, left + rule("licon.1"), li_top)
+            if buses:
+                canvas.cuts("mcon", db.Box(left, y, left + rule("ct.1"), y + island_width),
+                            rule("ct.1"), rule("ct.2"), 0, 0)
+            columns.append(Column(left, li_bottom, li_top, roles[index]))
+        centres.append(contacts[index][0][0] + rule("licon.1") // 2)
 
     # gate fingers
     first = pattern.left
-    last = pattern.left + 2 * len(pattern.units) - 1
+    last = count - pattern.right - 1
     bar_bottom, bar_top = y + levels.bar_bottom, y + levels.bar_top
     dummy_bottom = y - rule("poly.8")
     device_bottom = dummy_bottom if gate_sides == "top" else y + levels.low_bar_bottom
@@ -312,38 +413,28 @@ def draw_devices(canvas, y, pattern, device, width, length, gate_sides):
         is_dummy = not first <= index <= last
         canvas.rect("poly", x0, dummy_bottom if is_dummy else device_bottom, x1, bar_top)
 
-    # gate bars and buses, one a run of units of one device
-    roles = strip_roles(pattern)
-    runs, top_licons = [], []
-    start = 0
-    for end in range(1, len(pattern.units) + 1):
-        if end < len(pattern.units) and pattern.units[end] == pattern.units[start]:
-            continue
-        left_gate, right_gate = gates[first + 2 * start], gates[first + 2 * end - 1]
-        bar, licons = _bar(canvas, left_gate[0], bar_bottom, right_gate[1], bar_top)
+    # gate bars, one a run of fingers of one device, and the dummy bars
+    runs, dummy_bars, top_licons = [], [], []
+    for start, end, letter in _runs(fingers):
+        bar, licons = _bar(canvas, gates[start][0], bar_bottom, gates[end][1], bar_top)
         top_licons += licons
-        buses = [_gate_bus(canvas, bar)]
+        if letter == "d":
+            dummy_bars.append(("left" if start < first else "right", bar))
+            continue
+        run_buses = [_gate_bus(canvas, bar)] if buses else []
         if gate_sides == "both":
-            low_bar, low_licons = _bar(canvas, left_gate[0], y + levels.low_bar_bottom,
-                                       right_gate[1], y + levels.low_bar_top)
-            buses.append(_gate_bus(canvas, low_bar))
+            low_bar, low_licons = _bar(canvas, gates[start][0], y + levels.low_bar_bottom,
+                                       gates[end][1], y + levels.low_bar_top)
+            if buses:
+                run_buses.append(_gate_bus(canvas, low_bar))
             _npc(canvas, low_licons)
-        drains = [centres[first + 2 * unit + 1] for unit in range(start, end)]
-        runs.append(Run(pattern.units[start], buses, drains))
-        start = end
-
-    # dummy gate bars, tied to the ring's li1 later
-    dummy_bars = []
-    for side, span in (("left", range(0, first)), ("right", range(last + 1, count))):
-        if not span:
-            continue
-        bar, licons = _bar(canvas, gates[span[0]][0], bar_bottom, gates[span[-1]][1], bar_top)
-        top_licons += licons
-        dummy_bars.append((side, bar))
+        drains = [centres[index] for index in range(start, end + 2) if roles[index] == letter]
+        runs.append(Run(letter, run_buses, drains, bar))
     _npc(canvas, top_licons)
 
     return RowShapes(diff=diff, strips=list(zip(centres, roles)), runs=runs,
-                     dummy_bars=dummy_bars, levels=levels)
+                     dummy_bars=dummy_bars, levels=levels, columns=columns,
+                     islands=[db.Box(x0, y, x1, y + w) for x0, x1, w in islands])
 
 
 def draw_row(canvas, y, pattern, device, width, length, gate_sides):

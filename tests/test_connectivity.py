@@ -1,8 +1,11 @@
+import json
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
 from rosca import mos
-from rosca.build import build_case
+from rosca.build import build_case, read_toml
 from rosca.tech import LAYERS
 
 CONDUCTORS = ["nwell", "tap", "poly", "licon", "li1", "mcon", "met1", "via", "met2", "via2", "met3"]
@@ -138,3 +141,32 @@ def test_matched_cells_extract_to_their_ports(root, tmp_path, case, nets, termin
         for item in circuit.each_device()
     )
     assert found == sorted((gate, *sorted(pair)) for gate, *pair in terminals)
+
+
+def _routed_cases(root):
+    cases = []
+    for path in sorted((root / "tests/cases/primitives").glob("*.toml")):
+        data = read_toml(path)
+        if data.get("cell") in ("pair", "mirror") or ("cell" not in data and "nets" in data):
+            cases.append(path.stem)
+    return cases
+
+
+@pytest.mark.parametrize("case", _routed_cases(Path(__file__).resolve().parent.parent))
+def test_every_routed_case_extracts_to_its_netlist(root, tmp_path, case):
+    """Each finger found in the layout, with its gate and its two diffusion nets, against the
+    lines of the netlist that the same build wrote, and every net of it labelled."""
+    targets = build_case(root / f"tests/cases/primitives/{case}.toml", tmp_path)
+    report = json.loads(targets["devices"].read_text())
+    l2n = _extract(targets["gds"])
+    circuit = l2n.netlist().circuit_by_name(case)
+
+    wanted = sorted((d["g"], *sorted((d["d"], d["s"]))) for d in report["devices"]
+                    for _ in range(d["nf"]))
+    found = sorted(
+        (item.net_for_terminal("G").expanded_name(),
+         *sorted(item.net_for_terminal(name).expanded_name() for name in ("S", "D")))
+        for item in circuit.each_device()
+    )
+    assert found == wanted
+    assert sorted(net.expanded_name() for net in circuit.each_net()) == sorted(report["ports"])

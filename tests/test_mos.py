@@ -32,9 +32,51 @@ def test_pattern_refused(text, words):
 
 def test_strip_nets_alternate_inside_units_only():
     pattern = mos.parse_pattern("ddAAdd")
-    drains = [i for i in range(len(pattern.fingers) + 1) if mos._strip_is_drain(pattern, i)]
+    drains = [i for i, role in enumerate(mos.strip_roles(pattern)) if role != "s"]
     # strips 0 to 2 and 6 to 8 sit beside dummies and carry the source
     assert drains == [3, 5]
+
+
+@pytest.mark.parametrize("text, roles", [
+    # a lone finger at an end puts its drain on the outer strip, and dummies beside it
+    # take that drain
+    ("dA'BBd", ["A", "A", "s", "B", "s", "B", "s", "s"]),
+    ("AB'", ["s", "A", "s", "B"]),
+    ("dA'B'd", ["A", "A", "s", "B", "B"]),
+    ("A'", ["A", "s"]),
+    ("A'A'", ["A", "s", "A"]),
+    ("ABBBB'", ["s", "A", "s", "B", "s", "B", "s", "B", "s", "B"]),
+])
+def test_lone_end_fingers_put_their_drain_outside(text, roles):
+    pattern = mos.parse_pattern(text, lone_ends=True)
+    assert mos.strip_roles(pattern) == roles
+    assert len(pattern.fingers) == len(roles) - 1
+
+
+@pytest.mark.parametrize("text, counts", [
+    ("dA'BBd", {"A": 1, "B": 4}),
+    ("AB'", {"A": 2, "B": 1}),
+    ("A'AAAA'", {"A": 8}),
+    ("dA'd", {"A": 1}),
+])
+def test_lone_end_fingers_are_counted_once(text, counts):
+    pattern = mos.parse_pattern(text, lone_ends=True)
+    assert {letter: pattern.count(letter) for letter in pattern.letters} == counts
+
+
+@pytest.mark.parametrize("text, words", [
+    ("dA'd", "single-finger end unit"),
+    ("AB'", "single-finger end unit"),
+])
+def test_lone_end_fingers_only_in_routed_rows(text, words):
+    with pytest.raises(mos.PatternError, match=words):
+        mos.parse_pattern(text)
+
+
+@pytest.mark.parametrize("text", ["dA'B'C'd", "A''", "d'd", "'A", "dA'dd", "A'd"])
+def test_lone_end_pattern_refused(text):
+    with pytest.raises(mos.PatternError):
+        mos.parse_pattern(text, lone_ends=True)
 
 
 @pytest.mark.parametrize("device, offrail", [("nfet_01v8", "vss"), ("pfet_01v8", "vdd")])

@@ -73,4 +73,4 @@ def test_every_claim_of_the_sweep_is_what_placement_draws(root):
         if "claim" in data:
             assert load_case(path)["rows"] == data["claim"]["rows"], path.name
             claimed += 1
-    assert claimed == 14
+    assert claimed == 27

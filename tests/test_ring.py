@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from rosca.ring import sizing
+from rosca.ring import rows, sizing
 from rosca.ring.netlist import ring5
 
 
@@ -11,10 +11,39 @@ from rosca.ring.netlist import ring5
     ("n1", ("nfet_01v8", 410, 150, 1), "difftap.2"),
     ("p1", ("pfet_01v8", 410, 150, 2), "0.42 um minimum of pfet_01v8"),
     ("inverter_p", ("pfet_01v8", 420, 150, 6), "not a multiple of four"),
+    # P2 shares P1's row, so it cannot take a length of its own
+    ("p2", ("pfet_01v8", 500, 180, 1), "row nand_p: p1 and p2 share one row, so they need one "
+                                       "length, not 0.15 um and 0.18 um"),
+    # a finger off the manufacturing grid cannot be drawn
+    ("header", ("pfet_01v8", 1502, 300, 2), "row header: .*off the 5 nm grid"),
 ])
 def test_sizing_refuses_what_cannot_be_drawn(name, change, words):
     with pytest.raises(sizing.SizingError, match=words):
         sizing.check_design({**sizing.SIZES, name: change})
+
+
+@pytest.mark.parametrize("fingers, text", [
+    ([2], "dAd"),
+    ([7], "dAAAA'd"),
+    ([1], "dA'd"),
+    ([2, 1], "dAB'd"),
+    ([1, 2], "dA'Bd"),
+    ([3, 2], "dA'ABd"),
+    ([1, 1], "dA'B'd"),
+    ([2, 7], "dABBBB'd"),
+    ([3, 7], "dA'ABBBB'd"),
+])
+def test_ring_row_patterns_put_odd_devices_at_the_ends(fingers, text):
+    assert rows.pattern(fingers) == text
+
+
+def test_the_sizes_draw_with_both_odd_mirror_sides():
+    sizing.check_design({**sizing.SIZES, "mirror_in_p": ("pfet_01v8", 420, 150, 3)})
+
+
+def test_three_odd_devices_in_one_row_are_refused():
+    with pytest.raises(rows.RowError, match="3 devices have odd finger counts"):
+        rows.pattern([1, 3, 5])
 
 
 def test_a_data_file_with_the_inverter_pfet_quartered_still_reads(tmp_path):

@@ -1,18 +1,28 @@
 """Rows of several devices with a common source, wired to their ports by the grid router."""
 
 import re
+from dataclasses import dataclass, field
 
 import klayout.db as db
 
 from rosca import mos
 from rosca.geometry import Canvas, snap_down
 from rosca.guard import contact_line, draw_ring
-from rosca.router import Grid, Net, Pin, Router
+from rosca.router import Grid, Net, Pin, Router, landing_pad
 from rosca.tech import DEVICES, rule
 
 LAYERS = ["met1", "met2"]
 SIDES = ("left", "bottom", "right", "top")
 NET_NAME = re.compile(r"[a-z][a-z0-9_]*")
+
+PITCH = max(Grid.pitches(LAYERS).values())
+CUT_HALF = rule("ct.1") // 2
+# A strap is as tall as a routed met1 pad, so a via1 dropped on it keeps its enclosure.
+STRAP_HALF = landing_pad("met1", LAYERS)[0] // 2
+PAD_HALF = landing_pad("met1", LAYERS)[1] // 2
+# free tracks between stacked rows, and the widest spacing of the layers that a row draws
+CHANNEL = 1
+SPACING = max(rule("poly.2"), rule("li.3"), rule("m1.2"))
 
 
 class NetError(ValueError):
@@ -21,43 +31,34 @@ class NetError(ValueError):
         self.parameter = parameter
 
 
-def tracks(required, low, high, pitch):
-    """Required tracks, and fill tracks a pitch apart out to `low` and `high`."""
-    tracks = []
-    for index, track in enumerate(required):
-        tracks.append(track)
-        step = track + pitch
-        following = required[index + 1] if index + 1 < len(required) else high + pitch
-        while step <= following - pitch and step <= high:
-            tracks.append(step)
-            step += pitch
-    step = required[0] - pitch
-    while step >= low:
-        tracks.insert(0, step)
-        step -= pitch
-    return tracks
+@dataclass
+class Strap:
+    net: str
+    y: int
+    contacts: list
+    pin: bool = True
+    left: int = 0
+    right: int = 0
+    pin_x: int = None
+
+    def span(self):
+        self.left = min(x0 for x0, _ in self.contacts) - rule("m1.5")
+        self.right = max(x1 for _, x1 in self.contacts) + rule("m1.5")
 
 
-def _source_bus(canvas, row, y, width, middle, tap):
-    """A met3 bus over the row, joined to every source strip by columns of via1 and via2
-    along the strip and fed through one more via2 at `tap`, right of the row. Routed met1
-    and met2 alone leave the sources of a mirror a few hundred ohms apart, which skews its
-    copy by 0.2 %, and a feed on one strip favours that strip's fingers."""
-    cut = rule("via2.1a") // 2
-    across = cut + rule("via2.4")
-    along = cut + rule("via2.5")
-    sources = [center for center, role in row.strips if role == "s"]
-    for center in sources:
-        strip = db.Box(center - cut, y, center + cut, y + width)
-        vias = canvas.cuts("via", strip, rule("via.1a"), rule("via.2"), 0, 0)
-        tops = canvas.cuts("via2", strip, rule("via2.1a"), rule("via2.2"), 0, rule("m3.4"))
-        low = min(min(v.bottom for v in vias) - rule("m2.5"), tops[0].bottom - rule("via2.5"))
-        high = max(max(v.top for v in vias) + rule("m2.5"), tops[-1].top + rule("via2.5"))
-        canvas.rect("met2", center - across, low, center + across, high)
-    canvas.rect("met2", tap - across, middle - along, tap + across, middle + along)
-    canvas.rect("via2", tap - cut, middle - cut, tap + cut, middle + cut)
-    reach = cut + rule("m3.4")
-    canvas.rect("met3", sources[0] - reach, y, tap + reach, y + width)
+@dataclass
+class RowPlan:
+    """Strap tracks of one row, relative to the bottom of its diffusion."""
+    lower: list = field(default_factory=list)
+    upper: list = field(default_factory=list)
+
+    @property
+    def low(self):
+        return min(y for _, y, _ in self.lower + self.upper)
+
+    @property
+    def high(self):
+        return max(y for _, y, _ in self.lower + self.upper)
 
 
 def place_ports(sides, xs, ys, across, upward):
@@ -116,63 +117,173 @@ def check_nets(letters, nets, ports, bulk, source):
     return listed
 
 
-def build_routed(name, device, width, length, rows, nets, ports, source="s"):
+def _net(role, nets, source):
+    return source if role == "s" else nets[role]["drain"]
+
+
+def plan_row(row, y, nets, source):
+    """Tracks for the straps of a row drawn at `y`. The source takes the top track over the
+    diffusion and the drains the tracks under it, and the gates take tracks over their bars.
+    Tracks over the diffusion that no net needs carry more source straps."""
+    lower = []
+    for role in ["s"] + sorted({c.role for c in row.columns} - {"s"}):
+        net = _net(role, nets, source)
+        if net not in lower:
+            lower.append(net)
+    upper = []
+    for run in sorted(row.runs, key=lambda run: run.letter):
+        if nets[run.letter]["gate"] not in upper:
+            upper.append(nets[run.letter]["gate"])
+
+    top = snap_down(min(c.top for c in row.columns) - CUT_HALF) - y
+    inside = max(c.bottom for c in row.columns) + CUT_HALF - y
+    plan = RowPlan()
+    for index, net in enumerate(lower):
+        plan.lower.append((net, top - index * PITCH, True))
+    index = len(lower)
+    while top - index * PITCH >= inside:
+        plan.lower.append((source, top - index * PITCH, False))
+        index += 1
+    first = 1
+    while top + first * PITCH - CUT_HALF < row.levels.bar_bottom:
+        first += 1
+    for index, net in enumerate(upper):
+        plan.upper.append((net, top + (first + index) * PITCH, True))
+    return plan
+
+
+def _extent(row, plan):
+    """Lowest and highest drawn edge of a row's devices, straps and li1, from its origin."""
+    bottom = min(-rule("poly.8"), plan.low - STRAP_HALF)
+    top = max(row.levels.bar_top, plan.high + STRAP_HALF)
+    return bottom, top
+
+
+def draw_straps(canvas, row, y, plan, nets, source):
+    """Straps of one row on met1, each joined to the li1 of its strips or bars by mcons."""
+    straps = []
+    for net, offset, pin in plan.lower:
+        level = y + offset
+        strap = Strap(net, level, [], pin)
+        for column in row.columns:
+            if _net(column.role, nets, source) != net:
+                continue
+            x1 = column.x + rule("licon.1")
+            if level - CUT_HALF < column.bottom:
+                canvas.rect("li1", column.x, level - CUT_HALF, x1, column.bottom)
+                column.bottom = level - CUT_HALF
+            canvas.rect("mcon", column.x, level - CUT_HALF, column.x + rule("ct.1"),
+                        level + CUT_HALF)
+            strap.contacts.append((column.x, x1))
+        straps.append(strap)
+    for net, offset, pin in plan.upper:
+        level = y + offset
+        strap = Strap(net, level, [], pin)
+        for run in row.runs:
+            if nets[run.letter]["gate"] != net:
+                continue
+            bar = run.bar
+            if level + CUT_HALF > bar.top:
+                canvas.rect("li1", bar.left, bar.top, bar.right, level + CUT_HALF)
+            cuts = canvas.cuts("mcon", db.Box(bar.left, level - CUT_HALF, bar.right,
+                                              level + CUT_HALF),
+                               rule("ct.1"), rule("ct.2"), 0, 0)
+            strap.contacts += [(cut.left, cut.right) for cut in cuts]
+        straps.append(strap)
+    for strap in straps:
+        strap.span()
+    return straps
+
+
+def choose_pins(straps, xs):
+    """A track for each strap's pin. Pins of one net share a track where they can, and pins of
+    different nets never do, so that each can leave its strap on met2."""
+    taken = {}
+    inner = xs[1:-1]
+    for strap in straps:
+        if not strap.pin:
+            continue
+        centre = (strap.left + strap.right) / 2
+        fits = [x for x in inner if strap.left + PAD_HALF <= x <= strap.right - PAD_HALF]
+        own = [x for x in fits if taken.get(x) == strap.net]
+        free = [x for x in sorted(fits, key=lambda x: (abs(x - centre), x)) if x not in taken]
+        if own:
+            strap.pin_x = own[0]
+        elif free:
+            strap.pin_x = free[0]
+        else:
+            spare = [x for x in inner if x not in taken]
+            if not spare:
+                raise NetError("ports", f"no track is left for a pin of net {strap.net}")
+            strap.pin_x = min(spare, key=lambda x: (abs(x - centre), x))
+            strap.left = min(strap.left, strap.pin_x - PAD_HALF)
+            strap.right = max(strap.right, strap.pin_x + PAD_HALF)
+        taken[strap.pin_x] = strap.net
+
+
+def build_routed(name, device, width, length, rows, nets, ports, source="s", widths=None):
     """Stacked rows of several devices, sizes in nm. `nets` maps each device letter to its
-    drain and gate net, and `ports` each side to the nets whose ports stand there. A source
-    named after the ring's rail is tied to the ring."""
+    drain and gate net, and `ports` each side to the nets whose ports stand there. `widths`
+    gives a device its own finger width. A source named after the ring's rail is tied to
+    the ring."""
     if device not in DEVICES:
         raise mos.PatternError(f"unknown device {device!r}")
     info = DEVICES[device]
     bulk = info["bulk"]
-    mos.check_size(device, width, length)
-    patterns = [mos.parse_pattern(text) for text in rows]
+    patterns = [mos.parse_pattern(text, lone_ends=True) for text in rows]
     if len({len(p.fingers) for p in patterns}) != 1 or len({p.left for p in patterns}) != 1:
         raise mos.PatternError(f"rows {rows!r} differ in length or dummies, and stacked rows must match")
-    letters = sorted({u for p in patterns for u in p.units})
+    letters = sorted({u for p in patterns for u in p.letters})
     order = check_nets(letters, nets, ports, bulk, source)
+    widths = dict(widths or {})
+    unknown = sorted(set(widths) - set(letters))
+    if unknown:
+        raise NetError("widths", f"device {unknown[0]} is in no row")
+    widths = {letter: widths.get(letter, width) for letter in letters}
+    for letter in letters:
+        mos.check_size(device, widths[letter], length)
 
-    # rows, each with its source bus fed two tracks right of its last strip
-    pitch = max(Grid.pitches(LAYERS).values())
-    levels = mos.row_levels(width, "top")
-    floor = min(levels.column_bottom, -rule("poly.8"))
-    channel = len(order) + 1
-    row_pitch = levels.bar_top - floor + (channel + 1) * pitch
+    # rows, each with its straps on the one track grid
     canvas = Canvas(name)
-    placed = []
+    placed, straps = [], []
+    y = 0
     for index, pattern in enumerate(patterns):
-        y = index * row_pitch
-        row = mos.draw_devices(canvas, y, pattern, device, width, length, "top")
-        middle = y + snap_down(width // 2)
-        for center, role in row.strips:
-            half = mos.COLUMN_WIDTH // 2
-            canvas.rect("met1", center - half, y + levels.column_bottom,
-                        center + half, y + levels.column_top)
-            if role != "s":
-                cut = rule("via.1a") // 2
-                canvas.rect("via", center - cut, middle - cut, center + cut, middle + cut)
-        _source_bus(canvas, row, y, width, middle, row.strips[-1][0] + 2 * pitch)
-        placed.append((row, middle, y + (levels.bar_bottom + levels.bar_top) // 2))
+        scratch = mos.draw_devices(Canvas("scratch"), 0, pattern, device, widths, length, "top",
+                                   buses=False)
+        plan = plan_row(scratch, 0, nets, source)
+        if placed:
+            # a channel of free tracks, and poly, li1 and met1 of the two rows kept apart
+            below, last_y, last_plan = placed[-1]
+            y = last_y + last_plan.high + (CHANNEL + 1) * PITCH - plan.low
+            apart = last_y + _extent(below, last_plan)[1] + SPACING - _extent(scratch, plan)[0]
+            if y < apart:
+                y += -(-(apart - y) // PITCH) * PITCH
+        row = mos.draw_devices(canvas, y, pattern, device, widths, length, "top", buses=False)
+        straps += draw_straps(canvas, row, y, plan, nets, source)
+        placed.append((row, y, plan))
 
     # tracks
     sides = {side: ports.get(side, []) for side in SIDES}
     below = max(len(sides["left"]), len(sides["right"])) + 2
-    above = len(order) + 1
+    above = 2
     beside = max(len(sides["bottom"]), len(sides["top"])) + 2
-    required_y = sorted(y for _, middle, bar in placed for y in (middle, bar))
-    ys = tracks(required_y, floor - below * pitch, required_y[-1] + above * pitch, pitch)
-    columns = [center for center, _ in placed[0][0].strips]
-    xs = tracks(columns, columns[0] - beside * pitch, columns[-1] + 3 * pitch, pitch)
+    levels = sorted({strap.y for strap in straps})
+    ys = [levels[0] + step * PITCH
+          for step in range(-below, (levels[-1] - levels[0]) // PITCH + above + 1)]
+    centres = [column.centre for row, _, _ in placed for column in row.columns]
+    start = snap_down(min(centres))
+    columns = (max(centres) - start) // PITCH + 1
+    xs = [start + step * PITCH for step in range(-beside, columns + beside)]
     grid = Grid(xs, ys, LAYERS)
 
-    # pins of the devices and the ports
+    # pins of the straps and the ports
+    choose_pins(straps, xs)
+    for strap in straps:
+        canvas.rect("met1", strap.left, strap.y - STRAP_HALF, strap.right, strap.y + STRAP_HALF)
     pins = {net: [] for net in order}
-    for row, middle, bar in placed:
-        for center, role in row.strips:
-            if role != "s":
-                pins[nets[role]["drain"]].append(Pin("met2", center, middle))
-        pins[source].append(Pin("met2", row.strips[-1][0] + 2 * pitch, middle))
-        for run in row.runs:
-            pins[nets[run.letter]["gate"]].append(Pin("met1", run.drains[0], bar))
+    for strap in straps:
+        if strap.pin:
+            pins[strap.net].append(Pin("met1", strap.pin_x, strap.y))
     port_pins = place_ports(sides, xs, ys, "met1", "met2")
     for net, pin in port_pins.items():
         pins[net].append(pin)
@@ -186,8 +297,9 @@ def build_routed(name, device, width, length, rows, nets, ports, source="s"):
     reports = [route.report(grid) for route in routes]
 
     # ring
+    islands = [island for row, _, _ in placed for island in row.islands]
     inner = canvas.bbox().enlarged(mos.CLEARANCE, mos.CLEARANCE)
-    farthest = mos.latchup_distance(contact_line(inner), [row.diff for row, _, _ in placed])
+    farthest = mos.latchup_distance(contact_line(inner), islands)
     if farthest >= rule(info["latchup"]):
         raise mos.PatternError(
             f"rows {rows!r} put diffusion {farthest / 1000:.3f} um from the guard ring's "
@@ -219,16 +331,20 @@ def build_routed(name, device, width, length, rows, nets, ports, source="s"):
             strap = canvas.rect("met1", pad.right, pad.bottom, ring.outer.right, pad.top)
         canvas.label("met1", net, strap)
 
-    # devices
+    # devices, and the dummies on the net of the strip they share
     devices = []
     for letter in letters:
-        fingers = sum(2 * p.units.count(letter) for p in patterns)
-        devices.append(mos.Device(letter, info["model"], width, length, fingers,
+        fingers = sum(p.count(letter) for p in patterns)
+        devices.append(mos.Device(letter, info["model"], widths[letter], length, fingers,
                                   nets[letter]["drain"], nets[letter]["gate"], source, bulk))
     for pattern in patterns:
-        for _ in range(pattern.left + pattern.right):
-            devices.append(mos.Device(f"D{len(devices)}", info["model"], width, length, 1,
-                                      source, bulk, source, bulk, dummy=True))
+        roles = mos.strip_roles(pattern)
+        finger_widths = mos._finger_widths(pattern, widths)
+        count = len(pattern.fingers)
+        for index in list(range(pattern.left)) + list(range(count - pattern.right, count)):
+            net = _net(roles[index], nets, source)
+            devices.append(mos.Device(f"D{len(devices)}", info["model"], finger_widths[index],
+                                      length, 1, net, bulk, net, bulk, dummy=True))
     ports = order + ([] if bulk in order else [bulk])
     return mos.Array(canvas=canvas, devices=devices, ports=ports, ring=ring,
                      routes=reports)

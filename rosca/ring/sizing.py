@@ -10,6 +10,7 @@ from importlib import resources
 from pathlib import Path
 
 from rosca.mos import SizeError, check_size
+from rosca.ring.rows import RowError, check_drawable
 
 DATA = Path(__file__).resolve().parent / "ring5_sizes.json"
 
@@ -49,12 +50,16 @@ def check(sizes):
 
 def check_design(sizes):
     """The chosen sizes also keep the inverter pfet in whole quarters (R7), so that the planted
-    quartered pfet is still a legal device. Data files are read without it, because that fault
-    edits them."""
+    quartered pfet is still a legal device, and every row of the ring must draw and route.
+    Data files are read without these checks, because that fault edits them."""
     check(sizes)
     if sizes["inverter_p"][3] % 4:
         raise SizingError(f"inverter_p: {sizes['inverter_p'][3]} fingers, not a multiple of "
                           "four, so a quarter of it cannot be drawn")
+    try:
+        check_drawable(sizes)
+    except RowError as error:
+        raise SizingError(str(error)) from None
 
 
 def write(sizes=SIZES, path=DATA):

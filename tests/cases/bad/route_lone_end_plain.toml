@@ -1,0 +1,4 @@
+device = "pfet_01v8"
+width = 1.0
+length = 0.15
+pattern = "dA'd"

@@ -1,4 +1,0 @@
-device = "nfet_01v8"
-width = 3.0
-length = 1.0
-pattern = "ddAAdd"

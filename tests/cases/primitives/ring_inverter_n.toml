@@ -1,0 +1,13 @@
+# The ring's fifth stage, nfet.
+device = "nfet_01v8"
+width = 0.42
+length = 0.15
+pattern = "dAd"
+source = "vss"
+
+[nets]
+A = { drain = "n5", gate = "n4" }
+
+[ports]
+left = ["n4"]
+right = ["vss", "n5"]

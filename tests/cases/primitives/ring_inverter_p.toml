@@ -1,0 +1,13 @@
+# The ring's fifth stage, pfet. The rail stands for vring.
+device = "pfet_01v8"
+width = 0.42
+length = 0.15
+pattern = "dAAd"
+source = "vdd"
+
+[nets]
+A = { drain = "n5", gate = "n4" }
+
+[ports]
+left = ["n4"]
+right = ["vdd", "n5"]

@@ -1,0 +1,15 @@
+# The output stage's pfet mirror load, two fingers on the diode side and seven on the
+# output, whose last finger ends the row on its drain. The rail stands for vddo.
+device = "pfet_01v8"
+width = 0.42
+length = 0.15
+pattern = "dABBBB'd"
+source = "vdd"
+
+[nets]
+A = { drain = "da", gate = "da" }
+B = { drain = "lb", gate = "da" }
+
+[ports]
+left = ["da"]
+right = ["vdd", "lb"]

@@ -1,0 +1,17 @@
+# A NAND cell's pfets in one row: P1 on the ring input, P2 on vctrl as one finger at the
+# row end, narrower than P1. The rail stands for vring.
+device = "pfet_01v8"
+width = 1.0
+length = 0.15
+pattern = "dAB'd"
+source = "vdd"
+widths = { B = 0.5 }
+
+[nets]
+A = { drain = "n1", gate = "n5" }
+B = { drain = "n1", gate = "vctrl" }
+
+[ports]
+left = ["n5"]
+right = ["vdd", "n1"]
+top = ["vctrl"]

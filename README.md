@@ -111,25 +111,46 @@ KLayout from the GDS files that `make` builds.
 
 A row can hold several devices, for example `dABd`, when the case names each device's nets and
 places every port on a side of the array. Neighbouring units share their source strip, so all
-devices have a common source `s`. Every strip gets a met1 column, every drain strip a via1 on
-the row's centre line, and every run of units of one device a contacted gate bar with a met1
-bus. The source strips are joined under a met3 bus by columns of via1 and via2, and the bus is
-fed through one more via2 two tracks right of the row. The grid router wires drains, gate bars
-and that feed to the ports on met1 and met2. A drain and a gate may share a net, as in a diode.
+devices have a common source. The row wires itself up to met1 and hands the router one pin a
+strap, so the router never has to reach a strip. Every strip carries li1 over its contacts,
+and every run of fingers of one device a contacted poly bar with li1 on it. Each net of the
+row then gets one met1 strap across the row, joined by an mcon to each strip or bar of that net.
+The source strap lies over the diffusion and the drain straps under it, where each drain strip's
+li1 is carried down to its strap, and the gate straps lie over the bars, where each bar's li1
+is carried up. Tracks over a wide diffusion that no drain needs carry more source straps, so
+that each source strip reaches metal at several points and its li1 adds little resistance.
+Straps sit on the router's track grid and are as tall as a routed pad. Each strap gets a pin on
+a track of its own, pins of one net share a track where they can and pins of two nets never do,
+and the router joins the pins and the ports on met1 and met2. Because every strap is met1 and
+nothing else of the row is, met2 crosses the whole row freely. A drain and a gate may share a
+net, as in a diode.
 
 | Key | Meaning |
 |---|---|
 | nets | a table giving each device letter its `drain` and `gate` net |
 | ports | a table giving each side (`left`, `right`, `bottom`, `top`) a list of nets |
+| source | the common source net, `s` unless given; the rail's name ties it to the guard ring |
+| widths | a finger width for some devices, for example `{ B = 0.5 }`; the others take `width` |
 
-Every net, `s` included, has exactly one port, and no net may be named after the ring's rail.
-Ports on the left and right stand on met1 at the outermost track, counted upward from the second
-track. Ports on the bottom and top stand on met2 at the outermost track, counted from the second
-track on the left. Nets are routed in the order of the ports table: left, bottom, right, top.
-Gates are contacted on the top only. The sweep holds a pair (`nfet_route_pair`), two stacked
-rows with a shared gate (`pfet_route_stack`), and a row of eight devices whose drains fan out to
-the left over a staircase of vias and whose gates cross them at right angles to the bottom
-(`nfet_route_bus`).
+Every net, the source included, has exactly one port. No drain or gate net may be named after
+the ring's rail. A source on the rail needs its port on the left or the right, where it is
+strapped into the ring. Ports on the left and right stand on met1 at the outermost track,
+counted upward from the second track. Ports on the bottom and top stand on met2 at the
+outermost track, counted from the second track on the left. Nets are routed in the order of the
+ports table: left, bottom, right, top. Gates are contacted on the top only.
+
+A routed row may start or end on a single finger, written with a prime, whose drain is the
+outer strip. `dAB'd` is a unit of A and one finger of B with B's drain at the right end, which
+is how the ring's NAND cell holds its one-finger P2 beside P1, and `dA'B'd` is a pair of one
+finger a side on a common source. A dummy beside such an end shares the drain strip, so both of
+its sides sit on the drain net. Where two neighbouring devices have different widths, the
+shared source strip is split into two end strips with a diffusion gap (difftap.3), so each
+device stands on a diffusion island of its own width. Where two single-finger bars meet, the
+strip between them is widened until their poly keeps poly.2.
+
+The sweep holds a pair (`nfet_route_pair`), two stacked rows with a shared gate
+(`pfet_route_stack`), a row of eight devices with sixteen nets (`nfet_route_bus`), and every row
+that the ring is drawn from (the `ring_` cases, see "The ring oscillator").
 
 ### Matched cells
 
@@ -172,6 +193,13 @@ the corner's parameters.
 | mirror_n, mirror_p | mirror_n_1to4, mirror_p_1to4 | `copy_error_pct`, Iout/(4·iref) − 1 with the output held at v(in), and `headroom_v`, the voltage left across the reference source |
 | pair_n | pair_n | `offset_mv`, the differential input that nulls the drain current difference, and `tail_v` |
 
+Pairs and mirrors are drawn at any length from 0.15 um and any finger width from 0.42 um.
+tests/test_routed.py builds every pair and 1:4 mirror of both types and all three placements at
+L of 0.15, 0.18, 0.25, 0.35 and 0.5 um and W of 0.42, 0.5, 1, 2.3 and 3 um (300 cells), and
+holds each to our own check of poly, li1, met1, met2 and diffusion spacing. The sweep's `pair_`
+and `mirror_` cases named with their sizes (for example `pair_n_w05_l015_id`) take 13 of those
+shapes through DRC, LVS and extraction.
+
 `signoff sim signoff/primitives.toml mirror_n` prints one bench's figures while designing. The
 sizes, the signed-off figures and the runs that check the benches are in doc/primitives.md.
 
@@ -185,8 +213,8 @@ finger to the device whose claimed drain it touches. It prints the array centre 
 all fingers) and each device's finger centroid. It fails when a common-centroid device lies more
 than 5 nm from the centre, when interdigitated devices lie more than one unit pitch apart along
 the row, or when a device has more or fewer fingers than claimed. It exits 1 on a failure and 2
-when it cannot judge, for example for a missing or garbled GDS file, a cell with no finger, or a
-claimed device that the layout lacks. `make test` runs it on every case with a claim (`--all`),
+when it cannot judge, for example for a missing or garbled GDS file, a cell with no finger, a
+claimed device that the layout lacks, or a claim that names fewer than two devices. `make test` runs it on every case with a claim (`--all`),
 and the planted fault tests/faults/swap_units.patch, which draws `BABA` where a case claims
 `ABBA`, must make it fail.
 
@@ -215,7 +243,9 @@ others at AC ground and prints `ratio2_error_pct` and `ratio4_error_pct` from th
 Extraction cannot see a gap in a guard ring either, so `python -m rosca.checks.guard_ring GDS`
 (or `rosca-guard-ring`) finds every closed loop of tap in the layout and checks that its li1 and
 met1 cover are closed loops too, that no stretch of it goes more than 2 um without a licon or
-an mcon, and that every transistor of its type lies inside a ring. It exits 1 on a failure,
+an mcon, and that every transistor of its type lies inside a ring. A ring of tap, licon and li1
+with no met1 over it at all, as other generators draw one, fails once with the reason that it
+has no met1 strap, and its missing mcons are not reported as a gap. It exits 1 on a failure,
 including a cell with no ring, and 2 when it cannot read the layout. `make test` runs it on
 every transistor case (`--all`), and the planted fault tests/faults/cut_guard_ring.patch, which
 leaves out one segment of one ring, must make it fail.
@@ -226,7 +256,18 @@ Release 0.2 is a five-stage NAND ring oscillator with a coarse control on vctrl 
 on the header gate vfine. Its sizes live in rosca/ring/sizing.py, which writes them to
 rosca/ring/ring5_sizes.json (`python -m rosca.ring.sizing`) and estimates the frequency and the
 stall and ratio budgets at every corner (`--report signoff/ring5.limits.toml`). `make` writes
-its netlist to build/spice/ring5.spice, one transistor line a finger. The layout is not drawn
+its netlist to build/spice/ring5.spice, one transistor line a finger.
+
+The ring is drawn from twelve routed rows, listed with their devices and nets in
+rosca/ring/rows.py: the header, each NAND cell's P1 and P2 in one row and its N1, the fifth
+stage's pfet and nfet, the output stage's pair, mirror and keeper, and the two inverters after
+it. A device with an odd finger count ends its row on a single finger (`rows.pattern`). Sizing
+draws and routes every row from the sizes before it writes them, and refuses a size that the
+row generator or the router cannot draw, for example P2 with a length other than P1's, since
+the two share a row. The sweep holds the rows of the current sizes as the cases `ring_header`,
+`ring_nand_p`, `ring_nand_n`, `ring_inverter_p`, `ring_inverter_n`, `ring_pair`, `ring_mirror`
+and `ring_keeper`, each through DRC, LVS and extraction. A row drawn alone calls its rail by the
+type's name (vdd or vss), where the ring will use vring or vddo. The layout is not drawn
 yet, so `signoff run signoff/ring5.toml` judges every row on the schematic. The benches are in
 benches/ring5/ (tune, fmax, startup and push, with their post steps in rosca/ring/), and the
 hand and pnoise benches are the commands `python3 -m rosca.ring.hand` and
@@ -265,5 +306,8 @@ footprint on met4 is reserved for its own net and met3 is reserved for no net wi
 bottom plate (capm.2b).
 
 `scripts/bench_router.py` routes 50 two-pin nets on an empty 200 by 200 grid of met1 and met2
-and prints the route time and peak memory. On 2026-12-25, on the 8-core development machine, it
-took 2.95 s and 83 MiB with seed 1.
+and prints the route time and peak memory. It was rerun on 2026-12-25 after the routed rows
+gained their own straps, which left the router itself unchanged, on the 8-core development
+machine with other jobs running: seed 1 gave 2748.8 um of wire and 91 vias, a route time of
+3.47 s and 83 MiB, and five timed runs of the whole command took 3.65 s to 4.08 s (median
+3.71 s). The run of the same day before the change took 2.95 s and 83 MiB.
