@@ -307,7 +307,8 @@ bottom plate (capm.2b).
 
 `scripts/bench_router.py` routes 50 two-pin nets on an empty 200 by 200 grid of met1 and met2
 and prints the route time and peak memory. It was rerun on 2026-12-25 after the routed rows
-gained their own straps, which left the router itself unchanged, on the 8-core development
-machine with other jobs running: seed 1 gave 2748.8 um of wire and 91 vias, a route time of
-3.47 s and 83 MiB, and five timed runs of the whole command took 3.65 s to 4.08 s (median
-3.71 s). The run of the same day before the change took 2.95 s and 83 MiB.
+gained their own straps, which left rosca/router.py unchanged, on the 8-core development machine
+with nothing else running: seed 1 gave 2748.8 um of wire and 91 vias, a route time of 3.41 s
+and 83 MiB, and five timed runs of the whole command took 3.50 s to 4.05 s (median 3.60 s). The
+figure recorded before, 2.95 s and 83 MiB, came from a run made before the router gained the
+MiM arrays' reservations in commit 98d5ed6, so the two are not a comparison of this change.

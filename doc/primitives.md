@@ -8,40 +8,47 @@ README gives the keys of the case files.
 
 ## Cases
 
-The sweep holds 42 cases, and `signoff run signoff/primitives.toml` holds every one to DRC, LVS
-and extraction.
+The sweep holds 60 cases, the plan's limit, and `signoff run signoff/primitives.toml` holds
+every one to DRC, LVS and extraction. Three long-channel rows of one device (nfet_w3_l1_u2_d2,
+pfet_w3_l1_u2 and nfet_w5_l2_u1), whose shapes other cases repeat, gave way to the short-channel
+pairs and mirrors and the ring's rows.
 
 | Family | Cases | What they cover |
 |---|---|---|
-| Rows of one device | the 22 cases named `nfet_w…` and `pfet_w…` | fingers of 0.42 um to 5 um by 0.15 um to 2 um, one to eight units, no dummy to two a side, one to five stacked rows, gates contacted on top or on both sides, and the two five-row stacks just inside the latch-up limit |
-| Routed rows | nfet_route_pair, pfet_route_stack, nfet_route_bus | two devices in a row, two stacked rows with a shared gate, and eight devices whose drains fan out over a staircase of vias and whose gates cross them |
-| Mirrors | mirror_n_1to4, mirror_p_1to4, mirror_n_1to1_cc, mirror_p_1to1_cc2d, mirror_p_1to1_id, mirror_n_1to2_cc, mirror_p_1to2_id, mirror_n_1to4_id, mirror_n_1to2to4 | ratios 1:1, 1:2, 1:4 and 1:2:4 in all three placements |
-| Pairs | pair_n, pair_n_cc2d, pair_n_id, pair_p_cc | both devices and all three placements |
+| Rows of one device | the 19 cases named `nfet_w…` and `pfet_w…` | fingers of 0.42 um to 5 um by 0.15 um to 2 um, one to eight units, no dummy to two a side, one to five stacked rows, gates contacted on top or on both sides, and the two five-row stacks just inside the latch-up limit |
+| Routed rows | nfet_route_pair, pfet_route_stack, nfet_route_bus | two devices in a row, two stacked rows with a shared gate, and eight devices with a strap for each of their seventeen nets |
+| The ring's rows | ring_header, ring_nand_p, ring_nand_n, ring_inverter_p, ring_inverter_n, ring_pair, ring_mirror, ring_keeper | every row that the ring is drawn from, at the sizes of rosca/ring/ring5_sizes.json: P1 and a narrower one-finger P2 on two diffusion islands of one row, a pair of one finger a side with both drains on the row ends, a mirror of two and seven fingers, and a one-finger keeper at L = 1 um |
+| Mirrors | mirror_n_1to4, mirror_p_1to4, mirror_n_1to1_cc, mirror_p_1to1_cc2d, mirror_p_1to1_id, mirror_n_1to2_cc, mirror_p_1to2_id, mirror_n_1to4_id, mirror_n_1to2to4 | ratios 1:1, 1:2, 1:4 and 1:2:4 in all three placements, at L of 1 um and more |
+| Short-channel mirrors | mirror_n_w05_l015_1to4_cc, mirror_p_w042_l015_1to2_id, mirror_n_w3_l025_1to1_cc2d, mirror_p_w1_l05_1to4_cc2d, mirror_n_w1_l035_1to2_id, mirror_p_w05_l018_1to2to4_cc | L of 0.15 um to 0.5 um and W of 0.42 um to 3 um, both devices, all three placements |
+| Pairs | pair_n, pair_n_cc2d, pair_n_id, pair_p_cc | both devices and all three placements, at L of 1 um and more |
+| Short-channel pairs | pair_n_w05_l015_id, pair_n_w23_l018_cc2d, pair_p_w05_l025_cc, pair_n_w278_l018_u4_cc, pair_p_w042_l015_id, pair_p_w3_l05_cc2d, pair_n_w042_l05_cc | L of 0.15 um to 0.5 um and W of 0.42 um to 3 um, both devices, all three placements; the first four were refused by the router before the rows drew their own straps |
 | MiM arrays | mim_unit_1x1, mim_unit_2x2, mim_unit_4x4, mim_bank_124 | one capacitor of 1, 4 and 16 units, and the 1:2:4 bank, each in a ring of dummy units |
 
-Three of them, drawn by KLayout from the built GDS files with `scripts/render_layouts.py`:
+Four of them, drawn by KLayout from the built GDS files with `scripts/render_layouts.py`:
 
 ![pair_n](images/pair_n.png)
 
 ![mirror_p_1to4](images/mirror_p_1to4.png)
+
+![ring_nand_p](images/ring_nand_p.png)
 
 ![mim_bank_124](images/mim_bank_124.png)
 
 ## Figures
 
 Four cells carry figures of their own. They come from `signoff run signoff/primitives.toml` of
-2026-12-25 at commit 9cc8598, which ended SIGNOFF PASS, on the extracted netlists (with wire
+2026-12-25 at commit b17d2e5, in `.ci/run` on a clean clone, which ended SIGNOFF PASS, on the extracted netlists (with wire
 resistance for the mirrors and the pair, capacitance only for the bank), with the spreads over
 signoff's 30 fixed-seed samples at tt.
 
 | Figure | tt 1.8 V 27 °C | ss 1.62 V 125 °C | ff 1.98 V −40 °C | ss 1.62 V −40 °C | ff 1.62 V 125 °C | Spread | Limit |
 |---|---|---|---|---|---|---|---|
-| mirror_n copy error (%) | 0.0845 | 0.0667 | 0.1040 | 0.1006 | 0.0693 | 0.641 | ±0.2, spread 1 |
-| mirror_n headroom (V) | 0.884 | 0.676 | 1.087 | 0.684 | 0.724 | | ≥ 0.2 |
-| mirror_p copy error (%) | 0.1200 | 0.1024 | 0.1383 | 0.1364 | 0.1038 | 0.603 | ±0.2, spread 1 |
-| mirror_p headroom (V) | 0.503 | 0.430 | 0.620 | 0.236 | 0.455 | | ≥ 0.2 |
-| pair_n offset (mV) | −0.0168 | −0.0168 | −0.0168 | −0.0168 | −0.0168 | 0.700 | ±0.1, spread 2 |
-| pair_n tail voltage (V) | 0.288 | 0.316 | 0.270 | 0.241 | 0.345 | | ≥ 0.2 |
+| mirror_n copy error (%) | 0.0830 | 0.0652 | 0.1023 | 0.0989 | 0.0676 | 0.641 | ±0.2, spread 1 |
+| mirror_n headroom (V) | 0.883 | 0.675 | 1.085 | 0.682 | 0.722 | | ≥ 0.2 |
+| mirror_p copy error (%) | 0.0512 | 0.0438 | 0.0589 | 0.0581 | 0.0444 | 0.612 | ±0.2, spread 1 |
+| mirror_p headroom (V) | 0.501 | 0.427 | 0.617 | 0.233 | 0.453 | | ≥ 0.2 |
+| pair_n offset (mV) | −0.0190 | −0.0190 | −0.0190 | −0.0190 | −0.0190 | 0.700 | ±0.1, spread 2 |
+| pair_n tail voltage (V) | 0.288 | 0.317 | 0.270 | 0.241 | 0.345 | | ≥ 0.2 |
 | mim_bank C2 / 2·C1 − 1 (%) | −0.259 | −0.227 | −0.298 | −0.298 | −0.227 | | ±0.5 |
 | mim_bank C4 / 4·C1 − 1 (%) | −0.359 | −0.314 | −0.413 | −0.413 | −0.314 | | ±0.5, stretch ±0.1 |
 
@@ -89,35 +96,43 @@ of about 14.7 um, four times the area, and the binding rows are met at 7.08 um.
 ## Source wiring
 
 The copy error of a mirror on its extracted netlist comes almost wholly from resistance in the
-source wiring, and the layout was drawn to keep it small. The probes below replaced chosen
-resistors of an extracted netlist by 0.1 mΩ and reran the bench in plain ngspice at tt.
+source wiring, and the layout is drawn to keep it small. Each routed row puts its source strap
+on the top track over the diffusion, and every track over the diffusion that no drain strap
+takes carries another source strap. A source strip of the 2 um fingers of mirror_n_1to4 thus
+reaches met1 at three points, and one of the 6 um fingers of mirror_p_1to4 at more, so little
+of its li1 lies in the current's path. The rail is labelled where its strap meets the guard ring,
+so that no source current runs along the ring and shifts one finger's bulk against another.
+
+Earlier layouts taught the same lesson. The probes below replaced chosen resistors of an
+extracted netlist by 0.1 mΩ and reran the bench in plain ngspice at tt.
 
 1. With the sources joined only by routed met1 and met2 of 0.26 um, the pfet mirror printed
    +0.215 %, +0.055 % with the vdd resistors shorted and 0.0001 % with all of them shorted.
-   Every row of sources therefore sits under a met3 bus, joined to each source strip by columns
-   of via1 and via2.
+   The rows then got a met3 bus over their sources, joined to each strip by columns of via1
+   and via2, which the straps have since replaced.
 2. A bus fed from the middle source strip gave the two pair fingers on that strip a path to the
-   tail port that skipped the bus, and an offset of −0.065 mV. The bus is now fed through its
-   own via2 two tracks right of the row, which took the offset to −0.024 mV, and the via
-   columns took it to −0.017 mV.
+   tail port that skipped the bus, and an offset of −0.065 mV. Each source strap now reaches the
+   tail port through the router from a pin of its own.
 3. The rail's label sat on the bottom of the guard ring, so the mirror's source current ran
-   along the ring to it and shifted each finger's bulk by its own amount. The rail is now
-   labelled where its strap meets the ring.
+   along the ring to it.
 
-What remains, about +0.1 %, comes from the source strips themselves. Magic gives each strip
-about 34 Ω common to the two fingers that share it. A strip next to a dummy carries one
-finger's current, where an inner strip carries two, so the outermost output fingers sit a little
-lower and conduct a little more. No common-centroid pattern of 1:4 gives both devices the same
-share of such fingers, and the rows hold with 30 % of their limit to spare, so this is left.
+What remains, about +0.1 % for mirror_n_1to4, comes from the source strips themselves. A strip
+next to a dummy carries one finger's current, where an inner strip carries two, so the
+outermost output fingers sit a little lower and conduct a little more. No common-centroid
+pattern of 1:4 gives both devices the same share of such fingers, and the rows hold with about
+half of their limit to spare, so this is left.
 
 ## Runs that check the benches
 
 Each was run once on 2026-12-25, at commit 8b0cda4 for the transistor cells and at commit
-9cc8598 for the MiM unit.
+9cc8598 for the MiM unit, except the first, which was run again on the strapped rows of commit
+b17d2e5 in a scratch clone with the patch applied. The benches have not changed since, but the
+mirrors and the pair were redrawn with straps after the other runs, so their figures belong to
+the met3 bus layouts.
 
 | Check | How | Result |
 |---|---|---|
-| copy row can fail | tests/faults/narrow_source_strap.patch in a scratch clone, which leaves out the met3 bus, then `signoff sim signoff/primitives.toml mirror_p` | missed at all five corners, 0.209 % to 0.282 %; mirror_n met at 0.126 % to 0.197 %; mirror_p extracted with capacitance only printed 1.3e-10 % |
+| copy and offset rows can fail | tests/faults/narrow_source_strap.patch in a scratch clone, which hangs each source strap under the diffusion and leaves out the spare source straps, then `signoff sim signoff/primitives.toml` for mirror_p, mirror_n and pair_n | mirror_p missed at all five corners, 0.208 % to 0.277 %; mirror_n missed at three, 0.168 % to 0.262 %; pair_n offset missed at all five, −0.102 mV to −0.103 mV. The patch's earlier form, which left out the met3 bus, gave mirror_p 0.209 % to 0.282 %, and mirror_p extracted with capacitance only printed 1.3e-10 % |
 | offset against a second method | `scripts/crosscheck_primitives.py offset` on the pair's extracted netlist from signoff, tt with mismatch, seed 7 | −0.58316 mV from the bench and from a 1 uV sweep for the null, a ratio of 1.0000 |
 | spread against single fingers | `scripts/crosscheck_primitives.py spread --compare 0.641107`: 200 independent 2 um by 3 um fingers at the mirror's gate voltage, seed 7 | 0.791 % a finger, so 0.625 % for two reference and eight output fingers, against 0.641 % from signoff, a ratio of 1.025 |
 | sense and factor | tests/test_benches.py, the mirror bench on outputs of five and of three units | +25 % and −25 % |
