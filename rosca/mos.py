@@ -307,7 +307,7 @@ def _bar_growth(fingers, length):
     return max(0, snap_up((BAR_MIN_WIDTH - span) / 2))
 
 
-def _finger_widths(pattern, width):
+def finger_widths(pattern, width):
     """Width of every finger. Dummies take the width of the device beside them."""
     fingers = pattern.fingers
     if isinstance(width, int):
@@ -371,7 +371,7 @@ def draw_devices(canvas, y, pattern, device, width, length, gate_sides, buses=Tr
     `buses`, strips get mcons along their length and bars a met1 bus; without, wiring above
     li1 is left to the caller."""
     info = DEVICES[device]
-    widths = _finger_widths(pattern, width)
+    widths = finger_widths(pattern, width)
     contacts, gates, islands = _layout_x(pattern, length, widths)
     fingers = pattern.fingers
     count = len(fingers)

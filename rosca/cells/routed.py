@@ -339,11 +339,11 @@ def build_routed(name, device, width, length, rows, nets, ports, source="s", wid
                                   nets[letter]["drain"], nets[letter]["gate"], source, bulk))
     for pattern in patterns:
         roles = mos.strip_roles(pattern)
-        finger_widths = mos._finger_widths(pattern, widths)
+        dummy_widths = mos.finger_widths(pattern, widths)
         count = len(pattern.fingers)
         for index in list(range(pattern.left)) + list(range(count - pattern.right, count)):
             net = _net(roles[index], nets, source)
-            devices.append(mos.Device(f"D{len(devices)}", info["model"], finger_widths[index],
+            devices.append(mos.Device(f"D{len(devices)}", info["model"], dummy_widths[index],
                                       length, 1, net, bulk, net, bulk, dummy=True))
     ports = order + ([] if bulk in order else [bulk])
     return mos.Array(canvas=canvas, devices=devices, ports=ports, ring=ring,
