@@ -42,10 +42,12 @@ test: $(VENV)/.installed
 	exit $$status
 
 # Long characterisation, kept out of CI. It runs at most JOBS ngspice processes at once (3 unless
-# given), and rewrites doc/ring5-characterisation.md even when a part fails.
+# given), sweeps the tune bench at STEP volts (0.02 unless given), and rewrites
+# doc/ring5-characterisation.md even when a part fails.
 characterise: $(VENV)/.installed
 	$(PY) -m rosca ring --out build
-	$(PY) scripts/characterise_ring.py run --out build/characterise --jobs $(or $(JOBS),3)
+	$(PY) scripts/characterise_ring.py run --out build/characterise --jobs $(or $(JOBS),3) \
+		--step $(or $(STEP),0.02)
 
 clean:
 	rm -rf build

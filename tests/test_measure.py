@@ -9,11 +9,15 @@ VDD = 1.8
 NS = 1e-9
 PS = 1e-12
 FIGURES = ["fmax_mhz", "stalled_points", "ratio", "min_step_mhz", "min_step_fine_hi_mhz",
-           "iring_fmax_ua", "duty_min_pct", "duty_max_pct", "fit_error_pct"]
+           "iring_fmax_ua", "iddo_fmax_ua", "duty_min_pct", "duty_max_pct", "fit_error_pct"]
 
 
 def steady_current(time):
     return -150e-6
+
+
+def steady_vddo(time, volts):
+    return -300e-6
 
 
 @dataclass
@@ -26,6 +30,7 @@ class Point:
     t_last: float
     samples: list
     current: object = steady_current
+    vddo: object = steady_vddo
 
 
 def trapezoids(cycles):
@@ -75,7 +80,9 @@ def write(folder, points):
     for index, point in enumerate(points):
         lines.append(f"{index} {point.sweep} {point.vctrl} {point.vfine} {point.meas_hz} "
                      f"{point.t_first} {point.t_last}")
-        rows = [f"{time} {volts} {time} {point.current(time)}" for time, volts in point.samples]
+        rows = [f"{time} {volts} {time} {point.current(time)}"
+                + ("" if point.vddo is None else f" {time} {point.vddo(time, volts)}")
+                for time, volts in point.samples]
         (folder / f"point_{index}.txt").write_text("\n".join(rows) + "\n")
     (folder / "points.txt").write_text("\n".join(lines) + "\n")
 
@@ -109,6 +116,7 @@ def test_duty_at_half_supply_with_unequal_edges(tmp_path, capsys, duty, rise, fa
     assert values["duty_min_pct"] == pytest.approx(expected, abs=1e-6)
     assert values["duty_max_pct"] == pytest.approx(expected, abs=1e-6)
     assert values["iring_fmax_ua"] == pytest.approx(150)
+    assert values["iddo_fmax_ua"] == pytest.approx(300)
     assert values["ratio"] == pytest.approx(1)
     assert values["min_step_mhz"] == pytest.approx(0, abs=1e-6)
 
@@ -133,9 +141,11 @@ def test_slow_start_is_left_out_of_the_fit(tmp_path, capsys):
 
 @pytest.mark.parametrize("stalled, expected", [
     ({5}, {"fmax_mhz": 625, "stalled_points": 1, "ratio": 0, "min_step_mhz": 100,
-           "min_step_fine_hi_mhz": 125, "iring_fmax_ua": 150, "duty_min_pct": 50}),
+           "min_step_fine_hi_mhz": 125, "iring_fmax_ua": 150, "iddo_fmax_ua": 300,
+           "duty_min_pct": 50}),
     ({2}, {"fmax_mhz": 0, "stalled_points": 1, "ratio": 0, "min_step_mhz": -1000,
-           "min_step_fine_hi_mhz": 125, "iring_fmax_ua": 0, "duty_min_pct": 50}),
+           "min_step_fine_hi_mhz": 125, "iring_fmax_ua": 0, "iddo_fmax_ua": 0,
+           "duty_min_pct": 50}),
     (set(range(7)), {"fmax_mhz": 0, "stalled_points": 7, "ratio": 0, "min_step_mhz": -1000,
                      "min_step_fine_hi_mhz": -1000, "iring_fmax_ua": 0, "duty_min_pct": 0,
                      "duty_max_pct": 100, "fit_error_pct": 0}),
@@ -172,6 +182,47 @@ def test_worst_of_does_not_depend_on_order(tmp_path, capsys, order):
     assert values["min_step_fine_hi_mhz"] == pytest.approx(200)
     assert values["duty_min_pct"] == pytest.approx(42)
     assert values["duty_max_pct"] == pytest.approx(58)
+
+
+@pytest.mark.parametrize("high, low, duty, expected", [
+    # the fmax point's vddo current follows out from `low` to `high`, so its mean over whole
+    # periods is low + (high - low) * duty with equal edges
+    (-600e-6, -100e-6, 0.5, 350.0),
+    (-100e-6, -600e-6, 0.5, 350.0),
+    (-600e-6, -100e-6, 0.25, 225.0),
+    # current back into vddo while out is low counts against the draw
+    (-600e-6, 100e-6, 0.5, 250.0),
+])
+def test_vddo_current_is_averaged_over_whole_periods(tmp_path, capsys, high, low, duty, expected):
+    points = bench()
+    fmax = steady("coarse", points[2].vctrl, points[2].vfine, 1.6 * NS, duty)
+    points[2] = replace(fmax, vddo=lambda time, volts: low + (high - low) * volts / VDD)
+    values = measure(tmp_path, capsys, points)
+    assert values["iddo_fmax_ua"] == pytest.approx(expected)
+    assert values["iring_fmax_ua"] == pytest.approx(150)
+
+
+@pytest.mark.parametrize("damage, words", [
+    ("no column", "has no i(vddo) column"),
+    ("garbled", "is not a finite number"),
+    ("short line", "expected 4 columns"),
+])
+def test_vddo_current_missing_or_garbled_fails(tmp_path, capsys, damage, words):
+    points = bench()
+    if damage == "no column":
+        points[2] = replace(points[2], vddo=None)
+    write(tmp_path, points)
+    path = tmp_path / "point_2.txt"
+    lines = path.read_text().splitlines()
+    if damage == "garbled":
+        lines[10] = " ".join(lines[10].split()[:5] + ["nan"])
+    elif damage == "short line":
+        lines[10] = " ".join(lines[10].split()[:5])
+    path.write_text("\n".join(lines) + "\n")
+    assert main(["--dir", str(tmp_path), "--vdd", str(VDD)]) == 2
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert words in err
 
 
 def test_fit_error_of_a_meas_too_high(tmp_path, capsys):

@@ -1,6 +1,6 @@
 Rosca ring5: the three tuning sweeps, for frequency, duty cycle and ring current
-* Points 0 to 6 sweep vctrl at vfine 0, 7 to 13 sweep vctrl at vfine_hi, and 14 to 18 sweep
-* vfine at vctrl_lo. Each point first runs a short probe to find its period T, because the
+* At the default pitch of 0.1 V, points 0 to 6 sweep vctrl at vfine 0, 7 to 13 sweep vctrl at
+* vfine_hi, and 14 to 18 sweep vfine at vctrl_lo. Characterisation sets a finer sweep_step. Each point first runs a short probe to find its period T, because the
 * deck cannot know its process corner. The measured transient then covers three settling
 * periods and 20 rising crossings at half the probed frequency (46 T), at a step of 2 T / 150.
 * A point that shows too few crossings in its probes is written as stalled, with a frequency
@@ -19,6 +19,8 @@ Cload out 0 {cload}
 Vlow low 0 {vctrl_lo}
 Vhigh high 0 {vctrl_hi}
 Vfinehigh finehigh 0 {vfine_hi}
+.param sweep_step = 0.1
+Vpitch pitch 0 {sweep_step}
 
 .control
 set num_threads=1
@@ -28,8 +30,9 @@ let lo = v(op1.low)
 let hi = v(op1.high)
 let finehi = v(op1.finehigh)
 let half = v(op1.vddo) / 2
-let coarse = 1 + floor((hi - lo) / 0.1 + 0.5)
-let fines = 1 + floor(finehi / 0.1 + 0.5)
+let pitch = v(op1.pitch)
+let coarse = 1 + floor((hi - lo) / pitch + 0.5)
+let fines = 1 + floor(finehi / pitch + 0.5)
 let count = 2 * coarse + fines
 let k = 0
 echo "# index sweep vctrl vfine meas_hz t_first t_last" > points.txt
@@ -37,17 +40,17 @@ while k < count
   setplot const
   if k < coarse
     set sweep = coarse
-    let vc = lo + k * 0.1
+    let vc = lo + k * const.pitch
     let vf = 0
   else
     if k < 2 * coarse
       set sweep = fine_hi
-      let vc = lo + (k - coarse) * 0.1
+      let vc = lo + (k - coarse) * const.pitch
       let vf = finehi
     else
       set sweep = fine
       let vc = lo
-      let vf = (k - 2 * coarse) * 0.1
+      let vf = (k - 2 * coarse) * const.pitch
     end
   end
   alter vctrl dc = $&const.vc
@@ -98,7 +101,7 @@ while k < count
     echo "$idx $sweep $&const.vc $&const.vf 0 0 0" >> points.txt
   end
   setplot $wave
-  wrdata point_{$idx}.txt v(out) i(vring)
+  wrdata point_{$idx}.txt v(out) i(vring) i(vddo)
   setplot const
   let k = k + 1
 end

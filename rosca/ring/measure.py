@@ -34,6 +34,7 @@ class Point:
     fit_hz: float = 0.0
     duty_pct: float = 0.0
     iring_ua: float = 0.0
+    iddo_ua: float = None
 
 
 def _number(text, where):
@@ -93,21 +94,22 @@ def group(points):
 
 
 def read_wave(path):
+    """Time, v(out) and i(vring), and i(vddo) where the deck wrote it, as columns."""
     rows = []
     for number, line in enumerate(_lines(path), 1):
         fields = line.split()
         if not fields:
             continue
         where = f"{path.name} line {number}"
-        if len(fields) != 4:
-            raise MeasureError(f"{where}: expected 4 columns (time v(out) time i(vring)), "
-                               f"found {len(fields)}")
-        time, volt, time_again, amp = (_number(text, where) for text in fields)
-        if time_again != time:
-            raise MeasureError(f"{where}: the two time columns differ")
-        if rows and time < rows[-1][0]:
+        if len(fields) not in (4, 6) or (rows and len(fields) != 2 * (len(rows[0]) - 1)):
+            raise MeasureError(f"{where}: expected 4 columns (time v(out) time i(vring)) or 6 "
+                               f"(and time i(vddo)) on every line, found {len(fields)}")
+        values = [_number(text, where) for text in fields]
+        if any(time != values[0] for time in values[2::2]):
+            raise MeasureError(f"{where}: the time columns differ")
+        if rows and values[0] < rows[-1][0]:
             raise MeasureError(f"{where}: time goes back")
-        rows.append((time, volt, amp))
+        rows.append(tuple(values[0:2] + values[3::2]))
     if len(rows) < 2:
         raise MeasureError(f"{path.name}: {len(rows)} rows, expected two or more")
     return [list(column) for column in zip(*rows)]
@@ -132,8 +134,18 @@ def mean_abs(times, values, start, end):
     return area / (end - start)
 
 
+def signed_mean(times, values, start, end):
+    area = 0.0
+    for t0, t1, a0, a1 in zip(times, times[1:], values, values[1:]):
+        low, high = max(t0, start), min(t1, end)
+        if high > low:
+            at = [a0 + (a1 - a0) * (time - t0) / (t1 - t0) for time in (low, high)]
+            area += (at[0] + at[1]) / 2 * (high - low)
+    return area / (end - start)
+
+
 def measure(point, wave, vdd):
-    times, volts, amps = wave
+    times, volts, amps, *others = wave
     if point.meas_hz == 0:
         return
     if point.t_first < times[0] or point.t_last > times[-1]:
@@ -170,12 +182,18 @@ def measure(point, wave, vdd):
     point.duty_pct = 100 * high / (used[-1] - used[0])
 
     point.iring_ua = 1e6 * mean_abs(times, amps, point.t_first, point.t_last)
+    # A source's current is negative while it delivers, and the output stage's supply current
+    # can reverse for a moment on an edge, so it is averaged with its sign.
+    if others:
+        point.iddo_ua = -1e6 * signed_mean(times, others[0], point.t_first, point.t_last)
 
 
 def figures(points, sweeps):
     fmax = sweeps["coarse"][-1]
     running = [point for point in points if not point.stalled]
     stalled = len(points) - len(running)
+    if not fmax.stalled and fmax.iddo_ua is None:
+        raise MeasureError(f"point {fmax.index}, the fmax point, has no i(vddo) column")
 
     def min_step(members):
         if any(point.stalled for point in members):
@@ -191,6 +209,7 @@ def figures(points, sweeps):
         "min_step_mhz": min_step(sweeps["coarse"]),
         "min_step_fine_hi_mhz": min_step(sweeps["fine_hi"]),
         "iring_fmax_ua": fmax.iring_ua,
+        "iddo_fmax_ua": 0.0 if fmax.stalled else fmax.iddo_ua,
         "duty_min_pct": min(duties, default=0.0),
         "duty_max_pct": max(duties, default=100.0),
         "fit_error_pct": max((100 * abs(point.fit_hz / point.meas_hz - 1) for point in running),

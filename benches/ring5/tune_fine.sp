@@ -1,104 +1,0 @@
-Rosca ring5: the three tuning sweeps at 0.02 V steps, for characterisation
-* The tune bench's deck with a finer pitch: points 0 to 30 sweep vctrl at vfine 0, 31 to 61
-* sweep vctrl at vfine_hi, and 62 to 82 sweep vfine at vctrl_lo. Probe, window and stall
-* handling are those of the tune bench.
-Vdd supply 0 {vdd}
-Vring supply vdd 0
-Vddo vddo 0 {vdd}
-Vss vss 0 0
-Vctrl vctrl 0 0
-Vfine vfine 0 0
-X1 vdd vddo vss vctrl vfine out ring5
-Cload out 0 {cload}
-.ic v(x1.n1)=0
-
-* the corner's operating conditions, read back through an operating point
-Vlow low 0 {vctrl_lo}
-Vhigh high 0 {vctrl_hi}
-Vfinehigh finehigh 0 {vfine_hi}
-
-.control
-set num_threads=1
-op
-setplot const
-let lo = v(op1.low)
-let hi = v(op1.high)
-let finehi = v(op1.finehigh)
-let half = v(op1.vddo) / 2
-let pitch = 0.02
-let coarse = 1 + floor((hi - lo) / pitch + 0.5)
-let fines = 1 + floor(finehi / pitch + 0.5)
-let count = 2 * coarse + fines
-let k = 0
-echo "# index sweep vctrl vfine meas_hz t_first t_last" > points.txt
-while k < count
-  setplot const
-  if k < coarse
-    set sweep = coarse
-    let vc = lo + k * const.pitch
-    let vf = 0
-  else
-    if k < 2 * coarse
-      set sweep = fine_hi
-      let vc = lo + (k - coarse) * const.pitch
-      let vf = finehi
-    else
-      set sweep = fine
-      let vc = lo
-      let vf = (k - 2 * coarse) * const.pitch
-    end
-  end
-  alter vctrl dc = $&const.vc
-  alter vfine dc = $&const.vf
-  set idx = "$&const.k"
-
-  * probe, then a longer and coarser one for a slow point
-  let period = 0
-  tran 10p 30n 0 10p
-  set wave = "$curplot"
-  let probe_a = 0
-  let probe_b = 0
-  meas tran probe_a when v(out)=$&const.half rise=2
-  meas tran probe_b when v(out)=$&const.half rise=6
-  set found = "$&probe_a $&probe_b 4"
-  if probe_b <= 0
-    tran 50p 200n 0 50p
-    set wave = "$curplot"
-    let slow_a = 0
-    let slow_b = 0
-    meas tran slow_a when v(out)=$&const.half rise=2
-    meas tran slow_b when v(out)=$&const.half rise=5
-    set found = "$&slow_a $&slow_b 3"
-  end
-
-  * measured transient, sized from the probe
-  setplot const
-  compose probe values $found
-  if probe[1] > 0
-    let period = (probe[1] - probe[0]) / probe[2]
-  end
-  if period > 0
-    let step = 2 * period / 150
-    let stop = 46 * period
-    let settle = 6 * period
-    tran $&const.step $&const.stop 0 $&const.step
-    set wave = "$curplot"
-    let t_first = 0
-    let t_last = 0
-    meas tran t_first when v(out)=$&const.half rise=1 td=$&const.settle
-    meas tran t_last when v(out)=$&const.half rise=20 td=$&const.settle
-    let meas_hz = 0
-    if t_last > t_first
-      let meas_hz = 19 / (t_last - t_first)
-    end
-    echo "$idx $sweep $&const.vc $&const.vf $&meas_hz $&t_first $&t_last" >> points.txt
-  else
-    echo "$idx $sweep $&const.vc $&const.vf 0 0 0" >> points.txt
-  end
-  setplot $wave
-  wrdata point_{$idx}.txt v(out) i(vring)
-  setplot const
-  let k = k + 1
-end
-.endc
-.end
