@@ -12,21 +12,14 @@ from rosca.ring.netlist import ring5
 BOLTZMANN = 1.380649e-23
 
 
-# trnoise against 4kTR
+# the bench's noise sources against 4kTR
 
-def test_trnoise_on_a_resistor_gives_4ktr(tmp_path):
-    import numpy as np
-
-    resistance, temp = 1e3, 27.0
-    step = 5.2e-12
-    samples = 1 << 16
-    kelvin = temp + 273.15
-    density = 4 * BOLTZMANN * kelvin / resistance
-    amplitude = pnoise.trnoise_amplitude(density, step)
-    deck = f"""\
-trnoise on a resistor against its own thermal noise
+def _resistor_deck(step, samples, amplitude, temp, resistance, seed):
+    return f"""\
+trrandom on a resistor against its own thermal noise
+.option seed={seed}
 .temp {temp}
-Inoise 0 a dc 0 trnoise({amplitude:.6e} {step:.6e} 0 0)
+Inoise 0 a dc 0 trrandom(2 {step:.6e} 0 {amplitude:.6e} 0)
 R1 a 0 {resistance}
 Vin b 0 dc 0 ac 1
 R2 b c {resistance}
@@ -43,9 +36,23 @@ wrdata wave.txt v(a)
 .endc
 .end
 """
-    (tmp_path / "r.sp").write_text(deck)
-    (tmp_path / ".spiceinit").write_text("set rndseed=1\n")
-    subprocess.run(["ngspice", "-b", "r.sp"], cwd=tmp_path, check=True, capture_output=True)
+
+
+def _run_resistor(folder, seed, step=5.2e-12, samples=1 << 16, temp=27.0, resistance=1e3):
+    folder.mkdir(parents=True, exist_ok=True)
+    kelvin = temp + 273.15
+    amplitude = pnoise.noise_amplitude(4 * BOLTZMANN * kelvin / resistance, step)
+    (folder / "r.sp").write_text(_resistor_deck(step, samples, amplitude, temp, resistance, seed))
+    subprocess.run(["ngspice", "-b", "r.sp"], cwd=folder, check=True, capture_output=True)
+    return folder
+
+
+def test_noise_source_on_a_resistor_gives_4ktr(tmp_path):
+    import numpy as np
+
+    resistance, temp, step = 1e3, 27.0, 5.2e-12
+    kelvin = temp + 273.15
+    _run_resistor(tmp_path, 1, step)
 
     target = 4 * BOLTZMANN * kelvin * resistance
     noise_line = (tmp_path / "noise.txt").read_text().split()
@@ -69,12 +76,28 @@ wrdata wave.txt v(a)
         assert density_v[band].mean() == pytest.approx(target, rel=0.10)
 
 
-def test_trnoise_amplitude_against_hand_value():
-    assert pnoise.trnoise_amplitude(2e-24, 5e-12) == pytest.approx(4.4721e-7, rel=1e-4)
+def test_noise_source_repeats_with_its_seed(tmp_path):
+    waves = [(_run_resistor(tmp_path / f"run{index}", seed, samples=2000) / "wave.txt").read_text()
+             for index, seed in enumerate([3, 3, 4])]
+    assert waves[0] == waves[1]
+    assert waves[0] != waves[2]
+
+
+def test_noisy_deck_sets_its_seed_before_the_header(tmp_path):
+    setup = pnoise.Setup(tmp_path, tmp_path / "header.spice", tmp_path / "ring.spice", 1.8, 27.0,
+                         11, "tt_1v80_27c")
+    deck = pnoise.noisy_deck(setup, "ring5_noisy.spice", 1e-12, 1e-9)
+    lines = deck.splitlines()
+    seed = lines.index(".option seed=11")
+    assert seed < min(index for index, line in enumerate(lines) if line.startswith(".include"))
+
+
+def test_noise_amplitude_against_hand_value():
+    assert pnoise.noise_amplitude(2e-24, 5e-12) == pytest.approx(4.4721e-7, rel=1e-4)
     with pytest.raises(pnoise.PnoiseError):
-        pnoise.trnoise_amplitude(0.0, 5e-12)
+        pnoise.noise_amplitude(0.0, 5e-12)
     with pytest.raises(pnoise.PnoiseError):
-        pnoise.trnoise_amplitude(2e-24, -1.0)
+        pnoise.noise_amplitude(2e-24, -1.0)
 
 
 def test_white_density_takes_off_flicker():
@@ -173,7 +196,8 @@ def test_every_transistor_gets_one_source(tmp_path):
     transistors = [line for line in ring5().splitlines() if "sky130_fd_pr__" in line]
     assert len(sources) == len(devices) == len(transistors)
     first = devices[0]
-    assert f"Inoise_{first.name} {first.drain} {first.source} dc 0 trnoise(4.472136e-07" in text
+    assert (f"Inoise_{first.name} {first.drain} {first.source} "
+            "dc 0 trrandom(2 5.000000e-12 0 4.472136e-07 0)") in text
 
 
 def test_extracted_netlist_lines_are_read(tmp_path):
@@ -188,7 +212,7 @@ def test_extracted_netlist_lines_are_read(tmp_path):
     devices[0].density = 2e-24
     text = pnoise.noisy_subckt(lines, devices, 5e-12)
     assert "C0 n1 vss 1.2f" in text and "R0 n1 n1__1 3.4" in text
-    assert text.count("trnoise(") == 1
+    assert text.count("trrandom(") == 1
 
 
 def test_netlist_faults_are_refused(tmp_path):

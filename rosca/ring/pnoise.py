@@ -1,4 +1,4 @@
-"""Phase noise of the ring at its fmax point, from trnoise sources sized against .noise."""
+"""Phase noise of the ring at its fmax point, from random current sources sized against .noise."""
 
 import argparse
 import bisect
@@ -44,10 +44,11 @@ RESCAP = {None: "typical", "typ": "typical", "low": "low", "high": "high"}
 NOMINAL = {None: "nom", "typ": "nom", "low": "low", "high": "high"}
 
 HELP = """\
-Each transistor of a copy of the ring gets a white trnoise current source from drain to source,
+Each transistor of a copy of the ring gets a white Gaussian trrandom current source from drain to
+source,
 of the density that .noise gives for that device at the two moments its drain crosses mid-swing
 (averaged), or over a period for a drain that does not swing. Flicker noise is left out. A
-transient of 200 cycles after 10 settling ones, at a step and trnoise interval of a 75th of the
+transient of 200 cycles after 10 settling ones, at a step and source interval of a 75th of the
 probed period, gives the variance of the k-cycle time for k = 1 to 5, whose slope c against k
 times the period gives L(1 MHz) = 10 log10(f0^2 c / (1 MHz)^2).
 
@@ -67,9 +68,9 @@ window over v(out) after the first 20 ns. The carrier power is the density integ
 to 1 MHz by its offset squared, are averaged. It also prints pn_1mhz_dbc_long (the jitter figure of
 the same record) and sideband_slope (about -2 for white noise). This mode needs numpy.
 
-The seed goes to ngspice's rndseed, but in ngspice-45 the trnoise draws differ from run to run
-whatever rndseed, .option seed or setseed say, so two runs never repeat (200-cycle figures
-scatter by about 1.2 dB, one sigma).
+The seed goes to the noisy deck as .option seed, under which ngspice-45 repeats its trrandom
+draws, so a seed gives one figure. Its trnoise draws differ from run to run whatever seed is
+set, which is why the sources are trrandom ones of the same density and interval.
 """
 
 
@@ -161,16 +162,16 @@ def noisy_subckt(lines, devices, step):
     body = [f".subckt ring5_noisy {' '.join(PORTS)}"] + list(lines)
     body.append("* white drain current noise, one source a transistor")
     for device in devices:
-        amplitude = trnoise_amplitude(device.density, step)
+        amplitude = noise_amplitude(device.density, step)
         body.append(f"Inoise_{device.name} {device.drain} {device.source} "
-                    f"dc 0 trnoise({amplitude:.6e} {step:.6e} 0 0)")
+                    f"dc 0 trrandom(2 {step:.6e} 0 {amplitude:.6e} 0)")
     body.append(".ends ring5_noisy")
     return "\n".join(body) + "\n"
 
 
-def trnoise_amplitude(density, step):
-    # trnoise draws one Gaussian sample of rms NA every NT and joins them linearly, which
-    # gives a one-sided density of 2 NA^2 NT well below 1/NT.
+def noise_amplitude(density, step):
+    # trrandom holds one Gaussian sample of rms NA for each NT (trnoise joins them linearly),
+    # and either gives a one-sided density of 2 NA^2 NT well below 1/NT.
     if not density > 0 or not step > 0:
         raise PnoiseError(f"density {density} and step {step} must be positive")
     return math.sqrt(density / (2 * step))
@@ -286,7 +287,9 @@ def density_deck(setup, points):
 
 def noisy_deck(setup, subckt_path, step, stop):
     return f"""\
-Rosca ring5 phase noise: the ring with trnoise sources
+Rosca ring5 phase noise: the ring with random current sources
+* The first seed option that ngspice reads sets the draws, so this one stands above the header.
+.option seed={setup.seed}
 .include {subckt_path}
 {bench(setup, "ring5_noisy")}
 .control
