@@ -148,3 +148,22 @@ def test_power_down_rests_out_high(tmp_path, process, temp, vdd):
     out, lb, supply = (float(word) for word in (tmp_path / "op.txt").read_text().split())
     assert out >= 0.9 * vdd and lb >= 0.9 * vdd
     assert abs(supply) < 1e-6
+
+
+@pytest.mark.parametrize("vring, headroom", [(1.09, 0.01), (1.10, 0.0), (1.11, -0.01)])
+def test_header_saturation_headroom_just_either_side(vring, headroom):
+    # a pfet threshold is negative, and its size is what counts
+    assert sizing.header_saturated(vring, 0.4, -0.70) == pytest.approx(headroom, abs=1e-12)
+    assert sizing.header_saturated(vring, 0.4, 0.70) == pytest.approx(headroom, abs=1e-12)
+
+
+def test_buffer_crosscheck_fails_on_a_netlist_it_cannot_simulate(root, tmp_path):
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("crosscheck_buffer",
+                                                  root / "scripts/crosscheck_buffer.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    (tmp_path / "ring5.spice").write_text("* no subcircuit here\n")
+    with pytest.raises(SystemExit, match="ngspice failed or measured no t_first"):
+        module.main(["--netlist", str(tmp_path / "ring5.spice")])

@@ -16,10 +16,10 @@ DATA = Path(__file__).resolve().parent / "ring5_sizes.json"
 
 # device, finger width and length in nm, fingers
 SIZES = {
-    "header": ("pfet_01v8", 1500, 300, 2),
+    "header": ("pfet_01v8", 1500, 450, 2),
     "p1": ("pfet_01v8", 1000, 150, 2),
-    "p2": ("pfet_01v8", 500, 150, 1),
-    "n1": ("nfet_01v8", 500, 150, 2),
+    "p2": ("pfet_01v8", 600, 150, 1),
+    "n1": ("nfet_01v8", 1200, 150, 1),
     "inverter_p": ("pfet_01v8", 420, 150, 4),
     "inverter_n": ("nfet_01v8", 420, 150, 2),
     "pair_n": ("nfet_01v8", 1000, 150, 1),
@@ -153,7 +153,7 @@ def device_sweep(process, temp, vdd, vctrl, vfine, sizes, header=None):
         names += [f"@m.x{index}.m{_model(device)}[{q}]" for q in QUANTITIES]
     device, width, length, fingers = sizes["header"]
     lines.append(f"XH r f v v {_model(device)} W={width / 1000} L={length / 1000}")
-    names.append(f"@m.xh.m{_model(device)}[id]")
+    names += [f"@m.xh.m{_model(device)}[{q}]" for q in ("id", "vth")]
     models = f".include {header}\n" if header else f".lib {LIBRARY} {process}\n.temp {temp}\n"
     deck = (f"* hand estimate\n{models}"
             f"Vr r 0 {vdd}\nEh h 0 r 0 0.5\nVc c 0 {vctrl}\nVf f 0 {vfine}\nVv v 0 {vdd}\n"
@@ -164,7 +164,8 @@ def device_sweep(process, temp, vdd, vctrl, vfine, sizes, header=None):
     sweep = []
     for row in rows:
         values = row[1::2]
-        point = {"vring": row[0], "header": abs(values[-1]) * fingers}
+        point = {"vring": row[0], "header": abs(values[-2]) * fingers,
+                 "header_vth": abs(values[-1])}
         for index, probe in enumerate(PROBES):
             width = len(QUANTITIES)
             for q, value in zip(QUANTITIES, values[width * index:width * (index + 1)]):
@@ -254,10 +255,10 @@ def estimate(process, temp, vdd, vctrl, vfine, sizes=None, header=None, wiring=N
         # vring settles where the header's current meets the ring's demand
         gap = point["header"] - demand
         if best is None or abs(gap) < abs(best[0]):
-            best = (gap, point["vring"], frequency, demand)
+            best = (gap, point["vring"], frequency, demand, point["header_vth"])
     if best is None:
-        return {"frequency": 0.0, "vring": 0.0, "current": 0.0}
-    return {"frequency": best[2], "vring": best[1], "current": best[3]}
+        return {"frequency": 0.0, "vring": 0.0, "current": 0.0, "header_vth": 0.0}
+    return {"frequency": best[2], "vring": best[1], "current": best[3], "header_vth": best[4]}
 
 
 RATIO_BUDGET = 1.5 * 1.1
@@ -276,27 +277,40 @@ def stall_margin(process, temp, vdd, vctrl, vfine, sizes=None):
     return (pull_down - fight) / pull_down
 
 
+def header_saturated(vring, vfine, threshold):
+    """Headroom of the header's saturation at vfine: its drain, vring, must stay under its
+    gate plus its threshold for it to act as a current source. Positive when it does."""
+    return vfine + abs(threshold) - vring
+
+
 def budgets(process, temp, vdd, params, sizes=None):
-    """The estimate at the fmax point, the coarse-times-fine ratio and the stall margin."""
+    """The estimate at the fmax point, the coarse-times-fine ratio, the stall margin, and the
+    header's saturation headroom at the lowest point."""
     low, high, fine = params["vctrl_lo"], params["vctrl_hi"], params["vfine_hi"]
     top = estimate(process, temp, vdd, high, 0, sizes)["frequency"]
-    bottom = min(estimate(process, temp, vdd, low, vfine, sizes)["frequency"]
-                 for vfine in (0, fine))
+    points = {vfine: estimate(process, temp, vdd, low, vfine, sizes) for vfine in (0, fine)}
+    bottom = min(point["frequency"] for point in points.values())
+    starved = points[fine]
     return {"fmax_mhz": top / 1e6, "ratio": top / bottom if bottom else 0.0,
-            "stall_margin": stall_margin(process, temp, vdd, low, fine, sizes)}
+            "stall_margin": stall_margin(process, temp, vdd, low, fine, sizes),
+            "vring_fine_hi": starved["vring"], "header_vth": starved["header_vth"],
+            "saturation_v": header_saturated(starved["vring"], fine, starved["header_vth"])}
 
 
 def report(limits):
     import tomllib
     corners = tomllib.loads(Path(limits).read_text())["corner"]
     status = 0
-    print("corner          fmax estimate  ratio  stall margin")
+    print("corner          fmax estimate  ratio  stall margin  vring at vfine_hi  header vth  "
+          "saturation")
     for corner in corners:
         values = budgets(corner["process"], corner["temp"], corner["vdd"], corner["params"])
         short = [name for name, ok in (("ratio", values["ratio"] >= RATIO_BUDGET),
                                        ("stall", values["stall_margin"] >= STALL_BUDGET)) if not ok]
         print(f"{corner['name']:15s} {values['fmax_mhz']:8.0f} MHz  {values['ratio']:5.2f}  "
-              f"{values['stall_margin']:6.2f}  {'short of ' + ' and '.join(short) if short else ''}")
+              f"{values['stall_margin']:6.2f}  {values['vring_fine_hi']:8.2f} V  "
+              f"{values['header_vth']:8.3f} V  {values['saturation_v']:+7.3f} V  "
+              f"{'short of ' + ' and '.join(short) if short else ''}")
         status |= bool(short)
     return status
 
