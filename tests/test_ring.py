@@ -167,3 +167,21 @@ def test_buffer_crosscheck_fails_on_a_netlist_it_cannot_simulate(root, tmp_path)
     (tmp_path / "ring5.spice").write_text("* no subcircuit here\n")
     with pytest.raises(SystemExit, match="ngspice failed or measured no t_first"):
         module.main(["--netlist", str(tmp_path / "ring5.spice")])
+
+
+CASE_OF_ROW = {"header": "ring_header", "nand_p": "ring_nand_p", "nand_n": "ring_nand_n",
+               "inverter_p": "ring_inverter_p", "inverter_n": "ring_inverter_n",
+               "pair": "ring_pair", "mirror": "ring_mirror", "keeper": "ring_keeper"}
+
+
+@pytest.mark.parametrize("row, case", sorted(CASE_OF_ROW.items()))
+def test_the_ring_row_cases_hold_the_committed_sizes(root, row, case):
+    from rosca.build import load_case
+
+    sizes = {name: (s["device"], s["width"], s["length"], s["fingers"])
+             for name, s in sizing.read().items()}
+    wanted = rows.describe(row, sizes)
+    drawn = load_case(root / f"tests/cases/primitives/{case}.toml")
+    widths = {letter: drawn["widths"].get(letter, drawn["width"]) for letter in wanted["widths"]}
+    assert (drawn["device"], drawn["length"], drawn["rows"], widths) == \
+        (wanted["device"], wanted["length"], wanted["rows"], wanted["widths"])

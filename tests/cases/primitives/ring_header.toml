@@ -1,7 +1,7 @@
 # The ring's header: vfine starves the local supply vring. The rail stands for vdd.
 device = "pfet_01v8"
 width = 1.5
-length = 0.3
+length = 0.45
 pattern = "dAd"
 source = "vdd"
 

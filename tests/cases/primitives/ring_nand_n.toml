@@ -1,8 +1,8 @@
-# A NAND cell's N1.
+# A NAND cell's N1, one finger with its drain on the row end.
 device = "nfet_01v8"
-width = 0.5
+width = 1.2
 length = 0.15
-pattern = "dAd"
+pattern = "dA'd"
 source = "vss"
 
 [nets]

@@ -5,7 +5,7 @@ width = 1.0
 length = 0.15
 pattern = "dAB'd"
 source = "vdd"
-widths = { B = 0.5 }
+widths = { B = 0.6 }
 
 [nets]
 A = { drain = "n1", gate = "n5" }
