@@ -229,12 +229,13 @@ R25 to R30 are all open.
        first.
      - High
      - Sizing works on the five 1.98 V, 125 °C corners first, and its report tabulates the
-       ratio budget and the stall margin at all 21 corners. No sizing tried so far meets the
-       ratio there without breaking another row (O2).
-     - Open. The tuning_ratio row is missed on the schematic (1.371 at ss, 1.98 V, 125 °C and
-       1.37 to 1.40 over the five 1.98 V, 125 °C corners) and is pending. The tune bench at all
-       21 corners in ``signoff run signoff/ring5.toml`` will cover it before the layout reads
-       the sizes.
+       ratio budget, the stall margin and the header's saturation headroom at all 21 corners.
+       The header is now 0.45 um long, N1 one 1.2 um finger and P2 0.6 um wide, chosen from
+       eleven sizings of this round (doc/ring5-design.md, "Tuning ratio"). The slowest point
+       then runs near 100 MHz at sf, 1.62 V, −40 °C, so the start there got an 80 ns window.
+     - The tune bench at all 21 corners in ``signoff run signoff/ring5.toml`` on the
+       schematic: 1.684 at ss, 1.98 V, 125 °C, with every other binding row met (2026-12-25,
+       the sizes of commit 5a61aa8). After extraction the row waits for the ring's layout.
    * - R20. The router refuses the rows that the ring needs
      - Short-channel pairs at L = 0.15 um to 0.5 um were refused ("cannot be reached, after 8
        rip-ups") in 40 of 90 probe cases and 3 of 30 random ones. At L = 0.15 um a contacted
@@ -284,7 +285,7 @@ R25 to R30 are all open.
      - The architecture's description of the ring's circuit now gives 0.95 V at ss and 1.0 V at
        sf. That step of the curve is the first one read after extraction.
      - The rising row at sf_1v62_m40c in ``signoff run signoff/ring5.toml``, met on the
-       schematic at 1.76 MHz against 1 MHz. The reading after extraction waits for the ring's
+       schematic at 1.58 MHz against 1 MHz with the sizes of commit 5a61aa8. The reading after extraction waits for the ring's
        layout, which is not built yet, so the row stays open.
    * - R24. The keeper skews the duty cycle at low vring
      - In a stand-in output stage at fs, 1.98 V, 125 °C with vring at 0.9 V, adding a keeper of
@@ -292,8 +293,8 @@ R25 to R30 are all open.
      - Low
      - The keeper is long and narrow (0.42 um by 1 um in the committed sizes), and the duty rows
        are read first on the vfine_hi sweep at the hot 1.98 V corners.
-     - The duty_low and duty_high rows of the tune bench, met on the schematic at 43.50 % (sf,
-       1.62 V, −40 °C) and 56.37 % (ff, 1.98 V, 125 °C). The reading after extraction waits for
+     - The duty_low and duty_high rows of the tune bench, met on the schematic at 42.34 % (sf,
+       1.62 V, −40 °C) and 57.19 % (ff, 1.62 V, 125 °C) with the sizes of commit 5a61aa8. The reading after extraction waits for
        the ring's layout, which is not built yet, so the row stays open.
    * - R25. Held samples would be read while the switch still tracks
      - Each sample was to be read 5 ps before the sampling edge, which opens the switch, so every

@@ -26,15 +26,17 @@ not met yet.
 
 The sizes are written by rosca/ring/sizing.py to rosca/ring/ring5_sizes.json, which the
 netlist reads. Every finger is at least 0.42 um wide, and the inverter pfet has four fingers,
-so that a quarter of it can still be drawn. The ring's own sizes are those of the first
-exploration, with N1 doubled (see "Output stage" below).
+so that a quarter of it can still be drawn. Sizing also draws and routes every row of the ring
+from these sizes (rosca/ring/rows.py) and refuses a size that a row cannot hold. The header,
+P2 and N1 were resized to meet the tuning ratio (see "Tuning ratio" below). The rest are those
+of the first exploration and of the output stage's study.
 
 | Group | Device | Finger W / L (um) | Fingers |
 |---|---|---|---|
-| header | pfet | 1.5 / 0.3 | 2 |
+| header | pfet | 1.5 / 0.45 | 2 |
 | P1 | pfet | 1.0 / 0.15 | 2 |
-| P2 | pfet | 0.5 / 0.15 | 1 |
-| N1 | nfet | 0.5 / 0.15 | 2 |
+| P2 | pfet | 0.6 / 0.15 | 1 |
+| N1 | nfet | 1.2 / 0.15 | 1 |
 | inverter | pfet / nfet | 0.42 / 0.15 | 4 / 2 |
 | output pair | nfet | 1.0 / 0.15 | 1 a side |
 | mirror load | pfet | 0.42 / 0.15 | 2 (diode, on the n5 side) / 7 (output, on the n4 side) |
@@ -56,75 +58,103 @@ cell feeds into N1 while the cell's output is low.
 Each edge is then slowed by its input ramp, after Sakurai and Newton ("Alpha-power law MOSFET
 model and its applications to CMOS inverter delay and other formulas", section IV): the delay
 grows by (1/2 − (1 − V_T/V)/(1 + α))·t_in, with α = 1.3, V_T the switching device's threshold
-at its operating point and t_in the previous stage's opposite edge over the full swing. Note
-that this term and the P2 current in the header's load were added when the estimate of the
-new output stage ran up to 2.15 times the simulated frequency, nine corners past the factor
-of 2 of the hand_estimate row. With them it runs 1.20 to 1.52 times high. The row is met, but
-at these sizes it no longer checks an estimate made before the simulation.
+at its operating point and t_in the previous stage's opposite edge over the full swing.
+
+Two terms of the estimate were added after a simulation, not before it: this input-ramp term,
+and P2's current into N1 in the header's load. Both came in when the estimate of the new output
+stage ran up to 2.15 times the simulated frequency, nine corners past the factor of 2 of the
+hand_estimate row. The rest of the estimate, and every term used to choose the present sizes,
+predates the simulations that it is compared with. With both terms the estimate runs 1.28 to
+1.63 times the simulated frequency at the present sizes. The row is met, but it no longer
+checks an estimate made wholly before the simulation.
 
 The same module holds two budgets at every corner (`python -m rosca.ring.sizing --report
 signoff/ring5.limits.toml`): the estimated ratio of the fmax point to the lower of (vctrl_lo,
 vfine 0) and (vctrl_lo, vfine_hi), against 1.5 with 10 % margin, and the stall margin at
-(vctrl_lo, vfine_hi), the share by which N1's effective current exceeds P2's, against 0.2.
+(vctrl_lo, vfine_hi), the share by which N1's effective current exceeds P2's, against 0.2. It
+also prints the estimated vring at (vctrl_lo, vfine_hi), the header's threshold there, and the
+header's saturation headroom vfine_hi + |V_T| − vring. The header acts as a current source at
+vfine_hi only while the headroom is positive.
 
-The table sets the estimate beside the simulated frequency of the hand bench (`signoff sim
-signoff/ring5.toml hand --schematic`, 2026-12-25, on the sizes of commit 5bb74e1 with the
-estimate of commit 09332ec) and the budgets of the same day. The budgets flag the ratio short at four of the five
-1.98 V, 125 °C corners, where the simulated ratio fails too, and at ss, 1.98 V, −40 °C, where
-it does not. The stall margin is short at fs, 1.62 V, 125 °C, where the ring runs.
+The table sets the estimate beside the simulated frequency of the hand bench in the
+`signoff run signoff/ring5.toml` of 2026-12-25 on the work tree that became commit 5a61aa8
+(the present sizes), and the budgets of the sizing report run on the same sizes the same day.
+The estimated ratio is met with margin at every corner. The stall margin is short only at fs,
+1.62 V, 125 °C, where the estimate puts N1 level with P2 at (vctrl_lo, vfine_hi), while the
+simulated ring runs there with its slowest point at 607 MHz. The estimate was
+short at the same corner with the earlier sizes, where the ring ran as well, so it is
+conservative there. At the five 1.98 V, 125 °C corners the header sits at the edge of
+saturation at vfine_hi, from −0.092 V of headroom (fs) to +0.045 V (sf). It is a current source
+there only in part, and the ratio comes from the header's reduced overdrive as much as from its
+saturation. At 1.62 V and at −40 °C the headroom is +0.13 V to +0.54 V.
 
-| Corner | Estimate (MHz) | Simulated (MHz) | Estimate over simulated | Estimated ratio | Stall margin |
-|---|---|---|---|---|---|
-| tt_1v80_27c | 3723 | 2718 | 1.37 | 2.00 | 0.68 |
-| tt_1v62_m40c | 2662 | 2082 | 1.28 | 4.24 | 0.84 |
-| tt_1v62_125c | 3395 | 2262 | 1.50 | 2.40 | 0.50 |
-| tt_1v98_m40c | 4219 | 3310 | 1.27 | 1.66 | 0.75 |
-| tt_1v98_125c | 4693 | 3100 | 1.51 | 1.59 | 0.56 |
-| ss_1v62_m40c | 2207 | 1712 | 1.29 | 4.54 | 0.86 |
-| ss_1v62_125c | 2808 | 1877 | 1.50 | 2.37 | 0.51 |
-| ss_1v98_m40c | 3584 | 2821 | 1.27 | 1.62 | 0.76 |
-| ss_1v98_125c | 3941 | 2620 | 1.50 | 1.59 | 0.55 |
-| ff_1v62_m40c | 3048 | 2479 | 1.23 | 4.05 | 0.80 |
-| ff_1v62_125c | 4029 | 2659 | 1.52 | 2.53 | 0.47 |
-| ff_1v98_m40c | 4842 | 3809 | 1.27 | 1.69 | 0.73 |
-| ff_1v98_125c | 5428 | 3591 | 1.51 | 1.56 | 0.55 |
-| sf_1v62_m40c | 2213 | 1842 | 1.20 | 5.96 | 0.97 |
-| sf_1v62_125c | 3330 | 2275 | 1.46 | 2.06 | 0.78 |
-| sf_1v98_m40c | 3840 | 3158 | 1.22 | 1.66 | 0.87 |
-| sf_1v98_125c | 4706 | 3150 | 1.49 | 1.45 | 0.73 |
-| fs_1v62_m40c | 2825 | 2144 | 1.32 | 7.76 | 0.27 |
-| fs_1v62_125c | 3118 | 2129 | 1.46 | 6.77 | 0.12 |
-| fs_1v98_m40c | 4336 | 3309 | 1.31 | 1.84 | 0.55 |
-| fs_1v98_125c | 4200 | 2957 | 1.42 | 2.07 | 0.33 |
+| Corner | Estimate (MHz) | Simulated (MHz) | Estimate over simulated | Estimated ratio | Stall margin | vring at vfine_hi (V) | Header V_T (V) | Saturation headroom (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt_1v80_27c | 3440 | 2385 | 1.44 | 2.68 | 0.73 | 1.07 | 0.940 | +0.270 |
+| tt_1v62_m40c | 2410 | 1728 | 1.39 | 7.73 | 0.89 | 0.95 | 1.053 | +0.503 |
+| tt_1v62_125c | 3151 | 1964 | 1.60 | 4.27 | 0.40 | 0.91 | 0.775 | +0.265 |
+| tt_1v98_m40c | 3985 | 2963 | 1.35 | 2.17 | 0.81 | 1.25 | 1.054 | +0.204 |
+| tt_1v98_125c | 4407 | 2779 | 1.59 | 1.95 | 0.57 | 1.18 | 0.777 | -0.003 |
+| ss_1v62_m40c | 2006 | 1459 | 1.38 | 8.11 | 0.92 | 1.00 | 1.068 | +0.468 |
+| ss_1v62_125c | 2661 | 1688 | 1.58 | 3.44 | 0.51 | 0.96 | 0.791 | +0.231 |
+| ss_1v98_m40c | 3485 | 2581 | 1.35 | 2.09 | 0.83 | 1.31 | 1.069 | +0.159 |
+| ss_1v98_125c | 3799 | 2421 | 1.57 | 1.86 | 0.60 | 1.24 | 0.792 | -0.048 |
+| ff_1v62_m40c | 2751 | 2016 | 1.36 | 6.88 | 0.84 | 0.90 | 1.037 | +0.537 |
+| ff_1v62_125c | 3660 | 2240 | 1.63 | 5.63 | 0.27 | 0.88 | 0.759 | +0.279 |
+| ff_1v98_m40c | 4456 | 3337 | 1.34 | 2.20 | 0.78 | 1.19 | 1.038 | +0.248 |
+| ff_1v98_125c | 4995 | 3137 | 1.59 | 2.03 | 0.54 | 1.13 | 0.761 | +0.031 |
+| sf_1v62_m40c | 1966 | 1459 | 1.35 | 12.97 | 0.98 | 1.02 | 1.112 | +0.492 |
+| sf_1v62_125c | 2944 | 1899 | 1.55 | 2.99 | 0.75 | 0.92 | 0.834 | +0.314 |
+| sf_1v98_m40c | 3502 | 2740 | 1.28 | 2.26 | 0.90 | 1.30 | 1.112 | +0.212 |
+| sf_1v98_125c | 4212 | 2745 | 1.53 | 1.78 | 0.73 | 1.19 | 0.835 | +0.045 |
+| fs_1v62_m40c | 2678 | 1892 | 1.42 | 12.85 | 0.36 | 0.93 | 0.994 | +0.464 |
+| fs_1v62_125c | 3071 | 1931 | 1.59 | 355.11 | 0.00 | 0.98 | 0.717 | +0.137 |
+| fs_1v98_m40c | 4260 | 3068 | 1.39 | 2.32 | 0.65 | 1.23 | 0.995 | +0.165 |
+| fs_1v98_125c | 4232 | 2733 | 1.55 | 2.34 | 0.37 | 1.21 | 0.718 | -0.092 |
 
 ## Tuning plane
 
-From `signoff sim signoff/ring5.toml tune --schematic` at each of these three corners, on
-2026-12-25 at commit 5bb74e1. Every sweep rises at these three corners.
+From the tune bench of the same `signoff run signoff/ring5.toml` (present sizes), at the
+typical corner, at the corner of the lowest ratio, at the slowest one and at the fastest.
+Every sweep rises at every corner.
 
 At tt, 1.8 V and 27 °C (MHz):
 | vctrl (V) | 0.0 | 0.1 | 0.2 | 0.3 | 0.4 | 0.5 | 0.6 |
 |---|---|---|---|---|---|---|---|
-| vfine 0 V | 2401 | 2474 | 2539 | 2597 | 2646 | 2687 | 2718 |
-| vfine 0.4 V | 1417 | 1545 | 1658 | 1755 | 1832 | 1888 | 1919 |
+| vfine 0 V | 1959 | 2063 | 2153 | 2231 | 2296 | 2348 | 2385 |
+| vfine 0.4 V | 900 | 1031 | 1142 | 1230 | 1291 | 1322 | 1333 |
 | vfine (V) | 0.0 | 0.1 | 0.2 | 0.3 | 0.4 |
-| vctrl 0 V | 2401 | 2251 | 2048 | 1764 | 1417 |
+| vctrl 0 V | 1959 | 1752 | 1489 | 1196 | 900 |
 
-At ss, 1.62 V and 125 °C (MHz):
+At ss, 1.98 V and 125 °C, where the ratio is lowest (1.684), in MHz:
 | vctrl (V) | 0.0 | 0.1 | 0.2 | 0.3 | 0.4 | 0.5 | 0.6 |
 |---|---|---|---|---|---|---|---|
-| vfine 0 V | 1611 | 1673 | 1728 | 1776 | 1817 | 1851 | 1876 |
-| vfine 0.4 V | 934 | 1043 | 1138 | 1218 | 1283 | 1329 | 1358 |
+| vfine 0 V | 2067 | 2141 | 2210 | 2273 | 2329 | 2379 | 2421 |
+| vfine 0.4 V | 1438 | 1550 | 1652 | 1744 | 1824 | 1891 | 1945 |
 | vfine (V) | 0.0 | 0.1 | 0.2 | 0.3 | 0.4 |
-| vctrl 0 V | 1611 | 1511 | 1376 | 1187 | 934 |
+| vctrl 0 V | 2067 | 1957 | 1819 | 1647 | 1438 |
+
+At sf, 1.62 V and −40 °C, the slowest corner (MHz):
+| vctrl (V) | 0.0 | 0.1 | 0.2 | 0.3 | 0.4 | 0.5 | 0.6 |
+|---|---|---|---|---|---|---|---|
+| vfine 0 V | 1150 | 1266 | 1355 | 1416 | 1448 | 1457 | 1459 |
+| vfine 0.4 V | 104 | 150 | 167 | 170 | 171 | 171 | 171 |
+| vfine (V) | 0.0 | 0.1 | 0.2 | 0.3 | 0.4 |
+| vctrl 0 V | 1150 | 858 | 551 | 287 | 104 |
 
 At ff, 1.98 V and −40 °C (MHz):
 | vctrl (V) | 0.0 | 0.1 | 0.2 | 0.3 | 0.4 | 0.5 | 0.6 |
 |---|---|---|---|---|---|---|---|
-| vfine 0 V | 3484 | 3558 | 3625 | 3684 | 3735 | 3778 | 3813 |
-| vfine 0.4 V | 2250 | 2396 | 2528 | 2643 | 2742 | 2821 | 2878 |
+| vfine 0 V | 2852 | 2965 | 3064 | 3151 | 3226 | 3288 | 3337 |
+| vfine 0.4 V | 1471 | 1630 | 1769 | 1886 | 1977 | 2037 | 2065 |
 | vfine (V) | 0.0 | 0.1 | 0.2 | 0.3 | 0.4 |
-| vctrl 0 V | 3484 | 3295 | 3038 | 2684 | 2250 |
+| vctrl 0 V | 2852 | 2581 | 2242 | 1863 | 1471 |
+
+The plane is uneven across corners. At 1.98 V and 125 °C the two controls together span 1.7 to
+1.9 to one, and at sf, 1.62 V, −40 °C fourteen to one, because the header's overdrive at
+vfine_hi shrinks to a few tenths of a volt when its threshold is high and the supply low. At
+that corner the ring runs near 100 MHz at its lowest point and the curve at vfine_hi is flat
+above 0.3 V, where P2 no longer conducts.
 
 ## Output stage
 
@@ -171,48 +201,77 @@ nfets of the pair turn off, so a long pfet keeper gated by vring holds the mirro
 vddo and out rests high. tests/test_ring.py checks that rest state at three corners. Without
 the keeper the node sat at 1.34 V of 1.62 V at ss, −40 °C.
 
+The tune bench now prints that current as iddo_fmax_ua, the average current into vddo at the
+fmax point over the 19 whole periods that its frequency is measured on. With the present
+sizes it runs from 119 uA at sf, 1.62 V, −40 °C to 365 uA at ff, 1.98 V, −40 °C, against a
+ring current of 54 uA to 165 uA at the same points, so the output stage draws about twice what
+the ring does.
+
+| Corner | fmax (MHz) | Ring current (uA) | vddo current (uA) |
+|---|---|---|---|
+| tt_1v80_27c | 2385 | 106 | 234 |
+| ss_1v62_125c | 1688 | 70 | 149 |
+| sf_1v62_m40c | 1459 | 54 | 119 |
+| ss_1v98_125c | 2421 | 131 | 263 |
+| ff_1v98_m40c | 3337 | 165 | 365 |
+
+`scripts/crosscheck_buffer.py` splits the vddo current at tt into its branches from one
+transient of the netlist. The pfet currents from vddo add up to 236.5 uA against the 234.3 uA
+that the same transient and the tune bench both give (+0.9 %). The diode side of the mirror
+carries the pair's average current, 53.3 uA, and the output side 53.7 uA, because the output
+side carries 3.5 times the diode's current only while both pair devices conduct, on the edges.
+The two vddo inverters take the remaining 127 uA, 86 uA of it the C·V·f of the 20 fF load. The
+plan's check, the mirror ratio times the pair's average current, gives 186 uA, 20.6 % under
+the vddo current and outside its 10 %, because it leaves out the inverters and the load. That
+check is a listed miss. The branch sum is the comparison that holds.
+
 ## Status on the schematic
 
-`signoff run signoff/ring5.toml` of 2026-12-25 at commit 5bb74e1 (every bench at all 21
-corners and the fmax bench over 30 samples at tt) met these rows on the schematic:
+`signoff run signoff/ring5.toml` of 2026-12-25 on the work tree that became commit 5a61aa8
+(every bench at all 21 corners, the fmax bench over 30 samples at tt, pnoise at tt and the
+quartered-pfet fault) met every binding row on the schematic:
 
-| Row | Worst | Where |
-|---|---|---|
-| fmax_slow | 1876 MHz | ss, 1.62 V, 125 °C |
-| no_stall | 0 points | every corner |
-| rising | 1.76 MHz | sf, 1.62 V, −40 °C |
-| ring_current | 196 uA | ff, 1.98 V, −40 °C |
-| duty_low | 43.50 % | sf, 1.62 V, −40 °C |
-| duty_high | 56.37 % | ff, 1.98 V, 125 °C |
-| startup | 6.77 ns | sf, 1.62 V, −40 °C |
-| freq_agreement | 0.012 % | sf, 1.62 V, −40 °C |
-| duty_low_mc, duty_high_mc | 44.81 % and 54.19 % | tt, over 30 samples |
-| mc_spread (stretch) | 1.44 % | tt, over 30 samples |
-| phase_noise (stretch) | −86.48 dBc/Hz | tt, one draw (see "How the benches measure") |
+| Row | Worst | Where | Limit |
+|---|---|---|---|
+| fmax_slow | 1688 MHz | ss, 1.62 V, 125 °C | at least 500 MHz |
+| no_stall | 0 points | every corner | 0 |
+| tuning_ratio | 1.684 | ss, 1.98 V, 125 °C | at least 1.5 |
+| rising | 1.58 MHz | sf, 1.62 V, −40 °C | at least 1 MHz |
+| ring_current | 165 uA | ff, 1.98 V, −40 °C | at most 400 uA |
+| duty_low | 42.34 % | sf, 1.62 V, −40 °C | at least 40 % |
+| duty_high | 57.19 % | ff, 1.62 V, 125 °C | at most 60 % |
+| startup | 14.94 ns | sf, 1.62 V, −40 °C | at most 20 ns |
+| freq_agreement | 0.013 % | sf, 1.62 V, −40 °C | at most 0.1 % |
+| hand_estimate | 1.634 | ff, 1.62 V, 125 °C | within a factor of 2 |
+| duty_low_mc, duty_high_mc | 42.32 % and 53.06 % | tt, over 30 samples | 40 % to 60 % |
 
-hand_estimate ran to 2.15 in that run and was met at 1.52 once the estimate gained the terms
-described under "Hand estimate" (`signoff sim signoff/ring5.toml hand --schematic` at commit
-09332ec). Every row also waits for the layout, so each stands on signoff/pending.
+The stretch rows gave mc_spread 0.89 % (met), phase_noise −86.46 dBc/Hz (met, against
+−84.77 dBc/Hz or better), supply_pushing 75.5 %/V to 253.3 %/V against 9.7 %/V (missed), and
+rising_fine_hi 0.039 MHz at sf, 1.62 V, −40 °C (missed). Every row also waits for the layout,
+so each stands on signoff/pending. The quartered-pfet fault was caught: duty_low fell to
+33.1 % at ss, 1.62 V, −40 °C.
 
-The planted fault tests/faults/quarter_inverter_pfet.patch keeps one of the inverter pfet's
-four fingers. In a tune sweep of the patched sizes it took the lowest duty cycle to 33.9 % at
-sf, 1.62 V, −40 °C and under 40 % at seven corners, while the highest stayed at 53.1 %, so the
-ring's signoff runs it as a fault that must fail duty_low on the schematic.
+The margins that the layout will eat first are those at the cold, low-supply corners: duty_low
+at sf, 1.62 V, −40 °C with 2.3 points, rising there with 0.58 MHz, and the start at the lowest
+point there, 14.9 ns against 20 ns. The start at (vctrl_lo, vfine_hi) there is slow because the
+ring itself runs at 104 MHz at that point, so its first full cycle alone takes about 10 ns.
 
-One binding row is not met. tuning_ratio is 1.371 at ss, 1.98 V, 125 °C and 1.37 to 1.40 at
-the five 1.98 V, 125 °C corners, where the header keeps too much overdrive at vfine_hi to cut
-the frequency by a third. Two stretch rows are missed. supply_pushing is 67.9 %/V to
-217.8 %/V against 9.7 %/V, because vring follows vdd through the header. Meeting it would take a
-regulated or supply-compensated vring. rising_fine_hi is 0.014 MHz at sf, 1.62 V, −40 °C,
-where the vctrl sweep at vfine_hi goes flat because P2 stops conducting once vctrl nears
-vring less its threshold.
+## Tuning ratio
 
-The ratio was attacked with the header and the NAND cell on the new output stage, through the
-tune deck in a scratch copy at seven key corners (three 1.98 V, 125 °C corners, fs and sf at
-1.62 V and −40 °C, ss at 1.62 V at both temperatures). Eleven sizings were tried. None met the
-ratio without breaking another row.
+The first sizes gave 1.371 at ss, 1.98 V, 125 °C and 1.37 to 1.40 at the five 1.98 V, 125 °C
+corners. There the header's threshold is lowest (0.76 V to 0.84 V at 0.45 um), so at vfine_hi
+it keeps most of its overdrive, and P2 at vctrl_hi still conducts, so neither control can cut
+the frequency by a third. A longer header takes more overdrive away at vfine_hi, but it also
+starves vring at the cold, low-supply corners, where the NAND cell's N1 then has to beat P2
+from a lower vring. The duty rows at fs and sf, 1.62 V, −40 °C and the rising row at sf are
+the ones that pull against the ratio.
 
-| Attempt | Change from the committed sizes | Ratio at 1.98 V, 125 °C | What broke |
+An earlier round tried eleven sizings on the old header and NAND cell, through the tune deck in
+a scratch copy at seven key corners (three 1.98 V, 125 °C corners, fs and sf at 1.62 V and
+−40 °C, ss at 1.62 V at both temperatures). None met the ratio without breaking another row.
+N1 was then two fingers of 0.5 um.
+
+| Attempt | Change from the first sizes | Ratio at 1.98 V, 125 °C | What broke |
 |---|---|---|---|
 | h5 | header 0.5 um long, N1 single | 1.67 to 1.71 | 2 stalls at fs, 1.62 V, −40 °C |
 | h4 | header 0.4 um long, N1 single | 1.52 to 1.55 | 2 stalls at fs, 1.62 V, −40 °C |
@@ -226,11 +285,40 @@ ratio without breaking another row.
 | h4n3p7 | as h4n3p1, P2 0.7 um wide | 1.69 to 1.73 | duty 28.1 % at fs, 1.62 V, −40 °C |
 | h4n3p6m8 | as h4n3p6, mirror 4:1 | 1.63 to 1.65 | duty 39.1 % at fs, 1.62 V, −40 °C, and 61.4 % at ff, 1.98 V, 125 °C |
 
-A longer header starves vring at vfine_hi, which raises the ratio at high supply but lifts the
-NAND cell's low level at low supply and cold, where the cell's N1 must then beat P2 from a lower
-vring. The duty rows at fs and sf, 1.62 V, −40 °C and the rising row at sf are the ones that pull
-against the ratio. A header that acts as a current source at vfine_hi only, as the
-architecture suggests, is the next thing to try.
+This round made N1 one finger, wider than before, and closed the five 1.98 V, 125 °C corners
+first. Each sizing ran through the tune bench (`signoff sim signoff/ring5.toml tune
+--schematic`) in its own scratch clone at eleven key corners: the five 1.98 V, 125 °C corners,
+the five 1.62 V, −40 °C corners, and ss at 1.62 V, 125 °C. The table gives the lowest ratio with its corner and the weakest of the
+other tune rows over those corners. The header keeps two fingers of 1.5 um unless the table
+says otherwise.
+
+| Attempt | Header L, N1, P2 | Lowest ratio | Lowest duty | Rising | Result |
+|---|---|---|---|---|---|
+| a1 | 0.35 um, 1 × 1.0 um, 0.6 um | 1.523, ss_1v98_125c | 43.6 % | 2.94 MHz | ratio short of the 1.6 goal |
+| a2 | 0.35 um, 1 × 1.2 um, 0.7 um | 1.588, ss_1v98_125c | 41.3 % | 4.91 MHz | ratio short of the goal |
+| a3 | 0.4 um, 1 × 1.2 um, 0.6 um | 1.606, ss_1v98_125c | 42.5 % | 1.94 MHz | every row met, ratio at the goal |
+| a4 | 0.35 um, 1 × 1.5 um, 0.8 um | 1.641, fs_1v98_125c | 39.2 % | 5.22 MHz | duty 39.2 % at sf, 1.62 V, −40 °C |
+| b1 | 0.45 um, 1 × 1.2 um, 0.6 um | 1.684, ss_1v98_125c | 42.3 % | 1.58 MHz | every row met; chosen |
+| b2 | 0.4 um, 1 × 1.4 um, 0.65 um | 1.645, ss_1v98_125c | 41.1 % | 2.43 MHz | every row met, less duty margin |
+| b3 | 0.5 um, 2 um wide, 1 × 1.2 um, 0.6 um | 1.595, ss_1v98_125c | 42.4 % | 2.23 MHz | a wider, longer header gains nothing |
+| b4 | 0.4 um, 1 × 1.4 um, 0.6 um | 1.608, ss_1v98_125c | 41.7 % | 1.90 MHz | a wider N1 lowers the duty at cold |
+| c1 | 0.45 um, 1 × 1.4 um, 0.6 um | 1.684, ss_1v98_125c | 41.7 % | 1.47 MHz | as b1 with less margin |
+| c2 | 0.5 um, 1 × 1.2 um, 0.6 um | 1.758, ss_1v98_125c | 42.3 % | 1.39 MHz | slowest point 91 MHz at sf, 1.62 V, −40 °C |
+| c3 | 0.45 um, 1 × 1.2 um, 0.55 um | 1.638, ss_1v98_125c | 42.9 % | 1.18 MHz | rising margin too small |
+
+b1 was run at all 21 corners in `signoff run signoff/ring5.toml`. It met every row of the tune
+bench, but its start at (vctrl_lo, vfine_hi) at sf, 1.62 V, −40 °C printed the 40 ns window:
+the ring runs at 104 MHz there, and the bench could not see five cycles in its window. Every
+attempt that reaches the 1.6 goal puts that point under 130 MHz (a3 123 MHz, c2 91 MHz),
+because the header's lever at vfine_hi is always larger at a cold, low supply than at a hot,
+high one. That start now runs for 80 ns (see "How the benches measure"), and b1 starts there in
+14.9 ns. The row's limit of 20 ns is unchanged.
+
+A second header, always on with its gate on vss, was tried once beside b1's header at six key
+corners (k1 to k3). A 0.42 um by 1 um one kept the ratio at 1.59 to 1.62 at 1.98 V, 125 °C and
+raised the slowest point at sf, 1.62 V, −40 °C from 104 MHz to 219 MHz. It was not taken,
+because it holds vring up when vfine is at vdd, so the ring would no longer stop, and that is
+its power-down.
 
 ## How the benches measure
 
@@ -242,17 +330,22 @@ the probed frequency (46 T) at a step of 2 T / 150. The deck's .meas takes the f
 frequency. rosca/ring/measure.py reads them, fits a line to exactly those 20 crossings, takes
 the duty cycle from the falling crossings between them and the ring current over the same whole
 periods, counts a point with too few crossings as stalled, and prints a ratio of 0 when any
-point stalled. The fmax bench runs the fmax point alone for the mismatch samples.
+point stalled. It also takes the vddo current at the fmax point over the same periods, with its
+sign, since the output stage hands a little charge back to vddo on some edges. The sweeps step
+by the deck's parameter sweep_step, 0.1 V unless set, and `make characterise` sets 0.02 V. The
+fmax bench runs the fmax point alone for the mismatch samples.
 
 The startup bench starts the ring four times in one ngspice process. Three starts ramp vdd and
 vddo from 0 V to the corner's supply in 1 ns, at (vctrl_lo, vfine 0), (vctrl_hi, vfine 0) and
 (vctrl_lo, vfine_hi). The fourth holds both supplies and vfine at vdd through the operating
 point, where every ring node sits at a vring of a few hundred millivolts at most, and then
 drops vfine to 0 in 100 ps. The ring gets no initial condition here, so it has to leave its balanced point by itself.
-Each start runs 40 ns at a 4 ps step. rosca/ring/startup.py cuts out into phases at vddo/2 and
+Each start runs 40 ns at a 4 ps step, but the start at (vctrl_lo, vfine_hi) runs 80 ns, because
+the ring runs near 100 MHz at that point at sf, 1.62 V, −40 °C and five cycles after a start at
+the 20 ns limit would not fit in 40 ns. rosca/ring/startup.py cuts out into phases at vddo/2 and
 counts a cycle when a low phase reaches 10 % of vddo and the following high phase 90 %. Each
 start is timed to the rise through 90 % of the first cycle that four more follow, and a start
-that never gets there counts as the whole 40 ns, so a dead ring fails the row instead of
+that never gets there counts as its whole window, so a dead ring fails the row instead of
 voiding the run.
 
 The push bench runs the fmax point twice in one process, with vdd and vddo together at the
@@ -269,21 +362,37 @@ from stage one, a stalled ring or output that cannot be measured fails the run. 
 will need extending when the layout exists.
 
 The pnoise bench is a command, rosca/ring/pnoise.py, run at the fmax point. Each transistor of
-a copy of the ring subcircuit gets a white trnoise current source from drain to source. Its
+a copy of the ring subcircuit gets a white Gaussian current source from drain to source. Its
 density is what .noise gives for that device alone, biased as it is at the two moments its drain
 crosses mid-swing (eight moments over a period for the header), with the 1/f part fitted
 through 1 GHz and 10 GHz taken off. The transient runs 10 settling and 200 measured cycles at a
 step of a 75th of the period. The slope c of the variance of the k-cycle time for k = 1 to 5
 gives L(1 MHz) = 10·log10(f0²·c/(1 MHz)²). Flicker noise is left out, although the nfets' 1/f
-corner at their driving bias is about 0.5 GHz, so the figure can be optimistic. In ngspice 45
-the trnoise draws differ from run to run whatever seed is set (`.option seed`, `rndseed` in
-.spiceinit and spinit, `setseed` were tried), so this figure is not repeatable. Sixteen runs at
-tt on the sizes of commit c01640d gave −86.4 to −90.6 dBc/Hz, a mean of −87.96 and a sigma of
-1.06 dB. It feeds only the phase_noise stretch row, which gates nothing.
+corner at their driving bias is about 0.5 GHz, so the figure can be optimistic.
 
-`make characterise` runs what stays out of CI, at most three ngspice processes at once: the
-spectral phase-noise run (`python3 -m rosca.ring.pnoise --spectral`, 10 us at tt, about 1500
-CPU seconds), the three sweeps at 0.02 V steps (benches/ring5/tune_fine.sp) at six corners, and
+The sources are trrandom ones, which hold a Gaussian sample for each interval, at the same
+density and interval that the bench's trnoise sources had. In ngspice 45 trnoise draws differ
+from run to run whatever seed is set (`.option seed`, `rndseed` in .spiceinit and spinit and
+`setseed` were tried), while trrandom draws repeat under `.option seed`. ngspice takes the first
+seed option that it reads and ignores later ones, so the noisy deck sets the run's seed above
+the model header, which carries signoff's own. With trnoise, sixteen runs at tt on the sizes of
+commit c01640d gave −86.4 to −90.6 dBc/Hz, a mean of −87.96 and a sigma of 1.06 dB. With
+trrandom, `python -m rosca.ring.pnoise --corner tt_1v80_27c` on the present sizes (2026-12-25)
+gave these figures, seed 1 twice:
+
+| Seed | 1 | 1 | 2 | 3 | 4 | 5 |
+|---|---|---|---|---|---|---|
+| pn_1mhz_dbc (dBc/Hz) | −86.463 | −86.463 | −86.293 | −86.690 | −85.989 | −85.642 |
+| period jitter (fs) | 612.8 | 612.8 | 534.0 | 588.5 | 570.6 | 580.0 |
+
+The row judges seed 1, which signoff sets at the typical corner, and the signoff run printed
+the same −86.463 dBc/Hz. Over the five seeds the figure spreads from −86.69 to −85.64 dBc/Hz,
+a mean of −86.22 and a sigma of 0.41 dB.
+
+`make characterise` runs what stays out of CI, at most three ngspice processes at once unless
+JOBS says otherwise: the spectral phase-noise run (`python3 -m rosca.ring.pnoise --spectral`,
+10 us at tt, about 1500 CPU seconds), the three sweeps of the tune bench at 0.02 V steps (STEP)
+at six corners, and
 the fmax point at 1.62 V from −40 °C to 125 °C in 20 °C steps at ss and ff and with each locked
 corner's res and cap setting swapped. It writes doc/ring5-characterisation.md, which names its
 run and lists every point that misses a row. Its rising check applies the 1 MHz step at the
@@ -308,16 +417,20 @@ run's record with the start commit put in.
 | hand estimate | tests/test_ring.py, the estimate against the fmax deck at tt | 1.82 |
 | ring current | tests/test_ring.py, the fmax point at tt against C·V·f from the estimate's stage capacitances | missed, listed: 115 uA against 50.5 uA, because P2 still conducts at the fmax point and draws a fight current through N1 for half of every cycle, which C·V·f leaves out |
 | mismatch spread | `scripts/crosscheck_ring.py --compare 0.01998542`: 200 independent fingers of each ring device size at tt with mismatch, seed 7, their current spreads weighted by each edge's share of the period | 2.19 % against the 2.00 % that signoff printed over its 30 samples, a ratio of 0.91 |
+| vddo current | `scripts/crosscheck_buffer.py` at tt on the present sizes: the pfet currents from vddo summed, against the vddo current of the same transient and the tune bench's iddo_fmax_ua; and the mirror ratio times the pair's average current | the branches sum to 236.5 uA against 234.3 uA (+0.9 %), and the tune bench printed 234.29 uA; the mirror ratio times the pair's current gives 186.1 uA, −20.6 %, a listed miss (see "Output stage") |
+| vddo current reader | tests/test_measure.py: currents that follow out between two levels, in both orders and at 25 % and 50 % duty, and one that runs back into vddo while out is low; a missing column, a nan and a short line | pass |
+| noise source scaling | tests/test_pnoise.py: a trrandom source sized to 4kT/R on 1 kOhm, its spectrum against 4kTR, and the same source run twice with one seed and once with another | 0.98 to 1.02 of 4kTR from 0.19 GHz to 9.6 GHz with seeds 1, 2 and 3 (2026-12-25); the same seed gives the same waveform, another seed another |
+| phase-noise seed | `python -m rosca.ring.pnoise --corner tt_1v80_27c` twice with seed 1, once each with seeds 2 to 5 | −86.463 dBc/Hz both times with seed 1; see "How the benches measure" |
 
-Those three were run on 2026-12-25 on the sizes of commit 3d16e51, before the output stage
-changed. The following were run on 2026-12-25 on the sizes of commit c01640d, with the old
+The first three were run on 2026-12-25 on the sizes of commit 3d16e51, before the output stage
+changed, and the next four on the present sizes. The following were run on 2026-12-25 on the sizes of commit c01640d, with the old
 output stage, and have not been repeated on the new one.
 
 | Check | How | Result |
 |---|---|---|
 | start-up time, worst-of | tests/test_startup.py on synthetic waveforms (a late start in both orders, a missing fifth cycle, peaks at 89 % and 91 %, lows at 11 % and 9 %, damaged files), and the deck in ngspice at tt on a ring with stage one's input cut | pass; the cut ring gives the 40 ns window at all four starts |
 | supply pushing | `scripts/crosscheck_push.py`: two separate fmax runs (`signoff sim ... fmax --samples 0 --at vdd=...`) against the push bench | 100.3319 against 100.3320 %/V at tt, 201.7852 against 201.7850 %/V at sf, 1.62 V, −40 °C |
-| trnoise scaling | tests/test_pnoise.py: trnoise sized to 4kT/R on 1 kOhm, its spectrum against 4kTR | 0.97 to 1.05 of 4kTR from 0.19 GHz to 9.6 GHz over three runs |
+| trnoise scaling | tests/test_pnoise.py as it was then: trnoise sized to 4kT/R on 1 kOhm, its spectrum against 4kTR | 0.97 to 1.05 of 4kTR from 0.19 GHz to 9.6 GHz over three runs |
 | phase noise, spectrum | `python3 -m rosca.ring.pnoise --spectral --corner tt_1v80_27c`, two runs of 10 us: Hann window, carrier integrated within 0.5 MHz, sidebands from 0.5 MHz to 16 MHz scaled by offset squared | −88.66 and −88.24 dBc/Hz, within 0.6 dB of the mean of twelve 200-cycle jitter runs (−88.13) |
 | phase noise, closed form | `scripts/crosscheck_pnoise.py`: Hajimiri, Limotyrakis and Lee, "Jitter and phase noise in ring oscillators", single-ended ring, η = 0.75, 207.7 uW and 1.735 V swing from the same run, Vchar = 8kT·I/S of N1 and P1 while they drive | −88.8 dBc/Hz, 0.7 dB from the jitter figure; with the paper's ΔV at half the supply, −82.0 dBc/Hz, 7 dB off |
 | hand bench | tests/test_hand.py: sizes read back from the netlist, extracted capacitors on their stages, the ratio's sense in both orders, damaged netlists and crossings | pass |
