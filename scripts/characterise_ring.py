@@ -437,6 +437,14 @@ def run(out, jobs, pitch):
 
 # the report
 
+def sweep_folder(corner, record):
+    """signoff names a run that --at sets after the corner and the setting. Runs recorded
+    before the pitch became a setting have the corner alone."""
+    if "step" not in record:
+        return corner
+    return f"{corner}_sweep_step_{record['step']:g}"
+
+
 def collect(out, record, corners, limits):
     """Every result of the run, the misses among them, and what failed to give a result."""
     failures, misses = [], []
@@ -455,7 +463,8 @@ def collect(out, record, corners, limits):
     sweeps = {}
     for corner in SWEEP_CORNERS:
         try:
-            points = read_points(out / "tune_fine/spec/tune_fine" / corner / "points.csv")
+            points = read_points(out / "tune_fine/spec/tune_fine" / sweep_folder(corner, record)
+                                 / "points.csv")
         except CharacteriseError as error:
             failures.append((f"tune_fine {corner}", str(error)))
             continue

@@ -258,16 +258,19 @@ def test_phase_noise_reads_back(tmp_path):
 
 # the whole report on a made-up run
 
-def fake_run(out, pnoise_code=0, pnoise_log="pn_1mhz_dbc_spectral = -90.0\n"):
+def fake_run(out, pnoise_code=0, pnoise_log="pn_1mhz_dbc_spectral = -90.0\n", step=None):
     parts = {part: {"command": part, "returncode": 0, "wall_s": 1}
              for part in ("tune_fine", "crossing")}
     parts["pnoise"] = {"command": "pnoise", "returncode": pnoise_code, "wall_s": 1}
     out.mkdir(parents=True, exist_ok=True)
-    (out / "run.json").write_text(json.dumps({"started": "today", "describe": "abc1234",
-                                              "jobs": 3, "wall_s": 3, "parts": parts}))
+    record = {"started": "today", "describe": "abc1234", "jobs": 3, "wall_s": 3, "parts": parts}
+    if step is not None:
+        record["step"] = step
+    (out / "run.json").write_text(json.dumps(record))
     (out / "pnoise.log").write_text(pnoise_log)
     for corner in characterise.SWEEP_CORNERS:
-        write_points(out / "tune_fine/spec/tune_fine" / corner / "points.csv",
+        folder = corner if step is None else f"{corner}_sweep_step_{step:g}"
+        write_points(out / "tune_fine/spec/tune_fine" / folder / "points.csv",
                      sweeps(coarse=[1000, 1100, 1600]))
     for corner in characterise.crossing_corners():
         folder = out / "crossing/spec/fmax" / corner
@@ -326,3 +329,21 @@ def test_report_names_a_pair_that_moves_with_the_parasitic_corner(tmp_path):
     report = tmp_path / "report.md"
     assert characterise.report(tmp_path / "run", report, "make characterise") == 0
     assert "move with the parasitic corner at ss_1v62_125c_rclow," in report.read_text()
+
+
+@pytest.mark.parametrize("step, words", [(0.02, "at 0.02 V steps"), (0.05, "at 0.05 V steps")])
+def test_report_reads_the_sweeps_of_a_set_pitch(tmp_path, step, words):
+    fake_run(tmp_path / "run", step=step)
+    report = tmp_path / "report.md"
+    assert characterise.report(tmp_path / "run", report, "make characterise") == 0
+    text = report.read_text()
+    assert words in text and "Parts that failed" not in text
+
+
+def test_report_of_a_set_pitch_fails_without_its_sweeps(tmp_path):
+    fake_run(tmp_path / "run", step=0.02)
+    record = json.loads((tmp_path / "run/run.json").read_text())
+    record["step"] = 0.05
+    (tmp_path / "run/run.json").write_text(json.dumps(record))
+    assert characterise.report(tmp_path / "run", tmp_path / "report.md", "make characterise") == 1
+    assert "Parts that failed" in (tmp_path / "report.md").read_text()
