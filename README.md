@@ -268,16 +268,20 @@ the two share a row. The sweep holds the rows of the current sizes as the cases 
 `ring_nand_p`, `ring_nand_n`, `ring_inverter_p`, `ring_inverter_n`, `ring_pair`, `ring_mirror`
 and `ring_keeper`, each through DRC, LVS and extraction. A row drawn alone calls its rail by the
 type's name (vdd or vss), where the ring will use vring or vddo. The layout is not drawn
-yet, so `signoff run signoff/ring5.toml` judges every row on the schematic. The benches are in
-benches/ring5/ (tune, fmax, startup and push, with their post steps in rosca/ring/), and the
-hand and pnoise benches are the commands `python3 -m rosca.ring.hand` and
-`python3 -m rosca.ring.pnoise`. doc/ring5-design.md gives the sizing, the hand estimate beside
-simulation and the rows that are not met yet.
+yet, so `signoff run signoff/ring5.toml` judges every row on the schematic, where every binding
+row is met. The benches are in benches/ring5/ (tune, fmax, startup and push, with their post
+steps in rosca/ring/), and the hand and pnoise benches are the commands
+`python3 -m rosca.ring.hand` and `python3 -m rosca.ring.pnoise`. The tune bench also prints
+iddo_fmax_ua, the output stage's current from vddo at the fmax point, which no row limits. The
+pnoise bench's noise sources repeat under their seed, so a seed gives one figure.
+doc/ring5-design.md gives the sizing and each resizing tried, the hand estimate beside
+simulation, the budgets at every corner and the rows' margins.
 
 `make characterise` runs what stays out of CI: the spectral phase-noise run of 10 us at tt
-(about 25 CPU minutes), the tuning sweeps at 0.02 V steps at six corners, and the fmax point
-between the corners. Its run of 2026-12-25 took 42 minutes of wall time with at most three
-ngspice processes, and it rewrites doc/ring5-characterisation.md, which names its run.
+(about 30 CPU minutes), the tune bench's sweeps at 0.02 V steps (`STEP=0.05` sets another
+pitch) at six corners, and the fmax point between the corners. Its run of 2026-12-25 on the
+present sizes took 29.5 minutes of wall time with `JOBS=4` (three ngspice processes unless
+set), and it rewrites doc/ring5-characterisation.md, which names its run.
 
 ## The grid router
 

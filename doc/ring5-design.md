@@ -398,16 +398,17 @@ corner's res and cap setting swapped. It writes doc/ring5-characterisation.md, w
 run and lists every point that misses a row. Its rising check applies the 1 MHz step at the
 finer 0.02 V pitch, five times stricter in slope than the row itself.
 
-The run of `make characterise` of 2026-12-25 14:34 UTC at commit 5bb74e1 (the committed sizes)
-found no stall and no duty cycle outside 40 % to 60 % at any point of the 0.02 V sweeps at its
-six corners, and none between the locked corners at 1.62 V. The res and cap corners change
-nothing on the schematic. Its spectral phase noise at tt is −87.38 dBc/Hz at 1 MHz, against
-−86.48 and −87.20 dBc/Hz from the jitter of two signoff runs of the same day. At the finer
-pitch the coarse curve at sf, 1.62 V, −40 °C rises by less than 1 MHz a step above 0.48 V
-(0.16 MHz from 0.58 V to 0.60 V), which the rising row at its 0.1 V pitch does not see. Its
-report first named the commit read at the end of the run (8147929), because the script took it
-then. The script now reads it at the start, and the report was written again from the same
-run's record with the start commit put in.
+The run of `make characterise JOBS=4` of 2026-12-25 22:13 UTC at commit acf7481 (the present
+sizes) took 29.5 minutes of wall time. It found no stall and no duty cycle outside 40 % to 60 %
+at any point of the 0.02 V sweeps at its six corners, and none between the locked corners at
+1.62 V. The res and cap corners change nothing on the schematic. Its spectral phase noise at
+tt is −86.76 dBc/Hz at 1 MHz, 0.3 dB from the −86.46 dBc/Hz of the jitter figure with seed 1.
+At the finer pitch the coarse curve at sf, 1.62 V, −40 °C rises by less than 1 MHz a step above
+0.50 V (0.11 MHz from 0.58 V to 0.60 V), which the rising row at its 0.1 V pitch does not see,
+and the vctrl sweep at vfine_hi is flat above 0.22 V at sf and 0.42 V at fs, 1.62 V, −40 °C.
+The run's own report step could not find the sweeps, because signoff names a run that `--at`
+sets after the corner and the setting. The reader was mended in commit 0fa1043, and the report was written
+again by it from the same run's record.
 
 ## Checks of the measurements
 
