@@ -8,8 +8,8 @@ O1 to O9 when the ring's output stage was changed from a vring buffer and a cros
 shifter to an nfet pair with a mirror load on vddo. R18 to R24 were found when the ring's plan
 gained that output stage, a layout plan, the open-feedback fault and the views, and R25 to R30
 when the sample-and-hold gained its plan and its locked specification.
-Most parts of the ring oscillator and the matched primitives are not built yet, and their rows
-name the part that will carry the check. The sample-and-hold is specified but not built, so
+A row whose part is not built yet (the ring's views, the sample-and-hold) names the part that
+will carry the check. The sample-and-hold is specified but not built, so
 R25 to R30 are all open.
 
 .. list-table::
@@ -73,9 +73,9 @@ R25 to R30 are all open.
      - Sizing holds a stall margin at (vctrl_lo, vfine_hi) at ss and fs with 1.62 V. Every sweep
        point must oscillate, and a start at that point is added to the start-up bench.
      - The no_stall row of ``signoff run signoff/ring5.toml``, whose tune bench counts every
-       point that stops; on the first sizes two points stall at fs_1v62_m40c, and the row is
-       pending. The stall margin of rosca/ring/sizing.py (``--report``). The start at
-       (vctrl_lo, vfine_hi) in the start-up bench is not built yet.
+       point that stops (no point stalls at any corner after extraction, 2026-12-26). The stall
+       margin of rosca/ring/sizing.py (``--report``). The start at (vctrl_lo, vfine_hi) in the
+       start-up bench, benches/ring5/startup.sp.
    * - R5. Fixed-length transients void the slow points
      - At the specification's own limits (fmax of 500 MHz and a ratio of 1.5), fmin is 333 MHz
        and 19 periods take 57 ns of a 60 ns window. One failed .meas voids the whole run, and a
@@ -104,7 +104,8 @@ R25 to R30 are all open.
        the fault patch divides the finger count. Sizing rejects a finger narrower than the model
        minimum, and the fault names the one duty row it breaks.
      - tests/test_ring.py refuses a 0.41 um finger and an inverter pfet of six fingers. The
-       quartered-pfet fault entry is not built yet.
+       quarter_inverter_pfet fault of ``signoff run signoff/ring5.toml``, which fails
+       duty_low.
    * - R8. The buffer switches at vddo/2 on a swing that reaches only vring
      - At ss, 1.62 V and −40 °C with vfine at 0.4 V, vring falls to about 1.0 V to 1.14 V. The
        buffer then trips at 71 % to 81 % of the swing, and the duty cycle falls to 34 % to 40 %.
@@ -216,11 +217,14 @@ R25 to R30 are all open.
        n5's metal is kept away from the stub. The design note lists the stub's extracted
        coupling to n5. The start-up bench prints a figure for a floating gate, and the fault is
        run as soon as the first layout exists.
-     - In part. test_ring_with_its_feedback_cut_never_starts in tests/test_startup.py moves
-       stage one's gates from n5 to a node tied to nothing and holds every start, and the worst,
-       at the window length. The ring's layout and the open_feedback fault are not built yet,
-       so the row stays open. The fault in
-       ``signoff run --only faults signoff/ring5.toml`` on the first layout will cover the rest.
+     - The faults open_feedback_lvs and open_feedback_startup of signoff/ring5.toml
+       (tests/faults/open_feedback.patch), run on the first layout: LVS finds n5 split into the
+       driven net and two floating stubs, and every start at all 21 corners prints its window,
+       with the floating gates solved. The cut is made where stage one's gate wires leave their
+       rows, not at the gate contact itself, so each stub holds the gate's strap and the row's
+       wire to its port; the design note lists its coupling to n5.
+       test_ring_with_its_feedback_cut_never_starts in tests/test_startup.py holds the same on
+       the schematic.
    * - R19. The tuning ratio fails at 1.98 V and 125 °C
      - The committed sizes give 1.37 at ss, 1.98 V, 125 °C against 1.5. The hot pfet threshold
        (0.70 V to 0.77 V at L = 1 um) leaves the header a lever of only 1.46 to 1.50 at
@@ -235,7 +239,7 @@ R25 to R30 are all open.
        then runs near 100 MHz at sf, 1.62 V, −40 °C, so the start there got an 80 ns window.
      - The tune bench at all 21 corners in ``signoff run signoff/ring5.toml`` on the
        schematic: 1.684 at ss, 1.98 V, 125 °C, with every other binding row met (2026-12-25,
-       the sizes of commit 5a61aa8). After extraction the row waits for the ring's layout.
+       the sizes of commit 5a61aa8), and 1.681 there after extraction (2026-12-26).
    * - R20. The router refuses the rows that the ring needs
      - Short-channel pairs at L = 0.15 um to 0.5 um were refused ("cannot be reached, after 8
        rip-ups") in 40 of 90 probe cases and 3 of 30 random ones. At L = 0.15 um a contacted
@@ -271,12 +275,14 @@ R25 to R30 are all open.
        contact is 150 ohm to 585 ohm. That is 5 % to 30 % of a short-channel device's channel
        resistance, and an extraction without resistance leaves it out of fmax.
      - Medium
-     - ring5 is extracted with wire resistance (parasitics = "rc"). Ring wires run on met1 and
-       met2 with at least two contacts a strip, and the design note records fmax at tt with and
-       without wire resistance.
-     - Open. The ring's layout is not built yet, and the ring's signoff still judges the
-       schematic. The ring's signoff run on the extracted layout, with both fmax figures in
-       doc/ring5-design.md, will cover it.
+     - ring5 is extracted with wire resistance (parasitics = "rc"), and the design note records
+       fmax at tt with and without wire resistance. Ring wires run on met1 and met2 between the
+       rows, and inside a row each strip reaches its met1 strap through its licons and li1.
+     - In part. ``signoff run signoff/ring5.toml`` judges every row on the netlist extracted
+       with wire resistance, and scripts/ring_wiring.py gives fmax at tt with the resistors and
+       with them shorted (doc/ring5-design.md, "Layout"). Not met: a strip of 0.42 um has one
+       licon, and each strip meets its strap through one mcon, so "two contacts a strip" holds
+       only for the wider rows. The row stays open for that.
    * - R23. The coarse range tops out on subthreshold current
      - At L = 0.15 um the pfet threshold is 0.95 V to 1.0 V at ss and sf, −40 °C, not 0.8 V.
        At sf, 1.62 V, −40 °C the last step of the tuning curve is then carried by P2's
@@ -285,17 +291,18 @@ R25 to R30 are all open.
      - The architecture's description of the ring's circuit now gives 0.95 V at ss and 1.0 V at
        sf. That step of the curve is the first one read after extraction.
      - The rising row at sf_1v62_m40c in ``signoff run signoff/ring5.toml``, met on the
-       schematic at 1.58 MHz against 1 MHz with the sizes of commit 5a61aa8. The reading after extraction waits for the ring's
-       layout, which is not built yet, so the row stays open.
+       schematic at 1.58 MHz against 1 MHz with the sizes of commit 5a61aa8, and missed after
+       extraction at 0.678 MHz (2026-12-26). The row stays open and pending.
    * - R24. The keeper skews the duty cycle at low vring
      - In a stand-in output stage at fs, 1.98 V, 125 °C with vring at 0.9 V, adding a keeper of
        0.42 um by 4 um raised the duty cycle from 54.7 % to 56.4 %.
      - Low
      - The keeper is long and narrow (0.42 um by 1 um in the committed sizes), and the duty rows
        are read first on the vfine_hi sweep at the hot 1.98 V corners.
-     - The duty_low and duty_high rows of the tune bench, met on the schematic at 42.34 % (sf,
-       1.62 V, −40 °C) and 57.19 % (ff, 1.62 V, 125 °C) with the sizes of commit 5a61aa8. The reading after extraction waits for
-       the ring's layout, which is not built yet, so the row stays open.
+     - The duty_low and duty_high rows of the tune bench, met on the schematic at 42.34 % and
+       57.19 % with the sizes of commit 5a61aa8, and after extraction at 42.34 % (sf, 1.62 V,
+       −40 °C) and 58.80 % (ff, 1.62 V, 125 °C) in ``signoff run signoff/ring5.toml`` of
+       2026-12-26.
    * - R25. Held samples would be read while the switch still tracks
      - Each sample was to be read 5 ps before the sampling edge, which opens the switch, so every
        figure would judge a buffer in track. Charge injection, the signal-dependent turn-off and

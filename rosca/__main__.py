@@ -5,7 +5,10 @@ import sys
 from pathlib import Path
 
 from rosca.build import CaseError, build_case
+from rosca.ring import layout
+from rosca.ring.layout import LayoutError
 from rosca.ring.netlist import ring5
+from rosca.router import RouteError
 
 CASES = Path("tests/cases/primitives")
 
@@ -27,6 +30,15 @@ def main(argv=None):
         target.parent.mkdir(parents=True, exist_ok=True)
         target.write_text(ring5())
         print(f"wrote {target}")
+        try:
+            canvas = layout.build().canvas
+        except (LayoutError, RouteError, ValueError) as error:
+            print(f"error: ring5 layout: {error}", file=sys.stderr)
+            return 1
+        gds = args.out / "gds" / "ring5.gds"
+        gds.parent.mkdir(parents=True, exist_ok=True)
+        canvas.write(gds)
+        print(f"wrote {gds}")
         return 0
 
     cases = list(args.cases)

@@ -194,6 +194,7 @@ class Array:
     ports: list
     ring: object
     routes: list = field(default_factory=list)
+    pads: dict = field(default_factory=dict)
 
 
 @dataclass

@@ -4,33 +4,51 @@ from rosca.ring import hand, sizing
 from rosca.ring.netlist import ring5
 
 
-def test_sizes_read_back_from_the_netlist():
-    sizes, wiring = hand.read_netlist(ring5())
-    assert sizes == {name: tuple(size) for name, size in sizing.SIZES.items()}
-    assert wiring == [0.0] * 5
+def test_sizes_come_from_the_sizing_data():
+    assert hand.sizes_of() == {name: tuple(size) for name, size in sizing.SIZES.items()}
+    assert hand.read_netlist(ring5()) == [0.0] * 5
 
 
 def test_extracted_capacitors_land_on_their_stage():
     text = ring5().replace(".ends ring5", "C1 n3 vss 1.5f\nC2 n3__4 0 0.5f\nC3 n1 n2 2e-15\n"
-                                          "C4 vring 0 9f\n.ends ring5")
-    _, wiring = hand.read_netlist(text)
+                                          "C4 vring 0 9f\nC5 n4 n4__2 3f\n.ends ring5")
+    wiring = hand.read_netlist(text)
+    # a capacitor between two pieces of n4 loads nothing
     assert wiring == pytest.approx([2e-15, 2e-15, 2e-15, 0, 0])
 
 
+EXTRACTED = """\
+* ring5, extracted by Magic
+.subckt ring5 vdd vddo vss vctrl vfine out
+X0 vring__label6xt7 n4__label10xt9 n5__label11xt5 vring__label6xt6 sky130_fd_pr__pfet_01v8 ad=0.0588 pd=0.7 as=0.0588 ps=0.7 w=0.42 l=0.15
+X1 n1__label7xt2 n5 vss vss sky130_fd_pr__nfet_01v8 ad=0.2 pd=1.5 as=0.2 ps=1.5 w=1.2 l=0.15
+Rw0 n1 n1__label7xn3 13.2
+Rw1 n5__label11xt5 n5 40.1
+Cw0 n1__label7xn3 n2__label8xn2 2.5e-16
+Cw1 n1 vss 1.25e-15
+Cw2 n5__label11xn1 vdd 4e-16
+Cw3 n5__label11xt5 n5 7e-16
+Cw4 n4__label10xt9 n5 1e-16
+Cw5 vring out 9e-15
+.ends ring5
+"""
+
+
+def test_an_extracted_netlist_gives_each_stage_its_wiring():
+    # n1: 0.25 + 1.25 fF; n2: 0.25 fF; n4: 0.1 fF; n5: 0.4 + 0.1 fF (Cw3 joins two of its pieces)
+    assert hand.read_netlist(EXTRACTED) == pytest.approx([1.5e-15, 0.25e-15, 0, 0.1e-15, 0.5e-15])
+
+
 @pytest.mark.parametrize("edit, words", [
-    (lambda t: t.replace(".ends ring5", "R1 n1 n2 10\n.ends ring5"), "unparsed"),
-    (lambda t: t.replace(".ends ring5", "XQ_0 a b c d sky130_fd_pr__nfet_01v8 W=1 L=0.15\n"
-                                        ".ends ring5"), "unknown device"),
-    (lambda t: t.replace("XP1S3_1 n3 n2 vring vring sky130_fd_pr__pfet_01v8 W=1",
-                         "XP1S3_1 n3 n2 vring vring sky130_fd_pr__pfet_01v8 W=2"), "stage 3"),
-    (lambda t: "\n".join(l for l in t.splitlines() if not l.startswith("XNO2")), "chain2_n"),
+    (lambda t: t.replace(".ends ring5", "L1 n1 n2 1n\n.ends ring5"), "unparsed"),
+    (lambda t: t.replace(".ends ring5", "Cw9 n1 n2 lots\n.ends ring5"), "unparsed"),
+    (lambda t: t.replace(".ends ring5", "Rw9 n1 n2\n.ends ring5"), "unparsed"),
+    (lambda t: "\n".join(l for l in t.splitlines() if not l.startswith("X")), "no transistor"),
     (lambda t: t.replace(".ends ring5", ""), "no complete"),
-    (lambda t: t.replace("XPI_3 n5 n4 vring vring sky130_fd_pr__pfet_01v8 W=0.42",
-                         "XPI_3 n5 n4 vring vring sky130_fd_pr__pfet_01v8 W=0.84"), "unequal"),
 ])
 def test_a_netlist_that_cannot_be_read_fails(edit, words):
     with pytest.raises(hand.HandError, match=words):
-        hand.read_netlist(edit(ring5()))
+        hand.read_netlist(edit(EXTRACTED))
 
 
 def test_wiring_adds_to_the_stage_load():

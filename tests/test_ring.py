@@ -185,3 +185,22 @@ def test_the_ring_row_cases_hold_the_committed_sizes(root, row, case):
     widths = {letter: drawn["widths"].get(letter, drawn["width"]) for letter in wanted["widths"]}
     assert (drawn["device"], drawn["length"], drawn["rows"], widths) == \
         (wanted["device"], wanted["length"], wanted["rows"], wanted["widths"])
+
+
+def _script(root, name):
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location(name, root / f"scripts/{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_wiring_script_shorts_every_resistor_and_only_those(root):
+    module = _script(root, "ring_wiring")
+    text = "Rw0 n1 n1__a 13.2\nRw1 n5__b n5 40.1\nCw0 n1 vss 1e-15\nX1 a b c d sky130_fd_pr__x\n"
+    assert module.shorted(text).splitlines() == [
+        "Rw0 n1 n1__a 1e-3", "Rw1 n5__b n5 1e-3", "Cw0 n1 vss 1e-15",
+        "X1 a b c d sky130_fd_pr__x"]
+    with pytest.raises(SystemExit, match="no wire resistor"):
+        module.shorted("Cw0 n1 vss 1e-15\n")

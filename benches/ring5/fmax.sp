@@ -1,6 +1,6 @@
 Rosca ring5: the fmax point alone, for frequency and duty cycle over mismatch
 * vctrl at vctrl_hi and vfine at 0. As in the tune bench, a probe finds the period T and the
-* measured transient covers 46 T at a step of 2 T / 150.
+* measured transient covers 30 T at a step of 2 T / 150.
 Vdd supply 0 {vdd}
 Vring supply vdd 0
 Vddo vddo 0 {vdd}
@@ -23,7 +23,7 @@ set sweep = coarse
 echo "# index sweep vctrl vfine meas_hz t_first t_last" > points.txt
   * probe, then a longer and coarser one for a slow point
   let period = 0
-  tran 10p 30n 0 10p
+  tran 20p 30n 0 20p
   set wave = "$curplot"
   let probe_a = 0
   let probe_b = 0
@@ -48,7 +48,7 @@ echo "# index sweep vctrl vfine meas_hz t_first t_last" > points.txt
   end
   if period > 0
     let step = 2 * period / 150
-    let stop = 46 * period
+    let stop = 30 * period
     let settle = 6 * period
     tran $&const.step $&const.stop 0 $&const.step
     set wave = "$curplot"

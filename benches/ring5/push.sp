@@ -1,6 +1,6 @@
 Rosca ring5: supply pushing at the fmax point, with the supplies at vdd and at vdd - 0.1 V
 * vctrl at vctrl_hi and vfine at 0. vdd and vddo move together, as the corner's supply does.
-* Each supply gets its own probe for the period T, then the fmax bench's transient of 46 T at a
+* Each supply gets its own probe for the period T, then the fmax bench's transient of 30 T at a
 * step of 2 T / 150, with 20 rising crossings of out at half that supply after 6 T.
 Vdd supply 0 {vdd}
 Vring supply vdd 0
@@ -31,7 +31,7 @@ while k < 2
 
   * probe, then a longer and coarser one for a slow point
   let period = 0
-  tran 10p 30n 0 10p
+  tran 20p 30n 0 20p
   set wave = "$curplot"
   let probe_a = 0
   let probe_b = 0
@@ -56,7 +56,7 @@ while k < 2
   end
   if period > 0
     let step = 2 * period / 150
-    let stop = 46 * period
+    let stop = 30 * period
     let settle = 6 * period
     tran $&const.step $&const.stop 0 $&const.step
     set wave = "$curplot"

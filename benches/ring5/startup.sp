@@ -1,9 +1,10 @@
 Rosca ring5: four starts, each timed to its first of five full-swing cycles on out
-* Every stimulus begins at 0 s, and the starts run a 40 ns window at a 4 ps step (10000
-* steps), about 1/70 of a period at 3.6 GHz. The start at (vctrl_lo, vfine_hi) runs 80 ns,
-* because the ring runs near 100 MHz there at sf, 1.62 V, -40 C, and five cycles after a
-* 20 ns start would not fit in 40 ns. Unlike tune and fmax, the ring gets no initial condition,
-* so it has to leave its balanced point by itself.
+* Every stimulus begins at 0 s, and the starts run a 40 ns window at an 8 ps step (5000
+* steps), about 1/125 of a period at 1 GHz, the extracted ring's fastest. The start at
+* (vctrl_lo, vfine_hi) runs 80 ns, because the ring runs near 100 MHz there at sf, 1.62 V,
+* -40 C on the schematic, and five cycles after a 20 ns start would not fit in 40 ns. Unlike
+* tune and fmax, the ring gets no initial condition, so it has to leave its balanced point by
+* itself.
 Vdd vdd 0 PWL(0 {supply_from} {ramp} {vdd})
 Vddo vddo 0 PWL(0 {supply_from} {ramp} {vdd})
 Vss vss 0 0
@@ -40,7 +41,7 @@ foreach name ramp_lo ramp_hi ramp_fine release
   end
   alterparam start = $idx
   reset
-  tran 4p $window 0 4p
+  tran 8p $window 0 8p
   wrdata startup_{$name}.txt v(out)
   echo "$idx $name 0 $window_s" >> starts.txt
   let k = k + 1

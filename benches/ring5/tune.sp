@@ -1,10 +1,11 @@
 Rosca ring5: the three tuning sweeps, for frequency, duty cycle and ring current
 * At the default pitch of 0.1 V, points 0 to 6 sweep vctrl at vfine 0, 7 to 13 sweep vctrl at
-* vfine_hi, and 14 to 18 sweep vfine at vctrl_lo. Characterisation sets a finer sweep_step. Each point first runs a short probe to find its period T, because the
-* deck cannot know its process corner. The measured transient then covers three settling
-* periods and 20 rising crossings at half the probed frequency (46 T), at a step of 2 T / 150.
-* A point that shows too few crossings in its probes is written as stalled, with a frequency
-* of 0, so the post step counts it and no measure voids the run.
+* vfine_hi, and 14 to 18 sweep vfine at vctrl_lo. Characterisation sets a finer sweep_step.
+* Each point first runs a short probe to find its period T, because the deck cannot know its
+* process corner. The measured transient then covers 6 settling periods and 20 rising
+* crossings with 4 T to spare (30 T), at a step of 2 T / 150. A point that shows too few
+* crossings in its probes is written as stalled, with a frequency of 0, so the post step counts
+* it and no measure voids the run.
 Vdd supply 0 {vdd}
 Vring supply vdd 0
 Vddo vddo 0 {vdd}
@@ -59,7 +60,7 @@ while k < count
 
   * probe, then a longer and coarser one for a slow point
   let period = 0
-  tran 10p 30n 0 10p
+  tran 20p 30n 0 20p
   set wave = "$curplot"
   let probe_a = 0
   let probe_b = 0
@@ -84,7 +85,7 @@ while k < count
   end
   if period > 0
     let step = 2 * period / 150
-    let stop = 46 * period
+    let stop = 30 * period
     let settle = 6 * period
     tran $&const.step $&const.stop 0 $&const.step
     set wave = "$curplot"

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from rosca import mos
-from rosca.geometry import Canvas, snap_down
+from rosca.geometry import Canvas, snap_down, snap_up
 from rosca.guard import contact_line, draw_ring
 from rosca.router import Grid, Net, Pin, Router, landing_pad
 from rosca.tech import DEVICES, rule
@@ -44,6 +44,11 @@ class Strap:
     def span(self):
         self.left = min(x0 for x0, _ in self.contacts) - rule("m1.5")
         self.right = max(x1 for _, x1 in self.contacts) + rule("m1.5")
+        # a strap over one contact grows on both sides to the minimum area
+        short = snap_up(rule("m1.6") / (2 * STRAP_HALF)) - (self.right - self.left)
+        if short > 0:
+            self.left -= snap_up(short / 2)
+            self.right += snap_up(short / 2)
 
 
 @dataclass
@@ -221,15 +226,19 @@ def choose_pins(straps, xs):
         taken[strap.pin_x] = strap.net
 
 
-def build_routed(name, device, width, length, rows, nets, ports, source="s", widths=None):
+def build_routed(name, device, width, length, rows, nets, ports, source="s", widths=None,
+                 bulk=None, labels=True):
     """Stacked rows of several devices, sizes in nm. `nets` maps each device letter to its
     drain and gate net, and `ports` each side to the nets whose ports stand there. `widths`
-    gives a device its own finger width. A source named after the ring's rail is tied to
-    the ring."""
+    gives a device its own finger width. The guard ring is on `bulk`, the type's rail unless
+    given, and a source named after it is tied to the ring. Without `labels` the cell has no
+    label, for a cell placed in a larger one, and the port pads are handed back instead."""
     if device not in DEVICES:
         raise mos.PatternError(f"unknown device {device!r}")
     info = DEVICES[device]
-    bulk = info["bulk"]
+    bulk = bulk or info["bulk"]
+    if not isinstance(bulk, str) or not NET_NAME.fullmatch(bulk):
+        raise NetError("bulk", f"{bulk!r} is not a net name")
     patterns = [mos.parse_pattern(text, lone_ends=True) for text in rows]
     if len({len(p.fingers) for p in patterns}) != 1 or len({p.left for p in patterns}) != 1:
         raise mos.PatternError(f"rows {rows!r} differ in length or dummies, and stacked rows must match")
@@ -306,7 +315,7 @@ def build_routed(name, device, width, length, rows, nets, ports, source="s", wid
             f"contacts, and {info['latchup']} allows less than "
             f"{rule(info['latchup']) / 1000:g} um, so stack fewer rows"
         )
-    ring = draw_ring(canvas, inner, device, bulk, label=source != bulk)
+    ring = draw_ring(canvas, inner, device, bulk, label=labels and source != bulk)
     for row, _, _ in placed:
         for side, bar in row.dummy_bars:
             if side == "left":
@@ -320,16 +329,20 @@ def build_routed(name, device, width, length, rows, nets, ports, source="s", wid
     pads = {}
     for route in routes:
         pads.update(route.pads)
+    port_pads = {}
     for net, pin in port_pins.items():
         pad = pads[grid.node(net, pin)]
+        port_pads[net] = (pin.layer, pad)
         if net != bulk:
-            canvas.label(pin.layer, net, pad)
+            if labels:
+                canvas.label(pin.layer, net, pad)
             continue
         if pin.x == xs[0]:
             strap = canvas.rect("met1", ring.outer.left, pad.bottom, pad.left, pad.top)
         else:
             strap = canvas.rect("met1", pad.right, pad.bottom, ring.outer.right, pad.top)
-        canvas.label("met1", net, strap)
+        if labels:
+            canvas.label("met1", net, strap)
 
     # devices, and the dummies on the net of the strip they share
     devices = []
@@ -347,4 +360,4 @@ def build_routed(name, device, width, length, rows, nets, ports, source="s", wid
                                       length, 1, net, bulk, net, bulk, dummy=True))
     ports = order + ([] if bulk in order else [bulk])
     return mos.Array(canvas=canvas, devices=devices, ports=ports, ring=ring,
-                     routes=reports)
+                     routes=reports, pads=port_pads)

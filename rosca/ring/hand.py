@@ -1,5 +1,5 @@
-"""The ring's hand bench: the sizing estimate on the netlist that signoff hands over, against
-the simulated frequency of that netlist at the fmax point."""
+"""The ring's hand bench: the sizing estimate, with the wiring of the netlist that signoff hands
+over, against the simulated frequency of that netlist at the fmax point."""
 
 import argparse
 import os
@@ -10,17 +10,6 @@ from pathlib import Path
 
 from rosca.ring import measure, sizing
 
-# instance name prefixes of the ring netlist, by sizing group; NAND groups are counted in
-# stage one and must repeat unchanged in stages two to four
-GROUPS = {
-    "XH": "header", "XP1": "p1", "XP2": "p2", "XN1": "n1",
-    "XPI": "inverter_p", "XNI": "inverter_n", "XNDA": "pair_n", "XNDB": "pair_n",
-    "XPMA": "mirror_in_p", "XPMB": "mirror_out_p", "XPK": "keeper_p",
-    "XPO1": "chain1_p", "XNO1": "chain1_n", "XPO2": "chain2_p", "XNO2": "chain2_n",
-}
-PAIRED = {"XNDB": "XNDA"}
-DEVICE = re.compile(r"^(X[A-Z0-9]+?)(S[1-4])?_(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+"
-                    r"sky130_fd_pr__(\w+)\s+W=([\d.]+)\s+L=([\d.]+)\s*$", re.IGNORECASE)
 CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+([\d.eE+-]+)([fpn]?)F?\s*$", re.IGNORECASE)
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9}
 STAGE_NODES = ("n1", "n2", "n3", "n4", "n5")
@@ -46,56 +35,42 @@ def _subckt(text, name="ring5"):
     raise HandError(f"no complete .subckt {name} in the netlist")
 
 
+def _net(end):
+    # an extracted net's other pieces are NET__*
+    return end.split("__", 1)[0]
+
+
 def read_netlist(text):
-    """Sizes of every group, and the capacitance on each stage output, from the ring's
-    subcircuit. Any line that is neither a known device nor a capacitor fails."""
-    found, wiring = {}, [0.0] * len(STAGE_NODES)
+    """The capacitance on each stage output, from every capacitor of the ring's subcircuit
+    with an end on it. Devices and wire resistors are passed over, because the sizes come
+    from the sizing data and extraction renames the devices. Any other line fails."""
+    wiring = [0.0] * len(STAGE_NODES)
+    devices = 0
     for line in _subckt(text):
-        device = DEVICE.match(line)
-        if device:
-            prefix, stage, _, *_, model, width, length = device.groups()
-            prefix = prefix.upper()
-            if prefix not in GROUPS:
-                raise HandError(f"unknown device {line!r}")
-            key = (PAIRED.get(prefix, prefix), stage or "")
-            size = (model, round(float(width) * 1000), round(float(length) * 1000))
-            found.setdefault(key, []).append((prefix, size))
+        kind = line[0].upper()
+        if kind == "X" and "sky130_fd_pr__" in line:
+            devices += 1
+            continue
+        if kind == "R" and len(line.split()) == 4:
             continue
         capacitor = CAPACITOR.match(line)
-        if capacitor:
-            ends = capacitor.group(1), capacitor.group(2)
-            value = float(capacitor.group(3)) * SCALE[capacitor.group(4).lower()]
-            for index, node in enumerate(STAGE_NODES):
-                # an extracted net's other pieces are NET__*
-                if any(end == node or end.startswith(node + "__") for end in ends):
-                    wiring[index] += value
-            continue
-        raise HandError(f"unparsed netlist line {line!r}")
+        if not capacitor:
+            raise HandError(f"unparsed netlist line {line!r}")
+        ends = {_net(capacitor.group(1)), _net(capacitor.group(2))}
+        value = float(capacitor.group(3)) * SCALE[capacitor.group(4).lower()]
+        for index, node in enumerate(STAGE_NODES):
+            # a capacitor between two pieces of one net loads nothing
+            if node in ends and len(ends) == 2:
+                wiring[index] += value
+    if not devices:
+        raise HandError("the ring's subcircuit has no transistor")
+    return wiring
 
-    sizes = {}
-    for (prefix, stage), members in found.items():
-        group = GROUPS[prefix]
-        if stage not in ("", "S1"):
-            continue
-        kinds = {size for _, size in members}
-        if len(kinds) != 1:
-            raise HandError(f"{group}: fingers of unequal size {sorted(kinds)}")
-        (model, width, length), = kinds
-        count = len(members)
-        if prefix in PAIRED.values():
-            if count % 2:
-                raise HandError(f"{group}: the two halves of the pair differ")
-            count //= 2
-        sizes[group] = (model, width, length, count)
 
-    for (prefix, stage), members in found.items():
-        if stage not in ("", "S1") and sorted(members) != sorted(
-                (p, s) for p, s in found.get((prefix, "S1"), [])):
-            raise HandError(f"stage {stage[1]} of {GROUPS[prefix]} differs from stage 1")
-    missing = sorted(set(GROUPS.values()) - set(sizes))
-    if missing:
-        raise HandError(f"the netlist has no {', '.join(missing)}")
-    return sizes, wiring
+def sizes_of(path=None):
+    """The sizes that the netlist and the layout were drawn from."""
+    return {name: (size["device"], size["width"], size["length"], size["fingers"])
+            for name, size in sizing.read(path).items()}
 
 
 def simulate(header, netlist, vdd, folder):
@@ -136,13 +111,14 @@ def main(argv=None):
             raise HandError(f"not set: {', '.join(missing)}")
         env = {name: os.environ[name] for name in names}
         vdd, vctrl = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VCTRL_HI"])
-        sizes, wiring = read_netlist(Path(env["SIGNOFF_NETLIST"]).read_text())
+        wiring = read_netlist(Path(env["SIGNOFF_NETLIST"]).read_text())
+        sizes = sizes_of()
         hand = sizing.estimate(env["SIGNOFF_PROCESS"], float(env["SIGNOFF_TEMP"]), vdd, vctrl, 0,
                                sizes, header=env["SIGNOFF_HEADER"], wiring=wiring)
         if hand["frequency"] <= 0:
             raise HandError("the estimate finds no vring at which every stage can switch")
         simulated = simulate(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, env["SIGNOFF_DIR"])
-    except (HandError, sizing.SizingError, OSError) as error:
+    except (HandError, sizing.SizingError, OSError, KeyError, ValueError) as error:
         print(f"hand: {error}", file=sys.stderr)
         return 1
     print(f"estimate_mhz = {hand['frequency'] / 1e6:.2f}")

@@ -25,6 +25,11 @@ ROWS = {
 }
 
 
+# The ring's rows carry no dummy fingers, so that the schematic, which has none, and the layout
+# hold the same devices, and no dummy adds drain capacitance where a row ends on a drain.
+DUMMIES = 0
+
+
 class RowError(ValueError):
     pass
 
@@ -55,7 +60,7 @@ def pattern(fingers, dummies=1):
     return "d" * dummies + text + "d" * dummies
 
 
-def describe(name, sizes):
+def describe(name, sizes, dummies=DUMMIES):
     """Device type, finger width, length, pattern, nets, ports, source and widths of a row,
     from sizes given as (device, width, length, fingers) by size name."""
     devices, source = ROWS[name]
@@ -76,7 +81,7 @@ def describe(name, sizes):
     ports = {"left": gates, "right": [source] + drains}
     widths = {letter: size[1] for letter, size in zip(letters, chosen)}
     return {"device": chosen[0][0], "width": chosen[0][1], "length": chosen[0][2],
-            "rows": [pattern([size[3] for size in chosen])], "nets": nets, "ports": ports,
+            "rows": [pattern([size[3] for size in chosen], dummies)], "nets": nets, "ports": ports,
             "source": source, "widths": widths}
 
 

@@ -2,7 +2,7 @@
 device = "pfet_01v8"
 width = 1.5
 length = 0.45
-pattern = "dAd"
+pattern = "A"
 source = "vdd"
 
 [nets]

@@ -2,7 +2,7 @@
 device = "nfet_01v8"
 width = 0.42
 length = 0.15
-pattern = "dAd"
+pattern = "A"
 source = "vss"
 
 [nets]

@@ -2,7 +2,7 @@
 device = "pfet_01v8"
 width = 0.42
 length = 0.15
-pattern = "dAAd"
+pattern = "AA"
 source = "vdd"
 
 [nets]

@@ -2,7 +2,7 @@
 device = "pfet_01v8"
 width = 0.42
 length = 1.0
-pattern = "dA'd"
+pattern = "A'"
 source = "vdd"
 
 [nets]

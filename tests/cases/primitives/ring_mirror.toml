@@ -3,7 +3,7 @@
 device = "pfet_01v8"
 width = 0.42
 length = 0.15
-pattern = "dABBBB'd"
+pattern = "ABBBB'"
 source = "vdd"
 
 [nets]

@@ -2,7 +2,7 @@
 device = "nfet_01v8"
 width = 1.2
 length = 0.15
-pattern = "dA'd"
+pattern = "A'"
 source = "vss"
 
 [nets]

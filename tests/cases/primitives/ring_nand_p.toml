@@ -3,7 +3,7 @@
 device = "pfet_01v8"
 width = 1.0
 length = 0.15
-pattern = "dAB'd"
+pattern = "AB'"
 source = "vdd"
 widths = { B = 0.6 }
 

@@ -2,7 +2,7 @@
 device = "nfet_01v8"
 width = 1.0
 length = 0.15
-pattern = "dA'B'd"
+pattern = "A'B'"
 source = "vss"
 
 [nets]

@@ -267,9 +267,20 @@ row generator or the router cannot draw, for example P2 with a length other than
 the two share a row. The sweep holds the rows of the current sizes as the cases `ring_header`,
 `ring_nand_p`, `ring_nand_n`, `ring_inverter_p`, `ring_inverter_n`, `ring_pair`, `ring_mirror`
 and `ring_keeper`, each through DRC, LVS and extraction. A row drawn alone calls its rail by the
-type's name (vdd or vss), where the ring will use vring or vddo. The layout is not drawn
-yet, so `signoff run signoff/ring5.toml` judges every row on the schematic, where every binding
-row is met. The benches are in benches/ring5/ (tune, fmax, startup and push, with their post
+type's name (vdd or vss), where the ring uses vring or vddo.
+
+`make` also draws the ring's layout into build/gds/ring5.gds (rosca/ring/layout.py). Each of
+its twelve kinds of row is drawn by the row generator in a guard ring of its own, on its own
+rail, with no dummy fingers and no labels: the header on vdd, the five stages' pfets on vring,
+the output stage's pfets on vddo and every nfet row on vss. The rows stand in four tiers: the
+stages' pfet rows over their nfet rows, in the stage order 1, 5, 2, 4, 3 so that no ring wire
+spans more than two columns, then the header and the output stage's pfet rows over its nfet
+rows, with the pair under the middle column. Four free tracks part every two rows, which keeps
+wells of different supplies more than nwell.2a apart. The grid router wires the rows' ports
+on met1 and met2, and one p+ ring on vss encloses the whole cell and is its edge. The ports
+and the inner nets n1 to n5, vring, da, lb and o1 are labelled in the top cell.
+`signoff run signoff/ring5.toml` judges every row on the netlist extracted with wire
+resistance. The benches are in benches/ring5/ (tune, fmax, startup and push, with their post
 steps in rosca/ring/), and the hand and pnoise benches are the commands
 `python3 -m rosca.ring.hand` and `python3 -m rosca.ring.pnoise`. The tune bench also prints
 iddo_fmax_ua, the output stage's current from vddo at the fmax point, which no row limits. The

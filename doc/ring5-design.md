@@ -18,9 +18,9 @@ cross, so the output's duty cycle does not hang on a threshold that moves with v
 | vfine | fine control on the header gate, 0 V to 0.4 V |
 | out | buffered clock on vddo |
 
-This note covers the schematic only. The layout is not drawn yet, so every row of the
-specification is judged on the schematic netlist (build/spice/ring5.spice), and several are
-not met yet.
+The sizing and the schematic come first in this note, then the layout and the rows as its
+extracted netlist meets them. `signoff run signoff/ring5.toml` judges every row on the netlist
+extracted with wire resistance. Three rows miss there and stand on signoff/pending.
 
 ## Sizes
 
@@ -225,6 +225,101 @@ plan's check, the mirror ratio times the pair's average current, gives 186 uA, 2
 the vddo current and outside its 10 %, because it leaves out the inverters and the load. That
 check is a listed miss. The branch sum is the comparison that holds.
 
+## Layout
+
+rosca/ring/layout.py draws the cell from the same sizes as the netlist and from the row
+generator, the guard rings and the grid router alone. Each row is drawn as its own cell in its
+own guard ring, on its own rail, with no dummy fingers, and is placed without labels.
+
+| Tier | Rows, by column |
+|---|---|
+| 0 (pfets on vring) | stage 1, 5, 2, 4, 3 |
+| 1 (nfets on vss) | stage 1, 5, 2, 4, 3 |
+| 2 (pfets) | header on vdd; keeper, mirror, first and second output inverter on vddo |
+| 3 (nfets on vss) | pair under the mirror; first and second output inverter |
+
+Each stage is a column of its pfet row over its nfet row. In the stage order 1, 5, 2, 4, 3 no
+ring wire spans more than two columns, and n4 and n5, the pair's inputs, come from the
+columns either side of the pair's. Four free tracks (1.6 um) part every two rows, which keeps
+the three wells of different supplies further apart than nwell.2a. The grid router wires the
+rows' ports on met1 and met2. Its reservation keeps every wire a spacing away from each row's
+guard ring, which is one shape with the row's rail port. One p+ ring on vss encloses the cell
+and is its edge. The ports and the inner nets n1 to n5, vring, da, lb and o1 are labelled on
+their routes in the top cell.
+
+![ring5](images/ring5.png)
+
+The cell is 47.55 um by 27.55 um, 1310 um² against the specification's 1600 um² and the
+design's goal of 400 um², in `signoff run signoff/ring5.toml` of 2026-12-26 on the work tree
+that became this layout's commit. tests/test_ring_layout.py holds the extent to the outer ring
+and to a sum of the rows, the gaps, the routing margin and the ring within two tracks. The rows
+take 519 um² with their rings and wells, 359 um² inside their rings. Each carries its own ring
+and its own routing tracks for its ports, so the gaps and the rings take most of the area.
+
+The same run's extraction holds 139.7 fF and 1195 resistors of wiring. From its netlist,
+`scripts/ring_wiring.py` gives the wiring capacitance of each stage node and fmax at tt with
+the extracted resistors and with every one of them shorted:
+
+| Node | n1 | n2 | n3 | n4 | n5 |
+|---|---|---|---|---|---|
+| Wiring (fF) | 10.33 | 10.34 | 7.45 | 13.93 | 12.04 |
+
+| fmax at tt, 1.8 V, 27 °C | MHz |
+|---|---|
+| schematic | 2385 |
+| extracted, with wire resistance | 674.9 |
+| extracted, resistors shorted | 740.9 |
+
+The wire resistance costs 8.9 % of fmax, and the wiring capacitance most of the rest. Each
+stage node carries 7 to 14 fF of wiring against about 4 fF of gate load, because every ring
+wire runs from one row's port, around its guard ring and across a gap, to the next row's. The
+extracted devices also carry their junction areas, which the schematic netlist leaves out.
+n4 and n5 carry the most, since they also reach the pair two tiers down.
+
+The open-feedback fault (tests/faults/open_feedback.patch) cuts stage one's gates off n5
+where their wires leave stage one's two rows, so each gate floats with its strap and its row's
+wire to the port. The plan asks for the cut at the gate contact itself, which would leave only
+the gate and its bar. In the netlist that signoff extracted from the faulted layout for the
+fault's run of 2026-12-26, neither stub has any capacitance to n5. The pfet stub couples
+0.52 fF to vring, 0.35 fF to vctrl and 0.27 fF to n1, and the nfet stub 0.51 fF to vss and
+0.26 fF to n1. With the fault LVS finds n5 split (fault open_feedback_lvs, caught), and every
+start prints its window at all 21 corners. The fault open_feedback_startup still cannot be
+judged, because the clean ring misses the startup row at five corners itself, so it stands on
+signoff/pending.
+
+## Status after extraction
+
+`signoff run signoff/ring5.toml` of 2026-12-26 on the work tree that became this layout's
+commit (every bench at all 21 corners on the netlist extracted with wire resistance, the fmax
+bench over 30 samples at tt, pnoise at tt, and the three faults) took 31 min 34 s of wall time
+and 109 CPU minutes on six cores (taskset); the spec check took 679 s and the faults 1213 s:
+
+| Row | Extracted | Where | Schematic | Limit |
+|---|---|---|---|---|
+| fmax_slow | 489.9 MHz, missed | ss, 1.62 V, 125 °C | 1688 MHz | at least 500 MHz |
+| no_stall | 0 points | every corner | 0 | 0 |
+| tuning_ratio | 1.681 | ss, 1.98 V, 125 °C | 1.684 | at least 1.5 |
+| rising | 0.678 MHz, missed | sf, 1.62 V, −40 °C | 1.58 MHz | at least 1 MHz |
+| ring_current | 147 uA | ff, 1.98 V, −40 °C | 165 uA | at most 400 uA |
+| duty_low | 42.34 % | sf, 1.62 V, −40 °C | 42.34 % | at least 40 % |
+| duty_high | 58.80 % | ff, 1.62 V, 125 °C | 57.19 % | at most 60 % |
+| area | 1310 um² | | | at most 1600 um² |
+| startup | the 80 ns window, missed | the five 1.62 V, −40 °C corners | 14.94 ns | at most 20 ns |
+| freq_agreement | 0.012 % | ss, 1.62 V, −40 °C | 0.013 % | at most 0.1 % |
+| hand_estimate | 0.985 to 1.144 | sf, 1.98 V, −40 °C and ff, 1.62 V, 125 °C | 1.28 to 1.63 | within a factor of 2 |
+| duty_low_mc, duty_high_mc | 45.49 % and 52.18 % | tt, over 30 samples | 42.32 % and 53.06 % | 40 % to 60 % |
+
+The stretch rows gave mc_spread 0.98 % (met), phase_noise −95.12 dBc/Hz at the slower
+extracted fmax point (met), supply_pushing 75.3 %/V to 253.1 %/V (missed) and rising_fine_hi
+0.0014 MHz at sf, 1.62 V, −40 °C (missed). With the wiring in its estimate the hand bench now
+lands within 15 % of the simulated frequency at every corner.
+
+Three rows miss, each because the wiring slows the whole ring by a factor of 3.5. fmax_slow
+misses by 2 %. The ring runs at 27 MHz at its lowest point at sf, 1.62 V, −40 °C, where the
+start at that point cannot show five cycles within its 80 ns window, and the rising row's top
+step is carried by P2's subthreshold current there. They stand on signoff/pending with these
+figures.
+
 ## Status on the schematic
 
 `signoff run signoff/ring5.toml` of 2026-12-25 on the work tree that became commit 5a61aa8
@@ -323,9 +418,10 @@ its power-down.
 ## How the benches measure
 
 The tune bench runs the three sweeps, 19 points, in one ngspice process a corner. A deck cannot
-know its process corner, so each point first runs a short probe transient for its own period T,
-and the measured transient then covers three settling periods and 20 rising crossings at half
-the probed frequency (46 T) at a step of 2 T / 150. The deck's .meas takes the first and the
+know its process corner, so each point first runs a probe transient of 30 ns at a 20 ps step
+for its own period T (200 ns at 50 ps for a slow point), and the measured transient then
+covers 6 settling periods and 20 rising crossings with 4 T to spare (30 T) at a step of
+2 T / 150. The deck's .meas takes the first and the
 20th rising crossing of vddo/2 after settling, and writes the waveform, the crossings and its
 frequency. rosca/ring/measure.py reads them, fits a line to exactly those 20 crossings, takes
 the duty cycle from the falling crossings between them and the ring current over the same whole
@@ -340,9 +436,9 @@ vddo from 0 V to the corner's supply in 1 ns, at (vctrl_lo, vfine 0), (vctrl_hi,
 (vctrl_lo, vfine_hi). The fourth holds both supplies and vfine at vdd through the operating
 point, where every ring node sits at a vring of a few hundred millivolts at most, and then
 drops vfine to 0 in 100 ps. The ring gets no initial condition here, so it has to leave its balanced point by itself.
-Each start runs 40 ns at a 4 ps step, but the start at (vctrl_lo, vfine_hi) runs 80 ns, because
-the ring runs near 100 MHz at that point at sf, 1.62 V, −40 °C and five cycles after a start at
-the 20 ns limit would not fit in 40 ns. rosca/ring/startup.py cuts out into phases at vddo/2 and
+Each start runs 40 ns at an 8 ps step, but the start at (vctrl_lo, vfine_hi) runs 80 ns, because
+the schematic ring runs near 100 MHz at that point at sf, 1.62 V, −40 °C and five cycles after a
+start at the 20 ns limit would not fit in 40 ns. rosca/ring/startup.py cuts out into phases at vddo/2 and
 counts a cycle when a low phase reaches 10 % of vddo and the following high phase 90 %. Each
 start is timed to the rise through 90 % of the first cycle that four more follow, and a start
 that never gets there counts as its whole window, so a dead ring fails the row instead of
@@ -353,13 +449,13 @@ corner's supply and 0.1 V lower, each with its own probe and the fmax bench's tr
 step prints 100·|f(vdd) − f(vdd − 0.1 V)|/(f(vdd)·0.1 V) as kvdd_pct_per_v, with the signed
 figure and both frequencies beside it.
 
-The hand bench is a command, rosca/ring/hand.py. It reads the device sizes back from the ring
-subcircuit that signoff hands it, and every capacitor on a stage output once the netlist is
-extracted, runs the sizing estimate at the fmax point under signoff's own model header, and
-runs the fmax bench's deck on the same netlist, measured by rosca/ring/measure.py. It prints the
-estimate over the simulated frequency. A device line it does not know, a stage that differs
-from stage one, a stalled ring or output that cannot be measured fails the run. The extracted netlist will name its devices differently, so the reader
-will need extending when the layout exists.
+The hand bench is a command, rosca/ring/hand.py. It takes the device sizes from the sizing data
+and the wiring of each stage node from the capacitors of the netlist that signoff hands it,
+since extraction renames the devices. It runs the sizing estimate at the fmax point under
+signoff's own model header with that wiring, and runs the fmax bench's deck on the same
+netlist, measured by rosca/ring/measure.py. It prints the estimate over the simulated
+frequency. A netlist line that is neither a device, a wire resistor nor a capacitor, a ring
+with no transistor, a stalled ring or output that cannot be measured fails the run.
 
 The pnoise bench is a command, rosca/ring/pnoise.py, run at the fmax point. Each transistor of
 a copy of the ring subcircuit gets a white Gaussian current source from drain to source. Its
@@ -421,6 +517,7 @@ again by it from the same run's record.
 | vddo current | `scripts/crosscheck_buffer.py` at tt on the present sizes: the pfet currents from vddo summed, against the vddo current of the same transient and the tune bench's iddo_fmax_ua; and the mirror ratio times the pair's average current | the branches sum to 236.5 uA against 234.3 uA (+0.9 %), and the tune bench printed 234.29 uA; the mirror ratio times the pair's current gives 186.1 uA, −20.6 %, a listed miss (see "Output stage") |
 | vddo current reader | tests/test_measure.py: currents that follow out between two levels, in both orders and at 25 % and 50 % duty, and one that runs back into vddo while out is low; a missing column, a nan and a short line | pass |
 | noise source scaling | tests/test_pnoise.py: a trrandom source sized to 4kT/R on 1 kOhm, its spectrum against 4kTR, and the same source run twice with one seed and once with another | 0.98 to 1.02 of 4kTR from 0.19 GHz to 9.6 GHz with seeds 1, 2 and 3 (2026-12-25); the same seed gives the same waveform, another seed another |
+| hand bench on an extracted netlist | tests/test_hand.py: sizes from the sizing data, each stage's wiring from a netlist in Magic's form with pieces of nets, wire resistors and known capacitances, damaged netlists | pass; the hand_estimate row after extraction lands at 0.985 to 1.144 |
 | phase-noise seed | `python -m rosca.ring.pnoise --corner tt_1v80_27c` twice with seed 1, once each with seeds 2 to 5 | −86.463 dBc/Hz both times with seed 1; see "How the benches measure" |
 
 The first three were run on 2026-12-25 on the sizes of commit 3d16e51, before the output stage
@@ -434,7 +531,7 @@ output stage, and have not been repeated on the new one.
 | trnoise scaling | tests/test_pnoise.py as it was then: trnoise sized to 4kT/R on 1 kOhm, its spectrum against 4kTR | 0.97 to 1.05 of 4kTR from 0.19 GHz to 9.6 GHz over three runs |
 | phase noise, spectrum | `python3 -m rosca.ring.pnoise --spectral --corner tt_1v80_27c`, two runs of 10 us: Hann window, carrier integrated within 0.5 MHz, sidebands from 0.5 MHz to 16 MHz scaled by offset squared | −88.66 and −88.24 dBc/Hz, within 0.6 dB of the mean of twelve 200-cycle jitter runs (−88.13) |
 | phase noise, closed form | `scripts/crosscheck_pnoise.py`: Hajimiri, Limotyrakis and Lee, "Jitter and phase noise in ring oscillators", single-ended ring, η = 0.75, 207.7 uW and 1.735 V swing from the same run, Vchar = 8kT·I/S of N1 and P1 while they drive | −88.8 dBc/Hz, 0.7 dB from the jitter figure; with the paper's ΔV at half the supply, −82.0 dBc/Hz, 7 dB off |
-| hand bench | tests/test_hand.py: sizes read back from the netlist, extracted capacitors on their stages, the ratio's sense in both orders, damaged netlists and crossings | pass |
+| hand bench | tests/test_hand.py as it was then: sizes read back from the netlist, extracted capacitors on their stages, the ratio's sense in both orders, damaged netlists and crossings | pass |
 
 The whole ring configuration on the schematic (`signoff run signoff/ring5.toml`: tune,
 startup, push and hand at 21 corners, fmax over 30 samples, pnoise at tt and the quartered-pfet
