@@ -251,7 +251,7 @@ their routes in the top cell.
 
 The cell is 47.55 um by 27.55 um, 1310 um² against the specification's 1600 um² and the
 design's goal of 400 um², in `signoff run signoff/ring5.toml` of 2026-12-26 on the work tree
-that became this layout's commit. tests/test_ring_layout.py holds the extent to the outer ring
+of commit 9fb9bc0. tests/test_ring_layout.py holds the extent to the outer ring
 and to a sum of the rows, the gaps, the routing margin and the ring within two tracks. The rows
 take 519 um² with their rings and wells, 359 um² inside their rings. Each carries its own ring
 and its own routing tracks for its ports, so the gaps and the rings take most of the area.
@@ -289,8 +289,8 @@ signoff/pending.
 
 ## Status after extraction
 
-`signoff run signoff/ring5.toml` of 2026-12-26 on the work tree that became this layout's
-commit (every bench at all 21 corners on the netlist extracted with wire resistance, the fmax
+`signoff run signoff/ring5.toml` of 2026-12-26 on the work tree of commit
+9fb9bc0 (every bench at all 21 corners on the netlist extracted with wire resistance, the fmax
 bench over 30 samples at tt, pnoise at tt, and the three faults) took 31 min 34 s of wall time
 and 109 CPU minutes on six cores (taskset); the spec check took 679 s and the faults 1213 s:
 
