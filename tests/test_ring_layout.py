@@ -131,3 +131,15 @@ def test_the_area_against_a_sum_of_rows_gaps_and_rings(drawn):
     assert abs(extent.height() - height) <= 2 * pitch
     area = extent.width() * extent.height() / 1e6
     assert area == pytest.approx(width * height / 1e6, rel=0.08)
+
+
+@pytest.mark.parametrize("gap, refused", [(2, True), (4, False)])
+def test_wells_closer_than_nwell_2a_are_refused(monkeypatch, gap, refused):
+    # two free tracks leave 0.8 um between rows, four leave at least 1.2 um plus what the
+    # grid gives back, which the present sizes keep above nwell.2a
+    monkeypatch.setattr(layout, "GAP", gap)
+    if refused:
+        with pytest.raises(layout.LayoutError, match="under nwell.2a"):
+            layout.build()
+    else:
+        layout.build()

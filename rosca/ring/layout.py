@@ -14,7 +14,7 @@ from rosca.geometry import Canvas, snap_down
 from rosca.guard import draw_ring
 from rosca.ring import rows, sizing
 from rosca.router import Grid, Net, Pin, Router
-from rosca.tech import rule
+from rosca.tech import DEVICES, rule
 
 PITCH = routed.PITCH
 LAYERS = routed.LAYERS
@@ -144,6 +144,17 @@ def place(drawn):
         dx = want_x - ((want_x + lattice_x) % PITCH)
         dy = want_y - ((want_y + lattice_y) % PITCH)
         placed.append(Placed(block, array, device, (dx, dy)))
+
+    # Moving a row onto the grid can take up to a track off a gap, so the wells are checked.
+    wells = [(item.block.name, boxes[item.block.name].moved(*item.offset)) for item in placed
+             if DEVICES[item.device]["well"]]
+    for index, (name, box) in enumerate(wells):
+        for other, neighbour in wells[index + 1:]:
+            apart = max(neighbour.left - box.right, box.left - neighbour.right,
+                        neighbour.bottom - box.top, box.bottom - neighbour.top)
+            if apart < rule("nwell.2a"):
+                raise LayoutError(f"the wells of rows {name} and {other} lie {apart / 1000:g} um "
+                                  f"apart, under nwell.2a")
     return placed
 
 

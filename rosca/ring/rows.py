@@ -86,8 +86,8 @@ def describe(name, sizes, dummies=DUMMIES):
 
 
 def check_drawable(sizes):
-    """Draw and route every row of the ring from these sizes, so that the netlist never lists
-    a device that the layout cannot hold."""
+    """Draw and route every row of the ring, and then the ring itself, from these sizes, so that
+    the netlist never lists a device that the layout cannot hold."""
     for name in ROWS:
         try:
             row = describe(name, sizes)
@@ -100,3 +100,10 @@ def check_drawable(sizes):
         except (RowError, mos.PatternError, mos.SizeError, routed.NetError, RouteError,
                 GeometryError) as error:
             raise RowError(f"row {name}: {error}") from None
+
+    # the rows placed and wired as the ring's layout draws them
+    from rosca.ring import layout
+    try:
+        layout.build(sizes)
+    except (layout.LayoutError, RouteError, GeometryError, routed.NetError) as error:
+        raise RowError(f"ring5 layout: {error}") from None
