@@ -320,6 +320,18 @@ start at that point cannot show five cycles within its 80 ns window, and the ris
 step is carried by P2's subthreshold current there. They stand on signoff/pending with these
 figures.
 
+One scratch study on this layout, outside the repository, made the header, P1, P2, N1 and the
+inverter 1.5 times wider and ran the tune and start-up benches on the extracted netlist at six
+key corners (`signoff sim`, 2026-12-26). fmax at ss, 1.62 V, 125 °C rose to 628 MHz, the rising
+row to 1.10 MHz at sf, 1.62 V, −40 °C, the ratio stayed at 1.69 and the duty cycle within
+46.3 % to 57.6 %, with 211 uA of ring current at ff, 1.98 V, −40 °C. The start at (vctrl_lo,
+vfine_hi) still printed its window at four of the five 1.62 V, −40 °C corners, and took
+21.7 ns at fs. There the lowest point runs near 30 MHz, and at such a frequency the first
+full cycle alone takes longer than 20 ns, so the start-up row asks for a lowest point above
+about 75 MHz at 1.62 V and −40 °C. With one pfet header the ratio at those corners is about
+ten times that at 1.98 V and 125 °C (see "Tuning ratio"), so wider devices alone cannot give
+both.
+
 ## Status on the schematic
 
 `signoff run signoff/ring5.toml` of 2026-12-25 on the work tree that became commit 5a61aa8
