@@ -328,8 +328,8 @@ row to 1.10 MHz at sf, 1.62 V, −40 °C, the ratio stayed at 1.69 and the duty 
 vfine_hi) still printed its window at four of the five 1.62 V, −40 °C corners, and took
 21.7 ns at fs. There the lowest point runs near 30 MHz, and at such a frequency the first
 full cycle alone takes longer than 20 ns, so the start-up row asks for a lowest point above
-about 75 MHz at 1.62 V and −40 °C. With one pfet header the ratio at those corners is about
-ten times that at 1.98 V and 125 °C (see "Tuning ratio"), so wider devices alone cannot give
+about 75 MHz at 1.62 V and −40 °C. With one pfet header the ratio at sf, 1.62 V, −40 °C is
+about nine times that at ss, 1.98 V, 125 °C (14.7 against 1.68 after extraction) (see "Tuning ratio"), so wider devices alone cannot give
 both.
 
 ## Status on the schematic
