@@ -14,7 +14,8 @@ STACK = [("tap", "licon"), ("poly", "licon"), ("licon", "li1"), ("li1", "mcon"),
          ("nwell", "tap")]
 
 
-def _extract(path, cut_gates=False):
+def extract(path, cut_gates=False):
+    """The netlist extractor of a written GDS file, and its layers by name."""
     layout = db.Layout()
     layout.read(str(path))
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, layout.top_cell(), []))
@@ -47,7 +48,11 @@ def _extract(path, cut_gates=False):
 
     # Return the extractor, since its netlist is destroyed along with it.
     l2n.extract_netlist()
-    return l2n
+    return l2n, layers
+
+
+def _extract(path, cut_gates=False):
+    return extract(path, cut_gates)[0]
 
 
 @pytest.mark.parametrize("device, length, rows, gate_sides, ring, devices, dummies", [

@@ -1,15 +1,11 @@
 import re
 
-import klayout.db as db
 import pytest
+from test_connectivity import extract
 
 from rosca.ring import layout, rows
 from rosca.ring.netlist import ring5
-from rosca.tech import LAYERS
 
-CONDUCTORS = ["nwell", "tap", "poly", "licon", "li1", "mcon", "met1", "via", "met2"]
-STACK = [("tap", "licon"), ("poly", "licon"), ("licon", "li1"), ("li1", "mcon"),
-         ("mcon", "met1"), ("met1", "via"), ("via", "met2"), ("nwell", "tap")]
 INSTANCE = re.compile(r"^X\S+ (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__(\w+) W=(\S+) L=(\S+)$")
 
 
@@ -18,26 +14,7 @@ def drawn(tmp_path_factory):
     ring = layout.build()
     path = tmp_path_factory.mktemp("ring5") / "ring5.gds"
     ring.canvas.write(path)
-    read = db.Layout()
-    read.read(str(path))
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(read, read.top_cell(), []))
-    layers = {name: l2n.make_polygon_layer(read.layer(*LAYERS[name]), name)
-              for name in CONDUCTORS + ["diff"]}
-    gate = layers["poly"] & layers["diff"]
-    source_drain = layers["diff"] - layers["poly"]
-    l2n.register(gate, "gate")
-    l2n.register(source_drain, "source_drain")
-    l2n.extract_devices(db.DeviceExtractorMOS3Transistor("MOS"),
-                        {"SD": source_drain, "G": gate, "tG": layers["poly"]})
-    for layer in [source_drain] + [layers[name] for name in CONDUCTORS]:
-        l2n.connect(layer)
-    l2n.connect(source_drain, layers["licon"])
-    for lower, upper in STACK:
-        l2n.connect(layers[lower], layers[upper])
-    for metal in ("li1", "met1", "met2"):
-        l2n.connect(layers[metal], l2n.make_text_layer(read.layer(*LAYERS[f"{metal}.label"]),
-                                                       f"{metal}.label"))
-    l2n.extract_netlist()
+    l2n, layers = extract(path)
     # the rows are subcells, and the nets are compared in the top cell
     l2n.netlist().flatten()
     return ring, l2n, layers

@@ -124,23 +124,16 @@ def crossings(times, volts, threshold):
     return rising, falling
 
 
-def mean_abs(times, values, start, end):
+def time_average(times, values, start, end, magnitude=False):
+    """Time average of a sampled waveform between two instants, of its size with
+    `magnitude`."""
+    size = abs if magnitude else (lambda value: value)
     area = 0.0
     for t0, t1, a0, a1 in zip(times, times[1:], values, values[1:]):
         low, high = max(t0, start), min(t1, end)
         if high > low:
             at = [a0 + (a1 - a0) * (time - t0) / (t1 - t0) for time in (low, high)]
-            area += (abs(at[0]) + abs(at[1])) / 2 * (high - low)
-    return area / (end - start)
-
-
-def signed_mean(times, values, start, end):
-    area = 0.0
-    for t0, t1, a0, a1 in zip(times, times[1:], values, values[1:]):
-        low, high = max(t0, start), min(t1, end)
-        if high > low:
-            at = [a0 + (a1 - a0) * (time - t0) / (t1 - t0) for time in (low, high)]
-            area += (at[0] + at[1]) / 2 * (high - low)
+            area += (size(at[0]) + size(at[1])) / 2 * (high - low)
     return area / (end - start)
 
 
@@ -181,11 +174,11 @@ def measure(point, wave, vdd):
         high += inside[0] - rise
     point.duty_pct = 100 * high / (used[-1] - used[0])
 
-    point.iring_ua = 1e6 * mean_abs(times, amps, point.t_first, point.t_last)
+    point.iring_ua = 1e6 * time_average(times, amps, point.t_first, point.t_last, magnitude=True)
     # A source's current is negative while it delivers, and the output stage's supply current
     # can reverse for a moment on an edge, so it is averaged with its sign.
     if others:
-        point.iddo_ua = -1e6 * signed_mean(times, others[0], point.t_first, point.t_last)
+        point.iddo_ua = -1e6 * time_average(times, others[0], point.t_first, point.t_last)
 
 
 def figures(points, sweeps):
