@@ -292,7 +292,10 @@ signoff/pending.
 `signoff run signoff/ring5.toml` of 2026-12-26 on the work tree of commit
 9fb9bc0 (every bench at all 21 corners on the netlist extracted with wire resistance, the fmax
 bench over 30 samples at tt, pnoise at tt, and the three faults) took 31 min 34 s of wall time
-and 109 CPU minutes on six cores (taskset); the spec check took 679 s and the faults 1213 s:
+and 109 CPU minutes on six cores (taskset); the spec check took 679 s and the faults 1213 s.
+In `.ci/run` on a clean clone of commit 2e26130 held to two cores, the same configuration took
+the spec check 1875 s and the faults 2356 s, 70.5 minutes against the plan's 30, and the whole
+run 73 min 32 s. The figures were these:
 
 | Row | Extracted | Where | Schematic | Limit |
 |---|---|---|---|---|
@@ -545,7 +548,7 @@ output stage, and have not been repeated on the new one.
 | phase noise, closed form | `scripts/crosscheck_pnoise.py`: Hajimiri, Limotyrakis and Lee, "Jitter and phase noise in ring oscillators", single-ended ring, η = 0.75, 207.7 uW and 1.735 V swing from the same run, Vchar = 8kT·I/S of N1 and P1 while they drive | −88.8 dBc/Hz, 0.7 dB from the jitter figure; with the paper's ΔV at half the supply, −82.0 dBc/Hz, 7 dB off |
 | hand bench | tests/test_hand.py as it was then: sizes read back from the netlist, extracted capacitors on their stages, the ratio's sense in both orders, damaged netlists and crossings | pass |
 
-The whole ring configuration on the schematic (`signoff run signoff/ring5.toml`: tune,
+Before the layout, the whole ring configuration on the schematic (`signoff run signoff/ring5.toml`: tune,
 startup, push and hand at 21 corners, fmax over 30 samples, pnoise at tt and the quartered-pfet
 fault) took 16 min 43 s of wall time and 30.5 CPU minutes held to two cores with taskset, on a
 clean clone at commit e0883ae on 2026-12-25. The spec check took 618 s of that and the fault
