@@ -83,8 +83,7 @@ def main(argv=None):
     parser.add_argument("--compare", type=float, help="iddo_fmax_ua that the tune bench printed")
     args = parser.parse_args(argv)
 
-    sizes = {name: (s["device"], s["width"], s["length"], s["fingers"])
-             for name, s in sizing.read().items()}
+    sizes = sizing.as_tuples(sizing.read())
     vddo, branches, frequency = run(args.corner, args.netlist.resolve(), sizes)
     ratio = sizes["mirror_out_p"][3] * sizes["mirror_out_p"][1] / \
         (sizes["mirror_in_p"][3] * sizes["mirror_in_p"][1])

@@ -15,7 +15,7 @@ from rosca.ring.netlist import ring5
     ("p2", ("pfet_01v8", 500, 180, 1), "row nand_p: p1 and p2 share one row, so they need one "
                                        "length, not 0.15 um and 0.18 um"),
     # a finger off the manufacturing grid cannot be drawn
-    ("header", ("pfet_01v8", 1502, 300, 2), "row header: .*off the 5 nm grid"),
+    ("header", ("pfet_01v8", 1502, 300, 2), r"row header \(header\): .*off the 5 nm grid"),
 ])
 def test_sizing_refuses_what_cannot_be_drawn(name, change, words):
     with pytest.raises(sizing.SizingError, match=words):
@@ -178,8 +178,7 @@ CASE_OF_ROW = {"header": "ring_header", "nand_p": "ring_nand_p", "nand_n": "ring
 def test_the_ring_row_cases_hold_the_committed_sizes(root, row, case):
     from rosca.build import load_case
 
-    sizes = {name: (s["device"], s["width"], s["length"], s["fingers"])
-             for name, s in sizing.read().items()}
+    sizes = sizing.as_tuples(sizing.read())
     wanted = rows.describe(row, sizes)
     drawn = load_case(root / f"tests/cases/primitives/{case}.toml")
     widths = {letter: drawn["widths"].get(letter, drawn["width"]) for letter in wanted["widths"]}

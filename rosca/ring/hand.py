@@ -69,8 +69,7 @@ def read_netlist(text):
 
 def sizes_of(path=None):
     """The sizes that the netlist and the layout were drawn from."""
-    return {name: (size["device"], size["width"], size["length"], size["fingers"])
-            for name, size in sizing.read(path).items()}
+    return sizing.as_tuples(sizing.read(path))
 
 
 def simulate(header, netlist, vdd, folder):

@@ -1,19 +1,16 @@
 """The ring oscillator's layout: its transistor rows, each in its own guard ring, placed in
 columns and wired by the grid router inside one substrate ring on vss."""
 
-import argparse
-import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
 from rosca import mos
 from rosca.cells import routed
-from rosca.geometry import Canvas, snap_down
+from rosca.geometry import Canvas, GeometryError, snap_down
 from rosca.guard import draw_ring
 from rosca.ring import rows, sizing
-from rosca.router import Grid, Net, Pin, Router
+from rosca.router import Grid, Net, Pin, RouteError, Router
 from rosca.tech import DEVICES, rule
 
 PITCH = routed.PITCH
@@ -82,9 +79,13 @@ def draw_block(block, sizes):
                                  (pins["gate"], pins["drain"])))
     side = "bottom" if block.tier % 2 == 0 else "top"
     ports = {side: signals, "right": [source]}
-    array = routed.build_routed(f"ring5_{block.name}", row["device"], row["width"],
-                                row["length"], row["rows"], nets, ports, source,
-                                row["widths"], bulk=source, labels=False)
+    try:
+        array = routed.build_routed(f"ring5_{block.name}", row["device"], row["width"],
+                                    row["length"], row["rows"], nets, ports, source,
+                                    row["widths"], bulk=source, labels=False)
+    except (mos.PatternError, mos.SizeError, routed.NetError, RouteError,
+            GeometryError) as error:
+        raise LayoutError(f"row {block.row} ({block.name}): {error}") from None
     return array, row["device"]
 
 
@@ -160,8 +161,7 @@ def place(drawn):
 
 def build(sizes=None, name="ring5"):
     """The ring's top cell, with its nets routed and its ports and probed nets labelled."""
-    sizes = sizes or {key: (s["device"], s["width"], s["length"], s["fingers"])
-                      for key, s in sizing.read().items()}
+    sizes = sizes or sizing.as_tuples(sizing.read())
     drawn = [(block, *draw_block(block, sizes)) for block in blocks()]
     placed = place(drawn)
 
@@ -228,18 +228,3 @@ def build(sizes=None, name="ring5"):
         canvas.label(pin.layer, net, pads[grid.node(net, pin)])
     return Ring(canvas, placed, ring, routes, grid)
 
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m rosca.ring.layout")
-    parser.add_argument("--out", type=Path, default=Path("build"))
-    args = parser.parse_args(argv)
-    canvas = build().canvas
-    target = args.out / "gds" / "ring5.gds"
-    target.parent.mkdir(parents=True, exist_ok=True)
-    canvas.write(target)
-    print(f"wrote {target}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -1,10 +1,8 @@
 """The transistor rows that the ring is drawn from, and a check that each can be drawn."""
 
-from rosca import mos
 from rosca.cells import routed
 from rosca.geometry import GeometryError
 from rosca.router import RouteError
-from rosca.tech import DEVICES
 
 # row: its devices by size name with their drain and gate nets, and the source. P1 and P2 of a
 # NAND cell share source and drain, so they share a row, and so do the two sides of the pair
@@ -86,22 +84,14 @@ def describe(name, sizes, dummies=DUMMIES):
 
 
 def check_drawable(sizes):
-    """Draw and route every row of the ring, and then the ring itself, from these sizes, so that
-    the netlist never lists a device that the layout cannot hold."""
+    """Draw and route the ring, every one of its rows included, from these sizes, so that the
+    netlist never lists a device that the layout cannot hold."""
     for name in ROWS:
         try:
-            row = describe(name, sizes)
-            # Every source of the ring sits on its row's well or substrate rail, which a row
-            # drawn alone calls by its type's name.
-            source = DEVICES[row["device"]]["bulk"]
-            ports = dict(row["ports"], right=[source] + row["ports"]["right"][1:])
-            routed.build_routed(f"ring_{name}", row["device"], row["width"], row["length"],
-                                row["rows"], row["nets"], ports, source, row["widths"])
-        except (RowError, mos.PatternError, mos.SizeError, routed.NetError, RouteError,
-                GeometryError) as error:
+            describe(name, sizes)
+        except RowError as error:
             raise RowError(f"row {name}: {error}") from None
 
-    # the rows placed and wired as the ring's layout draws them
     from rosca.ring import layout
     try:
         layout.build(sizes)

@@ -75,8 +75,13 @@ def read(path=None):
     text = (Path(path) if path else resources.files("rosca.ring").joinpath("ring5_sizes.json")
             ).read_text(encoding="utf-8")
     sizes = json.loads(text)["sizes"]
-    check({name: (s["device"], s["width"], s["length"], s["fingers"]) for name, s in sizes.items()})
+    check(as_tuples(sizes))
     return sizes
+
+
+def as_tuples(sizes):
+    """Sizes read from the data file, as (device, width, length, fingers) by name."""
+    return {name: (s["device"], s["width"], s["length"], s["fingers"]) for name, s in sizes.items()}
 
 
 def main(argv=None):
