@@ -6,8 +6,11 @@ that is now part of the design, and the test or signoff run that covers it. R1 t
 found before any design work, R14 to R17 when the primitives gained benches of their own, and
 O1 to O9 when the ring's output stage was changed from a vring buffer and a cross-coupled level
 shifter to an nfet pair with a mirror load on vddo. R18 to R24 were found when the ring's plan
-gained that output stage, a layout plan, the open-feedback fault and the views, and R25 to R30
-when the sample-and-hold gained its plan and its locked specification.
+gained that output stage, a layout plan, the open-feedback fault and the views, R25 to R30
+when the sample-and-hold gained its plan and its locked specification, and L1 to L9 when the
+ring's header became a low-threshold pfet and its stage devices were doubled against the wiring
+of the first layout. L1 to L9 come from a review that saw the requirements, the plan and the
+change alone, partly from its own stand-in simulation.
 A row whose part is not built yet (the ring's views, the sample-and-hold) names the part that
 will carry the check. The sample-and-hold is specified but not built, so
 R25 to R30 are all open.
@@ -552,3 +555,80 @@ same form, with the test that now covers each.
      - The layout's cut goes between the pair's tap and stage one's input. Not built yet, so
        the fault stays on the list of parts not built.
      - The open_feedback [[fault]] once the layout exists.
+   * - L1. The rising row still fails after the change
+     - At sf, 1.62 V, −40 °C the step from vctrl 0.5 V to 0.6 V at vfine 0 is 0.5 MHz. The
+       header of L = 1 um drops about 0.3 V at vfine 0, so vring sits near 1.3 V and P2 is below
+       its threshold (about 0.9 V at L = 0.15 um) at both points.
+     - High
+     - None within the other rows. A wider header lifts the step (1.40 MHz at 1.5 times) but
+       drops the tuning ratio to 1.42, a wider P2 leaves the step under 1 MHz and breaks
+       duty_high, and a low-threshold P2 meets the row in scratch runs but needs rows of its own,
+       which took the cell to 1778 um² and 2257 um² as drawn. The row stays pending as out of
+       reach, 0.504 MHz in the last run and 0.513 MHz at best (doc/ring5-design.md, "Rising row").
+     - The rising row of the tune bench in ``signoff run signoff/ring5.toml``.
+   * - L2. The output stage loses its swing at the lowest point at hot 1.62 V corners
+     - With the doubled stages vring falls to about 0.9 V at (vctrl_lo, vfine_hi) at fs, 1.62 V,
+       125 °C. The pair's gates then swing only to 0.9 V, lb no longer falls below 0.72 V, and
+       the first extracted run of the change printed a duty cycle of 90.0 % there, over 60 % at
+       eight corners, and the start at that point never completed. The review put this on the
+       keeper, but keepers of 2 um to 8 um instead of 1 um moved the duty cycle there by under
+       1.5 points in scratch runs. The mirror's pull-up on lb, 3.5 times the diode side, is what
+       outruns the pair.
+     - High
+     - The mirror's output side has five fingers instead of seven (2.5 times the diode side).
+       The duty cycle then lies between 42.50 % and 57.67 % at all 21 corners, and every start
+       completes within 10.98 ns.
+     - duty_low, duty_high and startup in ``signoff run signoff/ring5.toml``.
+   * - L3. The tuning ratio has little margin and the header is no longer a current source
+     - The low-threshold header is in triode at vfine_hi at every corner but one (saturation
+       headroom −0.64 V to +0.002 V in the sizing report), and the lowest ratio moves to the
+       1.98 V corners.
+     - Medium
+     - None to the design. The ratio is met at every corner, 1.597 at ff, 1.98 V, 125 °C, under
+       the design's goal of 1.65. The sizing report's budgets were run again for these sizes and
+       are in the design note.
+     - tuning_ratio in ``signoff run signoff/ring5.toml``; the sizing report.
+   * - L4. A study at six points a corner cannot judge rows taken over 19 points
+     - The change was chosen on scratch runs of the first layout's extracted netlist with the
+       device lines edited.
+     - Medium
+     - The redrawn layout ran through every bench at all 21 corners before the change was kept.
+     - ``signoff run signoff/ring5.toml`` on the redrawn layout.
+   * - L5. The header's model must reach every consumer
+     - netgen treats pfet_01v8_lvt as a device class of its own, and the hand bench, pnoise and
+       the netlist must name it too.
+     - Medium
+     - The sizes file carries the device name, which the netlist, the layout and sizing read.
+       pnoise accepted only the two standard fets and refused the extracted netlist's header
+       in the first run; it now accepts pfet_01v8_lvt as well.
+     - LVS of the ring and of the ring_header case; tests/test_pnoise.py.
+   * - L6. The low-threshold header row is a new primitive
+     - The lvtn implant brings rules of its own (lvtn.1a, lvtn.4b, poly.1b, lvtn.3a and lvtn.3b
+       against standard gates).
+     - Medium
+     - The row generator draws lvtn over the row's diffusion grown by lvtn.4b, the device's
+       shortest gate is poly.1b, and the header keeps its own well and guard ring, so no
+       standard gate comes near the implant.
+     - The ring_header case, now a low-threshold row, clean in DRC and LVS in
+       ``signoff run signoff/primitives.toml``; DRC of the ring.
+   * - L7. Odd finger counts and mixed widths in one row
+     - P2 (one finger of 1.2 um) shares a row with P1 (two of 2.0 um), and N1 has one finger.
+     - Low
+     - The row generator already draws per-device widths on split islands and single-finger
+       row ends, and sizing refuses a size that the rows cannot hold.
+     - The ring_nand_p and ring_nand_n cases; LVS of the ring.
+   * - L8. Power-down leaks more through a low-threshold header
+     - In the review's stand-in simulation, with vfine at vdd, the header leaks about 100 nA
+       against tens of pA before, and vring rests at 0.26 V to 0.44 V.
+     - Low
+     - None needed: the ring stops and the keeper holds out high.
+     - tests/test_ring.py, power-down at tt, ss and fs; the start-up bench's header release.
+   * - L9. Faults and views must follow the new sizes
+     - The quartered pfet patch edits the sizing data, whose lines changed.
+     - Low
+     - The patch was written again for 0.84 um fingers. It breaks duty_low (32.4 % at ss,
+       1.62 V, −40 °C, 37.5 % at tt), and the fault is now judged on duty_low_mc, the fmax
+       point's mismatch samples at tt, which cost a tenth of the sweeps at 21 corners. The views
+       are not built yet.
+     - The quarter_inverter_pfet, open_feedback_lvs and open_feedback_startup faults of
+       ``signoff run signoff/ring5.toml``.

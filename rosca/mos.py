@@ -386,6 +386,11 @@ def draw_devices(canvas, y, pattern, device, width, length, gate_sides, buses=Tr
     diff = db.Box(0, y, row_length, y + widest)
     grow = rule(info["implant_enclosure"])
     canvas.rect(info["implant"], -grow, y - grow, row_length + grow, y + widest + grow)
+    if "threshold_implant" in info:
+        # over the diffusion, so over every gate, whose ends lie on the diffusion's edges
+        grow = rule(info["threshold_enclosure"])
+        canvas.rect(info["threshold_implant"], -grow, y - grow, row_length + grow,
+                    y + widest + grow)
 
     # strip contacts
     roles = strip_roles(pattern)

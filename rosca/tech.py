@@ -34,6 +34,7 @@ LAYERS = {
     "met4.label": (71, 5),
     "met4.pin": (71, 16),
     "capm": (89, 44),
+    "lvtn": (125, 44),
 }
 
 # drawing rules in nm, named as in the kit's periphery rule tables
@@ -56,8 +57,12 @@ RULES = {
     "psd.1": 380,
     "psd.2": 380,
     "psd.5a": 125,
+    # low-threshold implant
+    "lvtn.1a": 380,      # lvtn width
+    "lvtn.4b": 180,      # lvtn enclosure of gate
     # poly
     "poly.1a": 150,      # poly width, which is also the shortest gate
+    "poly.1b": 350,      # shortest gate under lvtn
     "poly.2": 210,       # poly spacing
     "poly.4": 75,        # poly to diffusion spacing
     "poly.5": 55,        # poly to tap spacing
@@ -158,6 +163,10 @@ DEVICES = {
         "bulk": "vdd",
     },
 }
+# The low-threshold pfet is the plain one under an lvtn implant that encloses its gates.
+DEVICES["pfet_01v8_lvt"] = dict(DEVICES["pfet_01v8"], model="sky130_fd_pr__pfet_01v8_lvt",
+                                min_length=RULES["poly.1b"], threshold_implant="lvtn",
+                                threshold_enclosure="lvtn.4b")
 
 
 def rule(name):

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Long characterisation of the ring, kept out of CI: spectral phase noise, the tuning sweeps at
-a finer pitch, fmax between the locked corners, and the committed report of the run."""
+"""Long characterisation of the ring's extracted netlist, kept out of CI: spectral phase noise,
+the tuning sweeps at a finer pitch, fmax between the locked corners, and the committed report of
+the run."""
 
 import argparse
 import csv
@@ -384,7 +385,7 @@ def _relative(path):
 
 
 def signoff_sim(bench, corners, folder, jobs, log, at=None):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "--schematic",
+    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners),
                "--samples", "0", "-j", str(jobs), "--out", _relative(folder)]
     if at:
         command += ["--at", ",".join(f"{name}={value:g}" for name, value in at.items())]
@@ -403,9 +404,19 @@ def run(out, jobs, pitch):
                                         capture_output=True, text=True).stdout.strip() or "unknown"
     begun = time.monotonic()
 
+    # one short run extracts the layout, whose netlist the spectral run then reads
+    command, code, wall = signoff_sim("fmax", [PNOISE_CORNER], out / "extract", jobs,
+                                      out / "extract.log")
+    record["parts"]["extract"] = {"command": " ".join(command), "returncode": code,
+                                  "wall_s": round(wall)}
+    netlist = out / "extract/netlists/ring5.spice"
+    if code or not netlist.is_file():
+        raise CharacteriseError(f"the extraction run exited with {code} and left no "
+                                f"{_relative(netlist)}; see {_relative(out / 'extract.log')}")
+
     # The spectral run holds one ngspice process throughout, so the sims get one core less.
     pnoise = ["python3", "-m", "rosca.ring.pnoise", "--spectral", "--corner", PNOISE_CORNER,
-              "--out", _relative(out / "pnoise")]
+              "--netlist", _relative(netlist), "--out", _relative(out / "pnoise")]
 
     def spectral():
         started = time.monotonic()
@@ -499,15 +510,18 @@ def render(record, corners, limits, pnoise, sweeps, crossings, misses, failures,
         f"{CONFIG}; phase noise at {PNOISE_CORNER}. -->",
         "# Ring oscillator characterisation",
         "",
-        "This is the long characterisation of the ring on its schematic netlist, which stays out "
-        "of CI. It holds the spectral phase noise at the typical corner, the three tuning sweeps "
-        f"at {pitch:g} V steps, and the fmax point between the locked corners. The figures below come "
-        f"from one run of `{command}`, started {record['started']} at {record['describe']}.",
+        "This is the long characterisation of the ring on its netlist extracted with wire "
+        "resistance, which stays out of CI. It holds the spectral phase noise at the typical "
+        f"corner, the three tuning sweeps at {pitch:g} V steps, and the fmax point between the "
+        f"locked corners. The figures below come from one run of `{command}`, started "
+        f"{record['started']} at {record['describe']}.",
         "",
         "| Part | Command | Wall time (s) | Exit |",
         "|---|---|---|---|",
     ]
-    for part in ("pnoise", "tune_fine", "crossing"):
+    for part in ("extract", "pnoise", "tune_fine", "crossing"):
+        if part not in parts:
+            continue
         entry = parts[part]
         lines.append(f"| {part} | `{entry['command']}` | {entry['wall_s']} | "
                      f"{entry['returncode']} |")
@@ -567,9 +581,8 @@ def render(record, corners, limits, pnoise, sweeps, crossings, misses, failures,
         lines.append(f"The figures move with the parasitic corner at {', '.join(differ)}, so the "
                      "res and cap corners reach some device of the netlist.")
     elif compared:
-        lines.append(f"All {len(compared)} pairs that ran gave identical figures. The schematic "
-                     "netlist holds no resistor or capacitor for the res and cap corners to move, "
-                     "so this comparison only means something on the extracted netlist.")
+        lines.append(f"All {len(compared)} pairs that ran gave identical figures, so the res and "
+                     "cap corners moved no device of the netlist.")
     lines += ["", "| Corner | res/cap | fmax (MHz) | Duty (%) | Crossing | res/cap | fmax (MHz) | "
               "Duty (%) |", "|---|---|---|---|---|---|---|---|"]
     for locked, crossing in PARASITIC_PAIRS:

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """The output stage's vddo current at the fmax point against the mirror ratio times the pair's
-average current, with the share of each branch, from one transient of the ring's netlist."""
+average current, with the share of each branch, from one transient of the ring's netlist,
+schematic or extracted."""
 
 import argparse
 import os
@@ -15,19 +16,41 @@ from rosca.ring import pnoise, sizing
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff/ring5.limits.toml"
 
-# instances whose average drain current the deck reports, by the size they take
-BRANCHES = {"nda": "pair_n", "ndb": "pair_n", "pma": "mirror_in_p", "pmb": "mirror_out_p",
-            "pk": "keeper_p", "po1": "chain1_p", "po2": "chain2_p"}
+# each branch by its device type, gate net and the nets of its two diffusion ends
+BRANCHES = {"nda": ("nfet", "n5", {"da", "vss"}), "ndb": ("nfet", "n4", {"lb", "vss"}),
+            "pma": ("pfet", "da", {"da", "vddo"}), "pmb": ("pfet", "da", {"lb", "vddo"}),
+            "pk": ("pfet", "vring", {"lb", "vddo"}), "po1": ("pfet", "lb", {"o1", "vddo"}),
+            "po2": ("pfet", "o1", {"out", "vddo"})}
 
 
-def deck(header, netlist, sizes, vdd):
+def _net(name):
+    # an extracted netlist names the pieces of one net NET__...
+    return name.split("__")[0].lower()
+
+
+def branches_of(lines):
+    """The instances of each branch, from the ring's subcircuit lines, schematic or extracted,
+    since extraction renumbers the devices but keeps the nets."""
+    found = {name: [] for name in BRANCHES}
+    for device in pnoise.devices_of(lines):
+        kind = "nfet" if "nfet" in device.model else "pfet"
+        ends = {_net(device.drain), _net(device.source)}
+        for name, (wanted, gate, diffusion) in BRANCHES.items():
+            if kind == wanted and _net(device.gate) == gate and ends == diffusion:
+                found[name].append((device.name.lower(), device.model))
+    empty = [name for name, members in found.items() if not members]
+    if empty:
+        raise SystemExit(f"no device of branch {', '.join(empty)} in the netlist")
+    return found
+
+
+def deck(header, netlist, branches, vdd):
     saves, measures = [], []
-    for name, group in BRANCHES.items():
-        device = sizes[group][0]
-        for finger in range(sizes[group][3]):
-            vector = f"@m.x1.x{name}_{finger}.msky130_fd_pr__{device}[id]"
+    for name, members in branches.items():
+        for index, (instance, model) in enumerate(members):
+            vector = f"@m.x1.{instance}.m{model}[id]"
             saves.append(vector)
-            measures.append(f"meas tran {name}_{finger} avg {vector} from=t_first to=t_last")
+            measures.append(f"meas tran {name}_{index} avg {vector} from=t_first to=t_last")
     return f"""\
 Rosca ring5: vddo current by branch at the fmax point
 .include {header}
@@ -43,7 +66,7 @@ Cload out 0 {{cload}}
 .control
 set num_threads=1
 save v(out) i(vddo) {' '.join(saves)}
-tran 2p 20n 0 2p
+tran 5p 50n 0 5p
 let half = {vdd / 2}
 meas tran t_first when v(out)=$&half rise=10
 meas tran t_last when v(out)=$&half rise=30
@@ -54,26 +77,26 @@ meas tran vddo avg i(vddo) from=t_first to=t_last
 """
 
 
-def run(corner, netlist, sizes):
+def run(corner, netlist, branches):
     with tempfile.TemporaryDirectory() as folder:
         folder = Path(folder)
         settings = pnoise.read_corner(LIMITS, corner)
         pnoise.write_header(settings, folder / "header.spice", os.environ["PDK_ROOT"])
-        (folder / "deck.sp").write_text(deck(folder / "header.spice", netlist, sizes,
+        (folder / "deck.sp").write_text(deck(folder / "header.spice", netlist, branches,
                                              float(settings["vdd"])))
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
                                 text=True)
     values = {name: float(value) for name, value in
               re.findall(r"^(\w+)\s+=\s+(\S+)", result.stdout, re.M)}
-    wanted = ["t_first", "t_last", "vddo"] + [f"{name}_{finger}" for name, group in BRANCHES.items()
-                                              for finger in range(sizes[group][3])]
+    wanted = ["t_first", "t_last", "vddo"] + [f"{name}_{index}" for name, members in
+                                              branches.items() for index in range(len(members))]
     missing = [name for name in wanted if name not in values]
     if result.returncode or missing:
         raise SystemExit(f"ngspice failed or measured no {', '.join(missing)}:\n"
                          f"{(result.stdout + result.stderr)[-1500:]}")
-    branches = {name: sum(abs(values[f"{name}_{finger}"]) for finger in range(sizes[group][3]))
-                for name, group in BRANCHES.items()}
-    return -values["vddo"], branches, 20 / (values["t_last"] - values["t_first"])
+    currents = {name: sum(abs(values[f"{name}_{index}"]) for index in range(len(members)))
+                for name, members in branches.items()}
+    return -values["vddo"], currents, 20 / (values["t_last"] - values["t_first"])
 
 
 def main(argv=None):
@@ -84,7 +107,12 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     sizes = sizing.as_tuples(sizing.read())
-    vddo, branches, frequency = run(args.corner, args.netlist.resolve(), sizes)
+    try:
+        lines = pnoise.read_subckt(args.netlist)
+        found = branches_of(lines)
+    except pnoise.PnoiseError as error:
+        raise SystemExit(str(error)) from None
+    vddo, branches, frequency = run(args.corner, args.netlist.resolve(), found)
     ratio = sizes["mirror_out_p"][3] * sizes["mirror_out_p"][1] / \
         (sizes["mirror_in_p"][3] * sizes["mirror_in_p"][1])
     pair = (branches["nda"] + branches["ndb"]) / 2

@@ -1,6 +1,7 @@
 import pytest
 
 from rosca.ring import hand, sizing
+from rosca.ring.measure import CROSSINGS
 from rosca.ring.netlist import ring5
 
 
@@ -73,10 +74,11 @@ PERIOD = 1e-9
 
 def _fmax_output(folder, meas_hz=1 / PERIOD, cycles=46, flat=False):
     """points.txt and point_0.txt as the fmax deck writes them, for a square wave on out."""
-    settle = 6 * PERIOD
+    settle = 4 * PERIOD
+    last = settle + (CROSSINGS - 1 + 0.005) * PERIOD
     (folder / "points.txt").write_text(
         "# index sweep vctrl vfine meas_hz t_first t_last\n"
-        f"0 coarse 0.6 0 {meas_hz} {settle + 0.005 * PERIOD} {settle + 19.005 * PERIOD}\n")
+        f"0 coarse 0.6 0 {meas_hz} {settle + 0.005 * PERIOD} {last}\n")
     rows = []
     for cycle in range(cycles):
         start = cycle * PERIOD

@@ -3,7 +3,7 @@ from dataclasses import dataclass, replace
 
 import pytest
 
-from rosca.ring.measure import main
+from rosca.ring.measure import CROSSINGS, main
 
 VDD = 1.8
 NS = 1e-9
@@ -45,9 +45,9 @@ def trapezoids(cycles):
 
 
 def steady(sweep, vctrl, vfine, period, duty=0.5, rise=100 * PS, fall=100 * PS):
-    """25 cycles, with the .meas window over rising crossings 2 to 21."""
+    """25 cycles, with the .meas window over CROSSINGS rising crossings from the second."""
     t_first = 2 * period + rise / 2
-    return Point(sweep, vctrl, vfine, 1 / period, t_first, t_first + 19 * period,
+    return Point(sweep, vctrl, vfine, 1 / period, t_first, t_first + (CROSSINGS - 1) * period,
                  trapezoids([(period, duty, rise, fall, VDD)] * 25))
 
 
@@ -109,7 +109,7 @@ def measure(folder, capsys, points):
 def test_duty_at_half_supply_with_unequal_edges(tmp_path, capsys, duty, rise, fall, expected):
     samples = trapezoids([(2 * NS, duty, rise, fall, VDD)] * 25)
     points = [replace(point, samples=samples, meas_hz=500e6, t_first=4 * NS + rise / 2,
-                      t_last=42 * NS + rise / 2) for point in bench()]
+                      t_last=4 * NS + (CROSSINGS - 1) * 2 * NS + rise / 2) for point in bench()]
     values = measure(tmp_path, capsys, points)
     assert values["fmax_mhz"] == pytest.approx(500)
     assert values["fit_error_pct"] < 1e-6
@@ -129,7 +129,7 @@ def test_slow_start_is_left_out_of_the_fit(tmp_path, capsys):
                (1.7 * NS, 0.6, edge, edge, VDD)]
     t_first = 7.9 * NS + 2 * 2 * NS + edge / 2
     points = bench()
-    points[2] = replace(points[2], meas_hz=500e6, t_first=t_first, t_last=t_first + 38 * NS,
+    points[2] = replace(points[2], meas_hz=500e6, t_first=t_first, t_last=t_first + (CROSSINGS - 1) * 2 * NS,
                         samples=trapezoids(startup + [(2 * NS, 0.5, edge, edge, VDD)] * 24),
                         current=lambda time: -1e-3 if time < t_first - NS else -200e-6)
     values = measure(tmp_path, capsys, points)
@@ -258,7 +258,7 @@ def test_more_crossings_than_meas_counted_fails(tmp_path, capsys):
     assert main(["--dir", str(tmp_path), "--vdd", str(VDD)]) != 0
     out, err = capsys.readouterr()
     assert out == ""
-    assert "21 rising crossings" in err
+    assert f"{CROSSINGS + 1} rising crossings" in err
 
 
 @pytest.mark.parametrize("points, expected", [

@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from rosca import mos
-from rosca.tech import GRID
+from rosca.tech import GRID, rule
 
 
 @pytest.mark.parametrize("text, left, units, right", [
@@ -202,8 +202,30 @@ def test_stacks_are_measured_to_the_ring_contacts(device, rule_name):
     ("nfet_01v8", 415, 150, "width", "difftap.2"),
     ("pfet_01v8", 410, 150, "width", "0.42 um minimum of pfet_01v8"),
     ("nfet_01v8", 1000, 145, "length", "0.15 um minimum of nfet_01v8"),
+    # the low-threshold pfet's shortest gate is poly.1b
+    ("pfet_01v8_lvt", 1000, 345, "length", "0.35 um minimum of pfet_01v8_lvt"),
 ])
 def test_generator_refuses_sizes_it_cannot_draw(device, width, length, parameter, words):
     with pytest.raises(mos.SizeError, match=words) as caught:
         mos.build_array("t", device, width, length, ["dAAd"])
     assert caught.value.parameter == parameter
+
+
+@pytest.mark.parametrize("rows", [["dAAd"], ["AA"], ["dAd", "dAd"]])
+def test_low_threshold_rows_put_lvtn_over_every_gate_with_its_enclosure(rows):
+    enclosure = rule("lvtn.4b")
+    array = mos.build_array("t", "pfet_01v8_lvt", 1000, 350, rows)
+    gates = (_region(array.canvas, "poly") & _region(array.canvas, "diff")).merged()
+    lvtn = _region(array.canvas, "lvtn").merged()
+    assert not gates.is_empty()
+    assert (gates.sized(enclosure) - lvtn).is_empty()
+    # one piece a row, no narrower than lvtn.1a, and inside the well with the diffusion
+    assert lvtn.count() == len(rows)
+    assert all(min(p.bbox().width(), p.bbox().height()) >= rule("lvtn.1a") for p in lvtn.each())
+    assert (lvtn - _region(array.canvas, "nwell")).is_empty()
+
+
+def test_standard_rows_draw_no_lvtn():
+    for device in ("pfet_01v8", "nfet_01v8"):
+        array = mos.build_array("t", device, 1000, 350, ["dAAd"])
+        assert _region(array.canvas, "lvtn").is_empty(), device

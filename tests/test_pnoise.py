@@ -231,6 +231,8 @@ def test_netlist_faults_are_refused(tmp_path):
         pnoise.devices_of(["R1 a b 1k"])
     with pytest.raises(pnoise.PnoiseError, match="core fet"):
         pnoise.devices_of(["X1 d g s b sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5"])
+    with pytest.raises(pnoise.PnoiseError, match="core fet"):
+        pnoise.devices_of(["X1 d g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5"])
 
 
 # missing or garbled simulator output
@@ -387,3 +389,22 @@ def test_crosscheck_refuses_garbled_device_output(tmp_path):
         crosscheck.read_named(path, 1)
     with pytest.raises(pnoise.PnoiseError, match="missing"):
         crosscheck.read_named(tmp_path / "none.txt", 1)
+
+
+# figure of merit
+
+def test_figure_of_merit_against_a_hand_calculation():
+    # -96 - 20 log10(800) + 10 log10(0.25) = -96 - 58.0618 - 6.0206
+    assert pnoise.figure_of_merit(-96.0, 800e6, 0.25e-3) == pytest.approx(-160.0824, abs=1e-4)
+    # at the offset itself and at 1 mW the figure is the phase noise
+    assert pnoise.figure_of_merit(-96.0, 1e6, 1e-3) == pytest.approx(-96.0)
+    # more power at the same phase noise is a worse (higher) figure
+    assert pnoise.figure_of_merit(-96.0, 800e6, 0.5e-3) > pnoise.figure_of_merit(
+        -96.0, 800e6, 0.25e-3)
+
+
+@pytest.mark.parametrize("pn, frequency, power", [
+    (-96.0, 800e6, 0.0), (-96.0, 0.0, 1e-3), (math.nan, 800e6, 1e-3), (-96.0, 800e6, -1e-3)])
+def test_figure_of_merit_refuses_what_it_cannot_judge(pn, frequency, power):
+    with pytest.raises(pnoise.PnoiseError, match="figure of merit"):
+        pnoise.figure_of_merit(pn, frequency, power)

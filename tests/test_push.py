@@ -3,6 +3,7 @@ from dataclasses import dataclass
 
 import pytest
 
+from rosca.ring.measure import CROSSINGS
 from rosca.ring.push import main
 from rosca.ring.push import run as push_figures
 
@@ -34,13 +35,13 @@ def trapezoids(cycles, top):
 
 
 def write(folder, runs, points=None):
-    """25 cycles a run, with the .meas window over rising crossings 2 to 21."""
+    """25 cycles a run, with the .meas window over CROSSINGS rising crossings from the second."""
     lines = ["# index vdd vctrl vfine meas_hz t_first t_last"]
     for index, run in enumerate(runs):
         cycles = run.cycles or [(run.period, True)] * 25
         t_first = 2 * run.period + EDGE / 2
         meas_hz = 1 / run.period if run.meas_hz is None else run.meas_hz
-        window = (t_first, t_first + 19 * run.period) if meas_hz else (0, 0)
+        window = (t_first, t_first + (CROSSINGS - 1) * run.period) if meas_hz else (0, 0)
         lines.append(f"{index} {run.supply} {run.vctrl} {run.vfine} {meas_hz} "
                      f"{window[0]} {window[1]}")
         rows = [f"{time:.12e} {volts} {time:.12e} -1.5e-4"
@@ -110,7 +111,7 @@ def test_stalled_run_fails(tmp_path, capsys, stalled):
 
 
 def test_missing_cycle_in_the_window_is_a_stall(tmp_path, capsys):
-    # .meas claims 20 crossings, and the wave skips the tenth cycle's rise
+    # .meas claims its crossings, and the wave skips the tenth cycle's rise
     run = Run(VDD - 0.1, 440 * PS)
     run.cycles = [(run.period, True)] * 10 + [(run.period, False)] + [(run.period, True)] * 14
     write(tmp_path, [Run(VDD, 400 * PS), run])

@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from rosca.ring import rows, sizing
+from rosca.ring import pnoise, rows, sizing
 from rosca.ring.netlist import ring5
 
 
@@ -165,8 +165,31 @@ def test_buffer_crosscheck_fails_on_a_netlist_it_cannot_simulate(root, tmp_path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     (tmp_path / "ring5.spice").write_text("* no subcircuit here\n")
-    with pytest.raises(SystemExit, match="ngspice failed or measured no t_first"):
+    with pytest.raises(SystemExit, match="no subckt ring5"):
         module.main(["--netlist", str(tmp_path / "ring5.spice")])
+
+
+def test_buffer_crosscheck_finds_its_branches_by_their_nets(root, tmp_path):
+    module = _script(root, "crosscheck_buffer")
+    path = tmp_path / "ring5.spice"
+    path.write_text(ring5())
+    schematic = module.branches_of(pnoise.read_subckt(path))
+    assert [instance for instance, _ in schematic["nda"]] == ["xnda_0"]
+    assert len(schematic["pmb"]) == sizing.SIZES["mirror_out_p"][3]
+    # extraction renumbers the devices and splits the nets into pieces
+    extracted = ["X7 lb__a n4__b vss__c vss__d sky130_fd_pr__nfet_01v8 w=1 l=0.15",
+                 "X9 da__a n5__b vss__c vss__d sky130_fd_pr__nfet_01v8 w=1 l=0.15"]
+    with pytest.raises(SystemExit, match="no device of branch pma, pmb, pk, po1, po2"):
+        module.branches_of(extracted)
+    found = module.branches_of(extracted + [
+        "X1 da__e da__f vddo__g vddo__h sky130_fd_pr__pfet_01v8 w=0.42 l=0.15",
+        "X2 vddo__g da__f lb__e vddo__h sky130_fd_pr__pfet_01v8 w=0.42 l=0.15",
+        "X3 lb__e vring__a vddo__g vddo__h sky130_fd_pr__pfet_01v8 w=0.42 l=1",
+        "X4 o1__a lb__b vddo__g vddo__h sky130_fd_pr__pfet_01v8 w=0.42 l=0.15",
+        "X5 out__a o1__b vddo__g vddo__h sky130_fd_pr__pfet_01v8 w=1 l=0.15"])
+    assert {name: [instance for instance, _ in members] for name, members in found.items()} == {
+        "nda": ["x9"], "ndb": ["x7"], "pma": ["x1"], "pmb": ["x2"], "pk": ["x3"], "po1": ["x4"],
+        "po2": ["x5"]}
 
 
 CASE_OF_ROW = {"header": "ring_header", "nand_p": "ring_nand_p", "nand_n": "ring_nand_n",
@@ -203,3 +226,27 @@ def test_wiring_script_shorts_every_resistor_and_only_those(root):
         "X1 a b c d sky130_fd_pr__x"]
     with pytest.raises(SystemExit, match="no wire resistor"):
         module.shorted("Cw0 n1 vss 1e-15\n")
+
+
+def test_ring_current_crosscheck_reads_the_tune_figures(root, tmp_path):
+    module = _script(root, "crosscheck_ring_current")
+    post = tmp_path / "post.log"
+    post.write_text("fmax_mhz = 791.595\nstalled_points = 0\niring_fmax_ua = 136.964\n")
+    assert module.read_figures(post) == {"fmax_mhz": 791.595, "iring_fmax_ua": 136.964}
+    # 84 fF swinging 1.4 V at 800 MHz
+    assert module.cv_f([20e-15, 30e-15, 34e-15], 1.4, 800e6) == pytest.approx(94.08e-6)
+
+
+@pytest.mark.parametrize("text, words", [
+    ("fmax_mhz = 791.595\n", "holds no iring_fmax_ua"),
+    ("fmax_mhz = 791.595\niring_fmax_ua = nan\n", "no positive figure"),
+    ("fmax_mhz = 0\niring_fmax_ua = 136.9\n", "no positive figure"),
+    (None, "cannot be read"),
+])
+def test_ring_current_crosscheck_refuses_a_missing_or_garbled_figure(root, tmp_path, text, words):
+    module = _script(root, "crosscheck_ring_current")
+    post = tmp_path / "post.log"
+    if text is not None:
+        post.write_text(text)
+    with pytest.raises(SystemExit, match=words):
+        module.read_figures(post)

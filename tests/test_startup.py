@@ -218,8 +218,8 @@ def test_ring_with_its_feedback_cut_never_starts(root, tmp_path):
     cut, count = stage_one.subn(r"\1 cut ", text)
     assert count == sizing.SIZES["p1"][3] + sizing.SIZES["n1"][3]
     values = _deck(root, tmp_path / "cut", cut)
-    # every start prints its own window, and the slowest point's is the longest
-    windows = {name: 2 * WINDOW if name == "ramp_fine" else WINDOW for name in startup.STARTS}
-    assert values["startup_ns"] == pytest.approx(2 * WINDOW / NS)
+    # every start prints the deck's window for it, and the slowest point's is the longest
+    windows = {name: (50 if name == "ramp_fine" else 30) * NS for name in startup.STARTS}
+    assert values["startup_ns"] == pytest.approx(50)
     for name in startup.STARTS:
         assert values[f"startup_{name}_ns"] == pytest.approx(windows[name] / NS)

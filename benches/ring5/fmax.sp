@@ -1,6 +1,6 @@
 Rosca ring5: the fmax point alone, for frequency and duty cycle over mismatch
-* vctrl at vctrl_hi and vfine at 0. As in the tune bench, a probe finds the period T and the
-* measured transient covers 30 T at a step of 2 T / 150.
+* vctrl at vctrl_hi and vfine at 0. A 30 ns probe finds the period T, and the measured
+* transient covers 19 T at a step of 2 T / 150, with 12 rising crossings after 4 T.
 Vdd supply 0 {vdd}
 Vring supply vdd 0
 Vddo vddo 0 {vdd}
@@ -48,17 +48,17 @@ echo "# index sweep vctrl vfine meas_hz t_first t_last" > points.txt
   end
   if period > 0
     let step = 2 * period / 150
-    let stop = 30 * period
-    let settle = 6 * period
+    let stop = 19 * period
+    let settle = 4 * period
     tran $&const.step $&const.stop 0 $&const.step
     set wave = "$curplot"
     let t_first = 0
     let t_last = 0
     meas tran t_first when v(out)=$&const.half rise=1 td=$&const.settle
-    meas tran t_last when v(out)=$&const.half rise=20 td=$&const.settle
+    meas tran t_last when v(out)=$&const.half rise=12 td=$&const.settle
     let meas_hz = 0
     if t_last > t_first
-      let meas_hz = 19 / (t_last - t_first)
+      let meas_hz = 11 / (t_last - t_first)
     end
     echo "$idx $sweep $&const.vc $&const.vf $&meas_hz $&t_first $&t_last" >> points.txt
   else

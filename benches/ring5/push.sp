@@ -1,7 +1,7 @@
 Rosca ring5: supply pushing at the fmax point, with the supplies at vdd and at vdd - 0.1 V
 * vctrl at vctrl_hi and vfine at 0. vdd and vddo move together, as the corner's supply does.
-* Each supply gets its own probe for the period T, then the fmax bench's transient of 30 T at a
-* step of 2 T / 150, with 20 rising crossings of out at half that supply after 6 T.
+* Each supply gets its own probe for the period T, then the fmax bench's transient of 19 T at a
+* step of 2 T / 150, with 12 rising crossings of out at half that supply after 4 T.
 Vdd supply 0 {vdd}
 Vring supply vdd 0
 Vddo vddo 0 {vdd}
@@ -56,17 +56,17 @@ while k < 2
   end
   if period > 0
     let step = 2 * period / 150
-    let stop = 30 * period
-    let settle = 6 * period
+    let stop = 19 * period
+    let settle = 4 * period
     tran $&const.step $&const.stop 0 $&const.step
     set wave = "$curplot"
     let t_first = 0
     let t_last = 0
     meas tran t_first when v(out)=$&const.half rise=1 td=$&const.settle
-    meas tran t_last when v(out)=$&const.half rise=20 td=$&const.settle
+    meas tran t_last when v(out)=$&const.half rise=12 td=$&const.settle
     let meas_hz = 0
     if t_last > t_first
-      let meas_hz = 19 / (t_last - t_first)
+      let meas_hz = 11 / (t_last - t_first)
     end
     echo "$idx $&const.level $&const.vc $&const.vf $&meas_hz $&t_first $&t_last" >> points.txt
   else

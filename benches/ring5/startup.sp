@@ -1,8 +1,9 @@
 Rosca ring5: four starts, each timed to its first of five full-swing cycles on out
-* Every stimulus begins at 0 s, and the starts run a 40 ns window at an 8 ps step (5000
-* steps), about 1/125 of a period at 1 GHz, the extracted ring's fastest. The start at
-* (vctrl_lo, vfine_hi) runs 80 ns, because the ring runs near 100 MHz there at sf, 1.62 V,
-* -40 C on the schematic, and five cycles after a 20 ns start would not fit in 40 ns. Unlike
+* Every stimulus begins at 0 s, and the starts run a 30 ns window at a 12 ps step (2500
+* steps), about 1/75 of a period at 1.1 GHz, the extracted ring's fastest. The start at
+* (vctrl_lo, vfine_hi) runs 50 ns, because the ring runs near 150 MHz there at sf, 1.62 V,
+* -40 C after extraction, and five cycles after an 11 ns start would not fit in 30 ns. Every
+* window is longer than the row's 20 ns, so a start that never completes fails the row. Unlike
 * tune and fmax, the ring gets no initial condition, so it has to leave its balanced point by
 * itself.
 Vdd vdd 0 PWL(0 {supply_from} {ramp} {vdd})
@@ -33,15 +34,15 @@ let k = 0
 foreach name ramp_lo ramp_hi ramp_fine release
   setplot const
   set idx = "$&k"
-  set window = 40n
-  set window_s = 40e-9
+  set window = 30n
+  set window_s = 30e-9
   if k = 2
-    set window = 80n
-    set window_s = 80e-9
+    set window = 50n
+    set window_s = 50e-9
   end
   alterparam start = $idx
   reset
-  tran 8p $window 0 8p
+  tran 12p $window 0 12p
   wrdata startup_{$name}.txt v(out)
   echo "$idx $name 0 $window_s" >> starts.txt
   let k = k + 1

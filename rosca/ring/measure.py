@@ -7,7 +7,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-CROSSINGS = 20
+# rising crossings in each point's .meas window, which the decks' rise=12 must match
+CROSSINGS = 12
 SWEEPS = ("coarse", "fine_hi", "fine")
 
 # swept and held voltage of each sweep

@@ -54,8 +54,9 @@ times the period gives L(1 MHz) = 10 log10(f0^2 c / (1 MHz)^2).
 
 Without --corner the command runs as signoff's pnoise bench. It reads SIGNOFF_DIR,
 SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_CORNER and SIGNOFF_SEED, takes
-vctrl_hi and cload from the header's .params, and prints pn_1mhz_dbc, period_jitter_fs and
-fmax_mhz.
+vctrl_hi and cload from the header's .params, and prints pn_1mhz_dbc, period_jitter_fs,
+fmax_mhz and the figure of merit PN - 20 log10(f0 / 1 MHz) + 10 log10(P / 1 mW), with P the
+power into vdd (fom_ring_dbc) and with the output stage's power into vddo added (fom_dbc).
 
 With --corner NAME it runs on its own in --out. The corner's conditions come from --limits, and
 the header is written from the kit under $PDK_ROOT as signoff writes it (models of the corner's
@@ -149,7 +150,7 @@ def devices_of(lines):
         if fields[0][0].lower() not in "xm":
             raise PnoiseError(f"unexpected element {fields[0]!r} in the ring")
         model = fields[5].lower() if len(fields) > 5 else ""
-        if not re.fullmatch(r"sky130_fd_pr__[np]fet_01v8", model):
+        if not re.fullmatch(r"sky130_fd_pr__(nfet_01v8|pfet_01v8|pfet_01v8_lvt)", model):
             raise PnoiseError(f"{fields[0]}: model {model!r} is not a core fet")
         devices.append(Device(fields[0], *(name.lower() for name in fields[1:5]), model,
                               " ".join(fields[6:])))
@@ -248,7 +249,7 @@ if probe_b > probe_a
   let stop = {SAMPLE_PERIODS} * period
   echo "period = $&period" > probe.txt
   tran $&step $&stop 0 $&step
-  wrdata samples.txt {vectors} i(vring)
+  wrdata samples.txt {vectors} i(vring) i(vddo)
 else
   echo "period = 0" > probe.txt
 end
@@ -493,6 +494,8 @@ def ring_figures(names, data, period, vdd):
         return area / span
 
     figures = {"power_w": vdd * mean(column["i(vring)"])}
+    if "i(vddo)" in column:
+        figures["power_out_w"] = vdd * mean(column["i(vddo)"])
     stages = [column.get(f"v(x1.n{stage})") for stage in range(1, 6)]
     if all(wave is not None for wave in stages):
         figures["swing_v"] = statistics.fmean(max(wave[first:]) - min(wave[first:])
@@ -526,6 +529,14 @@ def phase_noise_dbc(frequency, slope, offset=OFFSET_HZ):
     if not (frequency > 0 and slope > 0 and offset > 0):
         raise PnoiseError("frequency, jitter slope and offset must be positive")
     return 10 * math.log10(frequency ** 2 * slope / offset ** 2)
+
+
+def figure_of_merit(pn_dbc, frequency, power_w, offset=OFFSET_HZ):
+    """The oscillator figure of merit in dBc/Hz, lower being better."""
+    if not (frequency > 0 and power_w > 0 and offset > 0) or not math.isfinite(pn_dbc):
+        raise PnoiseError(f"no figure of merit from {pn_dbc} dBc/Hz at {frequency} Hz and "
+                          f"{power_w} W")
+    return pn_dbc - 20 * math.log10(frequency / offset) + 10 * math.log10(power_w / 1e-3)
 
 
 def spectral_phase_noise(times, volts, frequency, start):
@@ -581,7 +592,7 @@ def measure(setup, spectral=False):
 
     run_spice(folder, "probe", probe_deck(setup, nodes))
     period = read_period(folder / "probe.txt")
-    names, samples = read_table(folder / "samples.txt", len(nodes) + 2)
+    names, samples = read_table(folder / "samples.txt", len(nodes) + 3)
     if names is None:
         raise PnoiseError("samples.txt has no vector names")
     names = [name.lower() for name in names]
@@ -635,6 +646,12 @@ def measure(setup, spectral=False):
         figures["pn_1mhz_dbc"] = phase_noise_dbc(1 / mean_period, slope)
 
     record = dict(ring_figures(names, samples, period, setup.vdd))
+    if not spectral:
+        figures["fom_ring_dbc"] = figure_of_merit(figures["pn_1mhz_dbc"], 1 / mean_period,
+                                                  record["power_w"])
+        figures["fom_dbc"] = figure_of_merit(
+            figures["pn_1mhz_dbc"], 1 / mean_period,
+            record["power_w"] + record.get("power_out_w", math.nan))
     record.update(figures, jitter_slope_s=slope, corner=setup.corner, temp=setup.temp,
                   vdd=setup.vdd, cycles=len(edges) - 1, step_s=step,
                   devices={device.name: device.density for device in devices}, points=moments)

@@ -6,7 +6,8 @@ import os
 import sys
 from pathlib import Path
 
-from rosca.ring.measure import MeasureError, Point, _lines, _number, measure, read_wave
+from rosca.ring.measure import (CROSSINGS, MeasureError, Point, _lines, _number, measure,
+                                read_wave)
 
 STEP_V = 0.1
 
@@ -55,7 +56,7 @@ def frequencies(folder, runs):
     for supply, point in runs:
         measure(point, read_wave(folder / f"point_{point.index}.txt"), supply)
         if point.stalled:
-            raise MeasureError(f"run {point.index} at {supply:g} V stalled: fewer than 20 "
+            raise MeasureError(f"run {point.index} at {supply:g} V stalled: fewer than {CROSSINGS} "
                                f"rising crossings of {supply / 2:g} V after settling")
         values.append(point.fit_hz)
     return values

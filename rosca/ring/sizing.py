@@ -16,15 +16,15 @@ DATA = Path(__file__).resolve().parent / "ring5_sizes.json"
 
 # device, finger width and length in nm, fingers
 SIZES = {
-    "header": ("pfet_01v8", 1500, 450, 2),
-    "p1": ("pfet_01v8", 1000, 150, 2),
-    "p2": ("pfet_01v8", 600, 150, 1),
-    "n1": ("nfet_01v8", 1200, 150, 1),
-    "inverter_p": ("pfet_01v8", 420, 150, 4),
-    "inverter_n": ("nfet_01v8", 420, 150, 2),
+    "header": ("pfet_01v8_lvt", 2000, 1000, 2),
+    "p1": ("pfet_01v8", 2000, 150, 2),
+    "p2": ("pfet_01v8", 1200, 150, 1),
+    "n1": ("nfet_01v8", 2400, 150, 1),
+    "inverter_p": ("pfet_01v8", 840, 150, 4),
+    "inverter_n": ("nfet_01v8", 840, 150, 2),
     "pair_n": ("nfet_01v8", 1000, 150, 1),
     "mirror_in_p": ("pfet_01v8", 420, 150, 2),
-    "mirror_out_p": ("pfet_01v8", 420, 150, 7),
+    "mirror_out_p": ("pfet_01v8", 420, 150, 5),
     "keeper_p": ("pfet_01v8", 420, 1000, 1),
     "chain1_p": ("pfet_01v8", 420, 150, 2),
     "chain1_n": ("nfet_01v8", 420, 150, 1),

@@ -1,7 +1,7 @@
 # The ring's header: vfine starves the local supply vring. The rail stands for vdd.
-device = "pfet_01v8"
-width = 1.5
-length = 0.45
+device = "pfet_01v8_lvt"
+width = 2.0
+length = 1.0
 pattern = "A"
 source = "vdd"
 

@@ -1,6 +1,6 @@
 # The ring's fifth stage, nfet.
 device = "nfet_01v8"
-width = 0.42
+width = 0.84
 length = 0.15
 pattern = "A"
 source = "vss"

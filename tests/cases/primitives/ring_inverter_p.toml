@@ -1,6 +1,6 @@
 # The ring's fifth stage, pfet. The rail stands for vring.
 device = "pfet_01v8"
-width = 0.42
+width = 0.84
 length = 0.15
 pattern = "AA"
 source = "vdd"

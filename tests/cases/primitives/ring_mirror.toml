@@ -1,9 +1,9 @@
-# The output stage's pfet mirror load, two fingers on the diode side and seven on the
+# The output stage's pfet mirror load, two fingers on the diode side and five on the
 # output, whose last finger ends the row on its drain. The rail stands for vddo.
 device = "pfet_01v8"
 width = 0.42
 length = 0.15
-pattern = "ABBBB'"
+pattern = "ABBB'"
 source = "vdd"
 
 [nets]

@@ -1,6 +1,6 @@
 # A NAND cell's N1, one finger with its drain on the row end.
 device = "nfet_01v8"
-width = 1.2
+width = 2.4
 length = 0.15
 pattern = "A'"
 source = "vss"

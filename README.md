@@ -78,7 +78,7 @@ parameters, for example `nfet_w1_l015_u2_x2` for two rows of two units of 1 um b
 
 | Key | Meaning |
 |---|---|
-| device | `nfet_01v8` or `pfet_01v8` |
+| device | `nfet_01v8`, `pfet_01v8` or `pfet_01v8_lvt` (low threshold, under an lvtn implant) |
 | width | finger width in um |
 | length | gate length in um |
 | pattern | one row, for example `dAAAAd` |
@@ -87,8 +87,8 @@ parameters, for example `nfet_w1_l015_u2_x2` for two rows of two units of 1 um b
 
 The builder refuses a case that it cannot draw cleanly, and writes no file for it:
 
-- Width and length must lie on the 5 nm grid. The width is at least 0.42 um for both devices and
-  the length at least 0.15 um. The nfet_01v8 model bins fingers down to 0.36 um, but Magic's rule
+- Width and length must lie on the 5 nm grid. The width is at least 0.42 um for every device and
+  the length at least 0.15 um, or 0.35 um for `pfet_01v8_lvt` (poly.1b). The nfet_01v8 model bins fingers down to 0.36 um, but Magic's rule
   difftap.2 refuses a drawn transistor under 0.42 um.
 - A row holds one device (one capital letter) unless the case gives `nets` and `ports` (see
   Routed rows), and has the same number of dummies at both ends.
@@ -253,7 +253,7 @@ leaves out one segment of one ring, must make it fail.
 ## The ring oscillator
 
 Release 0.2 is a five-stage NAND ring oscillator with a coarse control on vctrl and a fine one
-on the header gate vfine. Its sizes live in rosca/ring/sizing.py, which writes them to
+on the gate of its low-threshold header, vfine. Its sizes live in rosca/ring/sizing.py, which writes them to
 rosca/ring/ring5_sizes.json (`python -m rosca.ring.sizing`) and estimates the frequency and the
 stall and ratio budgets at every corner (`--report signoff/ring5.limits.toml`). `make` writes
 its netlist to build/spice/ring5.spice, one transistor line a finger.
@@ -284,15 +284,19 @@ resistance. The benches are in benches/ring5/ (tune, fmax, startup and push, wit
 steps in rosca/ring/), and the hand and pnoise benches are the commands
 `python3 -m rosca.ring.hand` and `python3 -m rosca.ring.pnoise`. The tune bench also prints
 iddo_fmax_ua, the output stage's current from vddo at the fmax point, which no row limits. The
-pnoise bench's noise sources repeat under their seed, so a seed gives one figure.
+pnoise bench's noise sources repeat under their seed, so a seed gives one figure, and it prints
+the figure of merit at the typical corner with the ring's power (fom_ring_dbc) and with the
+output stage's added (fom_dbc).
 doc/ring5-design.md gives the sizing and each resizing tried, the hand estimate beside
 simulation, the budgets at every corner and the rows' margins.
 
-`make characterise` runs what stays out of CI: the spectral phase-noise run of 10 us at tt
-(about 30 CPU minutes), the tune bench's sweeps at 0.02 V steps (`STEP=0.05` sets another
-pitch) at six corners, and the fmax point between the corners. Its run of 2026-12-25 on the
-present sizes took 29.5 minutes of wall time with `JOBS=4` (three ngspice processes unless
-set), and it rewrites doc/ring5-characterisation.md, which names its run.
+`make characterise` runs what stays out of CI on the extracted netlist: the spectral
+phase-noise run of 10 us at tt, the tune bench's sweeps at 0.02 V steps (`STEP=0.05` sets
+another pitch) at six corners, and the fmax point between the corners and against the other
+parasitic corner. It rewrites doc/ring5-characterisation.md, which names its run and its time.
+`scripts/crosscheck_ring_current.py` and `scripts/crosscheck_buffer.py` compare the ring's and
+the output stage's currents with a second method (doc/ring5-design.md, "Checks of the
+measurements").
 
 ## The grid router
 

@@ -3,9 +3,9 @@
 The ring is five stages after "VCO Design using NAND Gate for Low Power Application". Stages
 one to four are three-transistor NAND cells: P1 and N1 take the ring signal, and P2, in
 parallel with P1, takes the coarse control vctrl and fights N1 on every falling edge, so the
-frequency rises with vctrl. Stage five is an inverter. A pfet header from vdd to the ring's
-supply vring takes the fine control vfine on its gate, and the pfet wells of the ring sit on
-vring. An nfet pair on vddo, with its gates on n5 and n4 and a pfet mirror as its load, hands
+frequency rises with vctrl. Stage five is an inverter. A low-threshold pfet header from vdd to
+the ring's supply vring takes the fine control vfine on its gate, and the pfet wells of the ring
+sit on vring. An nfet pair on vddo, with its gates on n5 and n4 and a pfet mirror as its load, hands
 the clock to two inverters on vddo, which drive the output. The pair switches where n5 and n4
 cross, so the output's duty cycle does not hang on a threshold that moves with vring.
 
@@ -18,30 +18,37 @@ cross, so the output's duty cycle does not hang on a threshold that moves with v
 | vfine | fine control on the header gate, 0 V to 0.4 V |
 | out | buffered clock on vddo |
 
-The sizing and the schematic come first in this note, then the layout and the rows as its
-extracted netlist meets them. `signoff run signoff/ring5.toml` judges every row on the netlist
-extracted with wire resistance. Three rows miss there and stand on signoff/pending.
+The sizes come first in this note, then the layout and the rows as its extracted netlist meets
+them, and last the history of the sizing on the schematic. `signoff run signoff/ring5.toml`
+judges every row on the netlist extracted with wire resistance. One binding row, rising, misses
+there, and it stands on signoff/pending as out of reach with its best figure.
 
 ## Sizes
 
 The sizes are written by rosca/ring/sizing.py to rosca/ring/ring5_sizes.json, which the
 netlist reads. Every finger is at least 0.42 um wide, and the inverter pfet has four fingers,
 so that a quarter of it can still be drawn. Sizing also draws and routes every row of the ring
-from these sizes (rosca/ring/rows.py) and refuses a size that a row cannot hold. The header,
-P2 and N1 were resized to meet the tuning ratio (see "Tuning ratio" below). The rest are those
-of the first exploration and of the output stage's study.
+from these sizes (rosca/ring/rows.py) and refuses a size that a row cannot hold. The header
+became a low-threshold device, the stage devices were doubled and the mirror's output side cut
+from seven fingers to five after the first layout's extraction (see "Resizing after
+extraction"). The output pair, the keeper and the vddo inverters are those of the output
+stage's study.
 
 | Group | Device | Finger W / L (um) | Fingers |
 |---|---|---|---|
-| header | pfet | 1.5 / 0.45 | 2 |
-| P1 | pfet | 1.0 / 0.15 | 2 |
-| P2 | pfet | 0.6 / 0.15 | 1 |
-| N1 | nfet | 1.2 / 0.15 | 1 |
-| inverter | pfet / nfet | 0.42 / 0.15 | 4 / 2 |
-| output pair | nfet | 1.0 / 0.15 | 1 a side |
-| mirror load | pfet | 0.42 / 0.15 | 2 (diode, on the n5 side) / 7 (output, on the n4 side) |
-| keeper | pfet | 0.42 / 1.0 | 1 |
-| vddo inverters | pfet / nfet | 0.42 / 0.15 then 1.0 / 0.15 | 2 / 1 then 3 / 2 |
+| header | pfet_01v8_lvt | 2.0 / 1.0 | 2 |
+| P1 | pfet_01v8 | 2.0 / 0.15 | 2 |
+| P2 | pfet_01v8 | 1.2 / 0.15 | 1 |
+| N1 | nfet_01v8 | 2.4 / 0.15 | 1 |
+| inverter | pfet_01v8 / nfet_01v8 | 0.84 / 0.15 | 4 / 2 |
+| output pair | nfet_01v8 | 1.0 / 0.15 | 1 a side |
+| mirror load | pfet_01v8 | 0.42 / 0.15 | 2 (diode, on the n5 side) / 5 (output, on the n4 side) |
+| keeper | pfet_01v8 | 0.42 / 1.0 | 1 |
+| vddo inverters | pfet_01v8 / nfet_01v8 | 0.42 / 0.15 then 1.0 / 0.15 | 2 / 1 then 3 / 2 |
+
+The header's row carries an lvtn implant over its diffusion, grown by 0.18 um (lvtn.4b), and
+the device's shortest gate is 0.35 um (poly.1b). The header keeps its own well and guard ring,
+so no standard-threshold gate comes within the implant's spacing rules.
 
 ## Hand estimate
 
@@ -63,9 +70,9 @@ at its operating point and t_in the previous stage's opposite edge over the full
 Two terms of the estimate were added after a simulation, not before it: this input-ramp term,
 and P2's current into N1 in the header's load. Both came in when the estimate of the new output
 stage ran up to 2.15 times the simulated frequency, nine corners past the factor of 2 of the
-hand_estimate row. The rest of the estimate, and every term used to choose the present sizes,
-predates the simulations that it is compared with. With both terms the estimate runs 1.28 to
-1.63 times the simulated frequency at the present sizes. The row is met, but it no longer
+hand_estimate row. The rest of the estimate, and every term used to choose the previous sizes,
+predates the simulations that it is compared with. With both terms the estimate ran 1.28 to
+1.63 times the simulated frequency at the previous sizes on the schematic. The row is met, but it no longer
 checks an estimate made wholly before the simulation.
 
 The same module holds two budgets at every corner (`python -m rosca.ring.sizing --report
@@ -76,84 +83,90 @@ also prints the estimated vring at (vctrl_lo, vfine_hi), the header's threshold 
 header's saturation headroom vfine_hi + |V_T| − vring. The header acts as a current source at
 vfine_hi only while the headroom is positive.
 
-The table sets the estimate beside the simulated frequency of the hand bench in the
-`signoff run signoff/ring5.toml` of 2026-12-25 on the work tree that became commit 5a61aa8
-(the present sizes), and the budgets of the sizing report run on the same sizes the same day.
-The estimated ratio is met with margin at every corner. The stall margin is short only at fs,
-1.62 V, 125 °C, where the estimate puts N1 level with P2 at (vctrl_lo, vfine_hi), while the
-simulated ring runs there with its slowest point at 607 MHz. The estimate was
-short at the same corner with the earlier sizes, where the ring ran as well, so it is
-conservative there. At the five 1.98 V, 125 °C corners the header sits at the edge of
-saturation at vfine_hi, from −0.092 V of headroom (fs) to +0.045 V (sf). It is a current source
-there only in part, and the ratio comes from the header's reduced overdrive as much as from its
-saturation. At 1.62 V and at −40 °C the headroom is +0.13 V to +0.54 V.
+The table gives the sizing report (`python -m rosca.ring.sizing --report
+signoff/ring5.limits.toml`, 2026-12-26, on the present sizes, without wiring) and the hand
+bench's estimate over the simulated frequency on the extracted netlist, with the wiring of each
+stage node, from the `signoff run signoff/ring5.toml` held to two cores (see "Status after
+extraction"). On the extracted netlist the estimate lands within 1.150 to 1.318 of the
+simulation. The stall margin is met everywhere, least at fs, 1.62 V, 125 °C (0.20, the budget
+itself). The estimated ratio falls short of its 1.65 budget only at ff, 1.98 V, −40 °C (1.63),
+and the simulated ratio is lowest at the 1.98 V corners too. The low-threshold header is in
+triode at vfine_hi at every corner but sf, 1.62 V, −40 °C, where the headroom is +0.002 V, so
+it is no current source there. Its overdrive at vfine_hi sets the lowest point by itself,
+which is what keeps that point near 170 MHz at the cold, low-supply corners. The report exits 1
+for the ratio at ff, 1.98 V, −40 °C.
 
-| Corner | Estimate (MHz) | Simulated (MHz) | Estimate over simulated | Estimated ratio | Stall margin | vring at vfine_hi (V) | Header V_T (V) | Saturation headroom (V) |
-|---|---|---|---|---|---|---|---|---|
-| tt_1v80_27c | 3440 | 2385 | 1.44 | 2.68 | 0.73 | 1.07 | 0.940 | +0.270 |
-| tt_1v62_m40c | 2410 | 1728 | 1.39 | 7.73 | 0.89 | 0.95 | 1.053 | +0.503 |
-| tt_1v62_125c | 3151 | 1964 | 1.60 | 4.27 | 0.40 | 0.91 | 0.775 | +0.265 |
-| tt_1v98_m40c | 3985 | 2963 | 1.35 | 2.17 | 0.81 | 1.25 | 1.054 | +0.204 |
-| tt_1v98_125c | 4407 | 2779 | 1.59 | 1.95 | 0.57 | 1.18 | 0.777 | -0.003 |
-| ss_1v62_m40c | 2006 | 1459 | 1.38 | 8.11 | 0.92 | 1.00 | 1.068 | +0.468 |
-| ss_1v62_125c | 2661 | 1688 | 1.58 | 3.44 | 0.51 | 0.96 | 0.791 | +0.231 |
-| ss_1v98_m40c | 3485 | 2581 | 1.35 | 2.09 | 0.83 | 1.31 | 1.069 | +0.159 |
-| ss_1v98_125c | 3799 | 2421 | 1.57 | 1.86 | 0.60 | 1.24 | 0.792 | -0.048 |
-| ff_1v62_m40c | 2751 | 2016 | 1.36 | 6.88 | 0.84 | 0.90 | 1.037 | +0.537 |
-| ff_1v62_125c | 3660 | 2240 | 1.63 | 5.63 | 0.27 | 0.88 | 0.759 | +0.279 |
-| ff_1v98_m40c | 4456 | 3337 | 1.34 | 2.20 | 0.78 | 1.19 | 1.038 | +0.248 |
-| ff_1v98_125c | 4995 | 3137 | 1.59 | 2.03 | 0.54 | 1.13 | 0.761 | +0.031 |
-| sf_1v62_m40c | 1966 | 1459 | 1.35 | 12.97 | 0.98 | 1.02 | 1.112 | +0.492 |
-| sf_1v62_125c | 2944 | 1899 | 1.55 | 2.99 | 0.75 | 0.92 | 0.834 | +0.314 |
-| sf_1v98_m40c | 3502 | 2740 | 1.28 | 2.26 | 0.90 | 1.30 | 1.112 | +0.212 |
-| sf_1v98_125c | 4212 | 2745 | 1.53 | 1.78 | 0.73 | 1.19 | 0.835 | +0.045 |
-| fs_1v62_m40c | 2678 | 1892 | 1.42 | 12.85 | 0.36 | 0.93 | 0.994 | +0.464 |
-| fs_1v62_125c | 3071 | 1931 | 1.59 | 355.11 | 0.00 | 0.98 | 0.717 | +0.137 |
-| fs_1v98_m40c | 4260 | 3068 | 1.39 | 2.32 | 0.65 | 1.23 | 0.995 | +0.165 |
-| fs_1v98_125c | 4232 | 2733 | 1.55 | 2.34 | 0.37 | 1.21 | 0.718 | -0.092 |
+| Corner | Schematic estimate (MHz) | Estimated ratio | Stall margin | vring at vfine_hi (V) | Header V_T (V) | Saturation headroom (V) | Estimate over simulated, extracted |
+|---|---|---|---|---|---|---|---|
+| tt_1v80_27c | 3020 | 1.92 | 0.76 | 1.10 | 0.426 | −0.274 | 1.219 |
+| tt_1v62_m40c | 2255 | 2.19 | 0.87 | 1.10 | 0.562 | −0.138 | 1.171 |
+| tt_1v62_125c | 2697 | 2.87 | 0.50 | 0.91 | 0.225 | −0.285 | 1.298 |
+| tt_1v98_m40c | 3519 | 1.68 | 0.82 | 1.27 | 0.564 | −0.306 | 1.193 |
+| tt_1v98_125c | 3663 | 1.95 | 0.60 | 1.07 | 0.226 | −0.444 | 1.291 |
+| ss_1v62_m40c | 1897 | 2.38 | 0.90 | 1.12 | 0.658 | −0.062 | 1.175 |
+| ss_1v62_125c | 2374 | 2.65 | 0.57 | 0.94 | 0.321 | −0.219 | 1.294 |
+| ss_1v98_m40c | 3054 | 1.77 | 0.84 | 1.28 | 0.659 | −0.221 | 1.195 |
+| ss_1v98_125c | 3249 | 1.97 | 0.62 | 1.09 | 0.322 | −0.368 | 1.279 |
+| ff_1v62_m40c | 2605 | 2.12 | 0.85 | 1.07 | 0.467 | −0.203 | 1.163 |
+| ff_1v62_125c | 3035 | 2.98 | 0.45 | 0.89 | 0.129 | −0.361 | 1.318 |
+| ff_1v98_m40c | 3907 | 1.63 | 0.81 | 1.25 | 0.469 | −0.381 | 1.183 |
+| ff_1v98_125c | 4072 | 1.90 | 0.59 | 1.05 | 0.131 | −0.519 | 1.309 |
+| sf_1v62_m40c | 1795 | 2.65 | 0.95 | 1.12 | 0.722 | +0.002 | 1.150 |
+| sf_1v62_125c | 2427 | 2.35 | 0.75 | 0.90 | 0.384 | −0.116 | 1.273 |
+| sf_1v98_m40c | 2935 | 1.81 | 0.90 | 1.27 | 0.723 | −0.147 | 1.166 |
+| sf_1v98_125c | 3367 | 1.80 | 0.74 | 1.06 | 0.386 | −0.274 | 1.279 |
+| fs_1v62_m40c | 2630 | 2.32 | 0.73 | 1.08 | 0.396 | −0.284 | 1.203 |
+| fs_1v62_125c | 2824 | 5.24 | 0.20 | 0.95 | 0.059 | −0.491 | 1.315 |
+| fs_1v98_m40c | 3978 | 1.72 | 0.72 | 1.27 | 0.398 | −0.472 | 1.222 |
+| fs_1v98_125c | 3864 | 2.30 | 0.43 | 1.10 | 0.060 | −0.640 | 1.310 |
+
+The estimates of the previous sizes with the standard header, on the schematic, ran 1.28 to
+1.63 times the simulated frequency, with the header at the edge of saturation at the 1.98 V,
+125 °C corners (−0.092 V to +0.045 V of headroom) and +0.13 V to +0.54 V at 1.62 V and
+−40 °C.
 
 ## Tuning plane
 
-From the tune bench of the same `signoff run signoff/ring5.toml` (present sizes), at the
-typical corner, at the corner of the lowest ratio, at the slowest one and at the fastest.
-Every sweep rises at every corner.
+From the tune bench of the `signoff run signoff/ring5.toml` held to two cores (see "Status
+after extraction"), on the extracted netlist, at the typical corner, at the corner of the lowest
+ratio, at the slowest one and at the fastest. Every sweep rises at every corner, but at sf,
+1.62 V, −40 °C the coarse curve gains only 0.5 MHz in its last step.
 
 At tt, 1.8 V and 27 °C (MHz):
 | vctrl (V) | 0.0 | 0.1 | 0.2 | 0.3 | 0.4 | 0.5 | 0.6 |
 |---|---|---|---|---|---|---|---|
-| vfine 0 V | 1959 | 2063 | 2153 | 2231 | 2296 | 2348 | 2385 |
-| vfine 0.4 V | 900 | 1031 | 1142 | 1230 | 1291 | 1322 | 1333 |
+| vfine 0 V | 612 | 655 | 694 | 728 | 756 | 777 | 792 |
+| vfine 0.4 V | 421 | 472 | 517 | 554 | 583 | 601 | 609 |
 | vfine (V) | 0.0 | 0.1 | 0.2 | 0.3 | 0.4 |
-| vctrl 0 V | 1959 | 1752 | 1489 | 1196 | 900 |
+| vctrl 0 V | 612 | 576 | 533 | 481 | 421 |
 
-At ss, 1.98 V and 125 °C, where the ratio is lowest (1.684), in MHz:
+At ff, 1.98 V and 125 °C, where the ratio is lowest (1.5975), in MHz:
 | vctrl (V) | 0.0 | 0.1 | 0.2 | 0.3 | 0.4 | 0.5 | 0.6 |
 |---|---|---|---|---|---|---|---|
-| vfine 0 V | 2067 | 2141 | 2210 | 2273 | 2329 | 2379 | 2421 |
-| vfine 0.4 V | 1438 | 1550 | 1652 | 1744 | 1824 | 1891 | 1945 |
+| vfine 0 V | 813 | 855 | 894 | 930 | 962 | 991 | 1015 |
+| vfine 0.4 V | 636 | 687 | 733 | 775 | 812 | 843 | 870 |
 | vfine (V) | 0.0 | 0.1 | 0.2 | 0.3 | 0.4 |
-| vctrl 0 V | 2067 | 1957 | 1819 | 1647 | 1438 |
+| vctrl 0 V | 813 | 779 | 739 | 691 | 636 |
 
 At sf, 1.62 V and −40 °C, the slowest corner (MHz):
 | vctrl (V) | 0.0 | 0.1 | 0.2 | 0.3 | 0.4 | 0.5 | 0.6 |
 |---|---|---|---|---|---|---|---|
-| vfine 0 V | 1150 | 1266 | 1355 | 1416 | 1448 | 1457 | 1459 |
-| vfine 0.4 V | 104 | 150 | 167 | 170 | 171 | 171 | 171 |
+| vfine 0 V | 381 | 424 | 460 | 487 | 500 | 504 | 504 |
+| vfine 0.4 V | 170 | 213 | 245 | 259 | 262 | 263 | 263 |
 | vfine (V) | 0.0 | 0.1 | 0.2 | 0.3 | 0.4 |
-| vctrl 0 V | 1150 | 858 | 551 | 287 | 104 |
+| vctrl 0 V | 381 | 340 | 289 | 231 | 170 |
 
-At ff, 1.98 V and −40 °C (MHz):
+At ff, 1.98 V and −40 °C, the fastest corner (MHz):
 | vctrl (V) | 0.0 | 0.1 | 0.2 | 0.3 | 0.4 | 0.5 | 0.6 |
 |---|---|---|---|---|---|---|---|
-| vfine 0 V | 2852 | 2965 | 3064 | 3151 | 3226 | 3288 | 3337 |
-| vfine 0.4 V | 1471 | 1630 | 1769 | 1886 | 1977 | 2037 | 2065 |
+| vfine 0 V | 903 | 948 | 988 | 1025 | 1058 | 1086 | 1108 |
+| vfine 0.4 V | 690 | 746 | 797 | 842 | 880 | 910 | 931 |
 | vfine (V) | 0.0 | 0.1 | 0.2 | 0.3 | 0.4 |
-| vctrl 0 V | 2852 | 2581 | 2242 | 1863 | 1471 |
+| vctrl 0 V | 903 | 868 | 821 | 762 | 690 |
 
-The plane is uneven across corners. At 1.98 V and 125 °C the two controls together span 1.7 to
-1.9 to one, and at sf, 1.62 V, −40 °C fourteen to one, because the header's overdrive at
-vfine_hi shrinks to a few tenths of a volt when its threshold is high and the supply low. At
-that corner the ring runs near 100 MHz at its lowest point and the curve at vfine_hi is flat
+With the low-threshold header the two controls together span 1.6 to 3.0 to one over the
+corners, where the standard header of the schematic's sizes spanned 1.7 to fourteen. The
+lowest point at sf, 1.62 V, −40 °C is 170 MHz, and the curve at vfine_hi there is nearly flat
 above 0.3 V, where P2 no longer conducts.
 
 ## Output stage
@@ -201,29 +214,36 @@ nfets of the pair turn off, so a long pfet keeper gated by vring holds the mirro
 vddo and out rests high. tests/test_ring.py checks that rest state at three corners. Without
 the keeper the node sat at 1.34 V of 1.62 V at ss, −40 °C.
 
-The tune bench now prints that current as iddo_fmax_ua, the average current into vddo at the
-fmax point over the 19 whole periods that its frequency is measured on. With the present
-sizes it runs from 119 uA at sf, 1.62 V, −40 °C to 365 uA at ff, 1.98 V, −40 °C, against a
-ring current of 54 uA to 165 uA at the same points, so the output stage draws about twice what
-the ring does.
+The mirror's output side was later cut from seven fingers to five (2.5 times the diode side),
+when the doubled stages of the extracted ring let vring fall to about 0.9 V at the lowest point
+at the hot corners (see "Resizing after extraction").
+
+The tune bench prints the vddo current as iddo_fmax_ua, the average current into vddo at the
+fmax point over the whole periods that its frequency is measured on. On the extracted netlist
+(`signoff run signoff/ring5.toml` of 2026-12-26 held to two cores) it runs from 81.7 uA at sf,
+1.62 V, −40 °C to 230.1 uA at ff, 1.98 V, −40 °C, about as much as the ring itself draws.
 
 | Corner | fmax (MHz) | Ring current (uA) | vddo current (uA) |
 |---|---|---|---|
-| tt_1v80_27c | 2385 | 106 | 234 |
-| ss_1v62_125c | 1688 | 70 | 149 |
-| sf_1v62_m40c | 1459 | 54 | 119 |
-| ss_1v98_125c | 2421 | 131 | 263 |
-| ff_1v98_m40c | 3337 | 165 | 365 |
+| tt_1v80_27c | 791.6 | 137.0 | 147.5 |
+| ss_1v62_125c | 561.4 | 87.7 | 91.4 |
+| sf_1v62_m40c | 504.3 | 81.0 | 81.7 |
+| ss_1v98_125c | 780.8 | 145.7 | 156.0 |
+| ff_1v98_m40c | 1107.9 | 213.9 | 230.1 |
 
 `scripts/crosscheck_buffer.py` splits the vddo current at tt into its branches from one
-transient of the netlist. The pfet currents from vddo add up to 236.5 uA against the 234.3 uA
-that the same transient and the tune bench both give (+0.9 %). The diode side of the mirror
-carries the pair's average current, 53.3 uA, and the output side 53.7 uA, because the output
-side carries 3.5 times the diode's current only while both pair devices conduct, on the edges.
-The two vddo inverters take the remaining 127 uA, 86 uA of it the C·V·f of the 20 fF load. The
-plan's check, the mirror ratio times the pair's average current, gives 186 uA, 20.6 % under
-the vddo current and outside its 10 %, because it leaves out the inverters and the load. That
-check is a listed miss. The branch sum is the comparison that holds.
+transient of a netlist, schematic or extracted. It finds each branch by its device type and
+nets, since extraction renumbers the devices. On the extracted netlist of that run the pfet
+currents from vddo add up to 150.8 uA against the 147.4 uA of the same transient (+2.3 %), and
+the tune bench printed 147.53 uA (0.07 % apart). The diode side of the mirror carries the pair's
+current on the n5 side, 43.5 uA, and the output side 41.8 uA, because the output side carries
+2.5 times the diode's current only while both pair devices conduct, on the edges. The two vddo
+inverters and the 20 fF load take the remaining 62.2 uA. The plan's check, the mirror ratio
+times the pair's average current, gives 106.0 uA, 28.1 % under the vddo current and outside its
+10 %, because it leaves out the inverters and the load and assumes the full ratio all period.
+That check stays a listed miss, and the branch sum is the comparison that holds. On the
+schematic the same script gives 188.2 uA of vddo current at 2037 MHz, a branch sum 1.4 % over
+it, and 98.0 uA from the mirror ratio (−47.9 %).
 
 ## Layout
 
@@ -249,95 +269,202 @@ their routes in the top cell.
 
 ![ring5](images/ring5.png)
 
-The cell is 47.55 um by 27.55 um, 1310 um² against the specification's 1600 um² and the
+The cell is 46.75 um by 29.95 um, 1400 um² against the specification's 1600 um² and the
 design's goal of 400 um², in `signoff run signoff/ring5.toml` of 2026-12-26 on the work tree
-of commit 9fb9bc0. tests/test_ring_layout.py holds the extent to the outer ring
-and to a sum of the rows, the gaps, the routing margin and the ring within two tracks. The rows
-take 519 um² with their rings and wells, 359 um² inside their rings. Each carries its own ring
-and its own routing tracks for its ports, so the gaps and the rings take most of the area.
+that became commit LANDED. tests/test_ring_layout.py holds the extent to the outer ring and to a
+sum of the rows, the gaps, the routing margin and the ring within two tracks. The rows take
+572 um² with their rings and wells. Each carries its own ring and its own routing tracks for its
+ports, so the gaps and the rings take most of the area.
 
-The same run's extraction holds 139.7 fF and 1195 resistors of wiring. From its netlist,
+The extraction of that run holds 149.1 fF and 1138 resistors of wiring. From its netlist,
 `scripts/ring_wiring.py` gives the wiring capacitance of each stage node and fmax at tt with
 the extracted resistors and with every one of them shorted:
 
 | Node | n1 | n2 | n3 | n4 | n5 |
 |---|---|---|---|---|---|
-| Wiring (fF) | 10.33 | 10.34 | 7.45 | 13.93 | 12.04 |
+| Wiring (fF) | 10.78 | 11.18 | 8.25 | 14.49 | 12.73 |
 
 | fmax at tt, 1.8 V, 27 °C | MHz |
 |---|---|
-| schematic | 2385 |
-| extracted, with wire resistance | 674.9 |
-| extracted, resistors shorted | 740.9 |
+| schematic (`scripts/crosscheck_buffer.py`) | 2037 |
+| extracted, with wire resistance | 791.5 |
+| extracted, resistors shorted | 883.8 |
 
-The wire resistance costs 8.9 % of fmax, and the wiring capacitance most of the rest. Each
-stage node carries 7 to 14 fF of wiring against about 4 fF of gate load, because every ring
+The wire resistance costs 10.4 % of fmax, and the wiring capacitance most of the rest. Each
+stage node carries 8 to 14 fF of wiring against about 8 fF of gate load, because every ring
 wire runs from one row's port, around its guard ring and across a gap, to the next row's. The
 extracted devices also carry their junction areas, which the schematic netlist leaves out.
-n4 and n5 carry the most, since they also reach the pair two tiers down.
+n4 and n5 carry the most, since they also reach the pair two tiers down. The first layout, with
+the previous sizes, held 139.7 fF and 1195 resistors of wiring, 7.45 fF to 13.93 fF a stage
+node, and ran at 674.9 MHz at tt with wire resistance.
 
 The open-feedback fault (tests/faults/open_feedback.patch) cuts stage one's gates off n5
 where their wires leave stage one's two rows, so each gate floats with its strap and its row's
 wire to the port. The plan asks for the cut at the gate contact itself, which would leave only
-the gate and its bar. In the netlist that signoff extracted from the faulted layout for the
-fault's run of 2026-12-26, neither stub has any capacitance to n5. The pfet stub couples
-0.52 fF to vring, 0.35 fF to vctrl and 0.27 fF to n1, and the nfet stub 0.51 fF to vss and
-0.26 fF to n1. With the fault LVS finds n5 split (fault open_feedback_lvs, caught), and every
-start prints its window at all 21 corners. The fault open_feedback_startup still cannot be
-judged, because the clean ring misses the startup row at five corners itself, so it stands on
-signoff/pending.
+the gate and its bar. In the netlist that signoff extracted from the faulted layout in the run
+of "Status after extraction", neither stub has any capacitance to n5. The pfet stub couples
+0.57 fF to vring, 0.38 fF to vctrl, 0.33 fF to n1 and 0.13 fF to vss, and the nfet stub
+0.49 fF to vss, 0.27 fF to n1 and 0.14 fF to vctrl. With the fault LVS finds n5 split (fault
+open_feedback_lvs), and every start prints its window at all 21 corners (fault
+open_feedback_startup). Both are caught.
 
 ## Status after extraction
 
-`signoff run signoff/ring5.toml` of 2026-12-26 on the work tree of commit
-9fb9bc0 (every bench at all 21 corners on the netlist extracted with wire resistance, the fmax
-bench over 30 samples at tt, pnoise at tt, and the three faults) took 31 min 34 s of wall time
-and 109 CPU minutes on six cores (taskset); the spec check took 679 s and the faults 1213 s.
-In `.ci/run` on a clean clone of commit 2e26130 held to two cores, the same configuration took
-the spec check 1875 s and the faults 2356 s, 70.5 minutes against the plan's 30, and the whole
-run 73 min 32 s. The figures were these:
+`signoff run signoff/ring5.toml` of 2026-12-26 on the work tree that became commit LANDED, held
+to two cores with taskset (every bench at all 21 corners on the netlist extracted with wire
+resistance, the fmax bench over 30 samples at tt, pnoise at tt, and the three faults), took
+20 min 33 s of wall time against the plan's 30 minutes. Its spec check took 1006 s and the
+faults 226 s. The figures were these:
 
-| Row | Extracted | Where | Schematic | Limit |
+| Row | Extracted | Where | Limit | Margin against the limit |
 |---|---|---|---|---|
-| fmax_slow | 489.9 MHz, missed | ss, 1.62 V, 125 °C | 1688 MHz | at least 500 MHz |
-| no_stall | 0 points | every corner | 0 | 0 |
-| tuning_ratio | 1.681 | ss, 1.98 V, 125 °C | 1.684 | at least 1.5 |
-| rising | 0.678 MHz, missed | sf, 1.62 V, −40 °C | 1.58 MHz | at least 1 MHz |
-| ring_current | 147 uA | ff, 1.98 V, −40 °C | 165 uA | at most 400 uA |
-| duty_low | 42.34 % | sf, 1.62 V, −40 °C | 42.34 % | at least 40 % |
-| duty_high | 58.80 % | ff, 1.62 V, 125 °C | 57.19 % | at most 60 % |
-| area | 1310 um² | | | at most 1600 um² |
-| startup | the 80 ns window, missed | the five 1.62 V, −40 °C corners | 14.94 ns | at most 20 ns |
-| freq_agreement | 0.012 % | ss, 1.62 V, −40 °C | 0.013 % | at most 0.1 % |
-| hand_estimate | 0.985 to 1.144 | sf, 1.98 V, −40 °C and ff, 1.62 V, 125 °C | 1.28 to 1.63 | within a factor of 2 |
-| duty_low_mc, duty_high_mc | 45.49 % and 52.18 % | tt, over 30 samples | 42.32 % and 53.06 % | 40 % to 60 % |
+| fmax_slow | 561.38 MHz | ss, 1.62 V, 125 °C | at least 500 MHz | 12.3 % |
+| no_stall | 0 points | every corner | 0 | |
+| tuning_ratio | 1.5967 | ff, 1.98 V, 125 °C | at least 1.5 | 6.4 % |
+| rising | 0.505 MHz, missed | sf, 1.62 V, −40 °C | at least 1 MHz | out of reach, see "Rising row" |
+| ring_current | 213.88 uA | ff, 1.98 V, −40 °C | at most 400 uA | 46.5 % |
+| duty_low | 42.50 % | fs, 1.62 V, −40 °C | at least 40 % | 2.5 points |
+| duty_high | 57.67 % | fs, 1.62 V, 125 °C | at most 60 % | 2.3 points |
+| area | 1400.2 um² | | at most 1600 um² | 12.5 % |
+| startup | 10.98 ns | sf, 1.62 V, −40 °C | at most 20 ns | 45 % |
+| freq_agreement | 0.0064 % | sf, 1.62 V, −40 °C | at most 0.1 % | |
+| hand_estimate | 1.150 to 1.318 | sf, 1.62 V, −40 °C and ff, 1.62 V, 125 °C | within a factor of 2 | |
+| duty_low_mc, duty_high_mc | 42.32 % and 49.75 % | tt, over 30 samples | 40 % to 60 % | 2.3 points |
 
-The stretch rows gave mc_spread 0.98 % (met), phase_noise −95.12 dBc/Hz at the slower
-extracted fmax point (met), supply_pushing 75.3 %/V to 253.1 %/V (missed) and rising_fine_hi
-0.0014 MHz at sf, 1.62 V, −40 °C (missed). With the wiring in its estimate the hand bench now
-lands within 15 % of the simulated frequency at every corner.
+The design's goal of 10 % margin on every row holds for fmax_slow (the goal there is 550 MHz),
+the ring current (360 uA), the area and the start-up, and not for the tuning ratio (1.65), whose
+lowest value now sits at the 1.98 V corners of both temperatures, nor for the duty rows, whose
+margin is counted in points of a 20-point window. The stretch rows gave mc_spread 0.57 % (met),
+phase_noise −96.08 dBc/Hz (met), supply_pushing 68.0 %/V to 187.7 %/V (missed) and
+rising_fine_hi 0.056 MHz at sf, 1.62 V, −40 °C (missed).
 
-Three rows miss, each because the wiring slows the whole ring by a factor of 3.5. fmax_slow
-misses by 2 %. The ring runs at 27 MHz at its lowest point at sf, 1.62 V, −40 °C, where the
-start at that point cannot show five cycles within its 80 ns window, and the rising row's top
-step is carried by P2's subthreshold current there. They stand on signoff/pending with these
-figures.
+The three faults were caught: open_feedback_lvs (n5 split), open_feedback_startup (every start
+prints its window with stage one's gates cut off), and quarter_inverter_pfet, whose duty_low fell
+to 32.67 % at tt (sample 17, with 27 of the 30 samples under 40 %).
 
-One scratch study on this layout, outside the repository, made the header, P1, P2, N1 and the
-inverter 1.5 times wider and ran the tune and start-up benches on the extracted netlist at six
-key corners (`signoff sim`, 2026-12-26). fmax at ss, 1.62 V, 125 °C rose to 628 MHz, the rising
-row to 1.10 MHz at sf, 1.62 V, −40 °C, the ratio stayed at 1.69 and the duty cycle within
-46.3 % to 57.6 %, with 211 uA of ring current at ff, 1.98 V, −40 °C. The start at (vctrl_lo,
-vfine_hi) still printed its window at four of the five 1.62 V, −40 °C corners, and took
-21.7 ns at fs. There the lowest point runs near 30 MHz, and at such a frequency the first
-full cycle alone takes longer than 20 ns, so the start-up row asks for a lowest point above
-about 75 MHz at 1.62 V and −40 °C. With one pfet header the ratio at sf, 1.62 V, −40 °C is
-about nine times that at ss, 1.98 V, 125 °C (14.7 against 1.68 after extraction) (see "Tuning ratio"), so wider devices alone cannot give
-both.
+### Figure of merit
 
-## Status on the schematic
+The pnoise bench prints the figure of merit PN − 20·log10(f0/Δf) + 10·log10(P/1 mW) at the
+typical corner, at Δf = 1 MHz, with P the power into vdd (fom_ring_dbc) and with the output
+stage's power into vddo added (fom_dbc). Both powers are the supply times the average current
+over the last four periods of its probe transient. In the run above the ring ran at 792.0 MHz
+with −96.08 dBc/Hz at 1 MHz:
 
-`signoff run signoff/ring5.toml` of 2026-12-25 on the work tree that became commit 5a61aa8
+| Power counted | Power (uW) | Figure of merit (dBc/Hz) |
+|---|---|---|
+| ring, from vdd | 246.5 | −160.1 |
+| ring and output stage, vdd and vddo | 512.9 | −157.0 |
+
+The design's goal of −165 dBc/Hz with the output stage is missed by 8.0 dB. The output stage
+takes half the power, and the wiring, which sets most of each stage's load, costs power at
+every cycle without adding to the swing that sets the phase noise. The phase noise itself
+leaves out flicker noise (see "How the benches measure"), so the figure is optimistic by what
+flicker adds at 1 MHz. tests/test_pnoise.py holds the formula to a hand calculation
+(−96 dBc/Hz at 800 MHz and 0.25 mW gives −160.08 dBc/Hz).
+
+### Cross-checks on the extracted netlist
+
+`scripts/crosscheck_ring_current.py` compares the ring current at the fmax point at tt with
+C·V·f, C being the five stage nodes' device capacitance from the sizing model plus their wiring
+from the extracted netlist, V the vring that the hand estimate settles to and f the tune
+bench's frequency. On the netlist and tune output of the run above, the stage loads come to
+84.42 fF, 57.44 fF of it wiring, at a vring of 1.390 V and 791.5 MHz. C·V·f is 92.9 uA against
+the 137.0 uA that the tune bench measured, 32.2 % under, and with the current that P2 feeds
+into N1 (8.7 uA by the sizing model) 25.8 % under. The script holds C·V·f to 30 %, so it fails,
+and the check is a listed miss. The short-circuit current of each stage while its input edge
+passes is in neither term, and the vring of the estimate is not the simulated one. The buffer
+current's check is under "Output stage".
+
+### Earlier layout and sizes
+
+The first layout, with a standard header and the previous sizes, took 31 min 34 s on six cores
+in `signoff run signoff/ring5.toml` on the work tree of commit 9fb9bc0, and 70.5 minutes on two
+in `.ci/run` on a clean clone of commit 2e26130. It met no_stall, the ratio (1.681), the ring
+current (147 uA), the duty rows (42.34 % to 58.80 %), the area (1310 um²), freq_agreement and
+hand_estimate, and missed fmax_slow (489.9 MHz), rising (0.678 MHz) and startup, as described
+under "Resizing after extraction".
+
+## Resizing after extraction
+
+The first layout's extracted netlist (the previous sizes, a standard pfet header of two
+1.5 um fingers at 0.45 um) missed three rows: fmax_slow with 489.9 MHz at ss, 1.62 V, 125 °C,
+rising with 0.678 MHz at sf, 1.62 V, −40 °C, and startup, whose start at (vctrl_lo, vfine_hi)
+never completed at the five 1.62 V, −40 °C corners because the ring ran at 27 MHz there. The
+start-up miss is the header's. At 1.62 V and −40 °C its threshold is about 1.0 V, so at vfine_hi
+it keeps about 0.2 V of overdrive. Alone, with its drain 0.6 V under vdd, it carries 14.7 times
+less current at vfine_hi than at vfine 0 at sf, 1.62 V, −40 °C, and 1.68 times less at ss,
+1.98 V, 125 °C. Those are the extracted ring's tuning ratios at the two corners, so with this
+header a ratio of 1.5 at the hot corners brings a lowest point near 30 MHz at the cold ones.
+
+The candidates were first run as scratch studies outside the repository: plain ngspice on the
+first layout's extracted netlist with the device lines edited (model, width and length; the
+wiring stays the first layout's), at a few points a corner. The low-threshold pfet's threshold
+is about 0.6 V to 0.7 V at −40 °C, so it keeps about 0.5 V of overdrive at vfine_hi at 1.62 V.
+
+| Study | Header (two fingers), stage devices | fmax at ss, 1.62 V, 125 °C (MHz) | Ratio at ss, 1.98 V, 125 °C | Lowest point at sf, 1.62 V, −40 °C (MHz) |
+|---|---|---|---|---|
+| first layout | pfet_01v8 1.5 / 0.45 um, as drawn | 490.4 | 1.68 | 27.3 |
+| x1 | pfet_01v8 1.5 / 0.15 um | 646.1 | 1.16 | 225.5 |
+| x2 | pfet_01v8 1.0 / 0.25 um | 508.7 | 1.51 | 65.9 |
+| x3 | pfet_01v8_lvt 1.5 / 0.45 um | 571.0 | 1.25 | 337.2 |
+| x4 | pfet_01v8_lvt 0.8 / 0.45 um | 464.9 | 1.46 | 207.4 |
+| x5 | pfet_01v8_lvt 1.0 / 1.0 um | 369.7 | 1.74 | 117.7 |
+| x6 | pfet_01v8_lvt 2.0 / 1.0 um, P1, P2, N1 and inverter doubled | 563.9 | 1.64 (1.549 at fs, 1.98 V, −40 °C over 21 corners) | 175.5 |
+| x7 | pfet_01v8_lvt 2.2 / 1.0 um, stage devices 2.5 times | 582.1 | 1.68, but the output stuck at the lowest point at fs, 1.62 V and 1.98 V, 125 °C | 174.3 |
+
+A shorter standard header raises the lowest point only by giving up the ratio, and so does a
+low-threshold header of the same shape. A long low-threshold header holds the ratio and the
+lowest point but starves fmax, which the doubled stage devices then buy back against the
+wiring. x6 was run at six points at all 21 corners and became the first attempt. With the
+low-threshold header the lowest ratio moves from the hot corners to the 1.98 V corners at both
+temperatures.
+
+Each attempt then ran through `signoff run signoff/ring5.toml` on the work tree, with the
+layout redrawn from its sizes (2026-12-26, eight cores):
+
+| Attempt | Change | Worst figures |
+|---|---|---|
+| a1 | x6 as drawn | fmax_slow 556.08 MHz, ratio 1.6007 at ff, 1.98 V, 125 °C, rising 0.498 MHz at sf, 1.62 V, −40 °C, duty_high 89.998 % at fs, 1.62 V, 125 °C (over 60 % at eight hot corners), startup window at fs, 1.62 V, 125 °C, area 1424.1 um²; pnoise refused the low-threshold model |
+| a2 | mirror output side five fingers instead of seven | fmax_slow 561.37 MHz, ratio 1.5967, rising 0.513 MHz, duty 42.50 % to 57.67 %, startup 10.98 ns at sf, 1.62 V, −40 °C, area 1400.2 um²; every other row met |
+| a3 | a2 with the shorter transients of "How the benches measure" | the same rows to within 0.05 MHz and 0.01 point; rising 0.505 MHz; all three faults caught |
+
+In a1 the output stage lost its swing at the lowest point at the hot corners. vring fell to
+0.89 V there, the pair's gates swung only to about 0.9 V, and lb no longer fell below 0.72 V, so
+the chain's first inverter barely switched. A longer keeper (2, 4 and 8 um instead of 1 um, in
+scratch runs on a1's netlist) moved the duty cycle there by under 1.5 points. The mirror's
+pull-up, 3.5 times the pair's current on the diode side, was what outran the pair. With 2.5
+times (five fingers) the duty cycle lay between 43.0 % and 57.8 % at seven points at all 21
+corners of a scratch run on a1's netlist, and 3 times and 2 times gave 46.0 % to 64.6 % and
+41.0 % to 52.2 % at four points at six corners.
+
+## Rising row
+
+The rising row misses at sf, 1.62 V, −40 °C, 0.504 MHz from vctrl 0.5 V to 0.6 V at vfine 0
+against 1 MHz. P2's threshold there is about 0.9 V (L = 0.15 um), and the header drops about
+0.3 V at vfine 0, so vring sits near 1.3 V and P2 is below threshold at both points. The step is
+all that is left of P2's subthreshold current. The ratio row pulls the other way: it needs a
+header that starves the ring at the 1.98 V corners, and a header that starves at 1.98 V drops
+voltage at 1.62 V. Three attempts were run after a3, as scratch runs on a3's extracted netlist
+with the device lines edited, at seven points at all 21 corners:
+
+| Attempt | Change from a3 | Rising at sf, 1.62 V, −40 °C (MHz) | What broke |
+|---|---|---|---|
+| r1 | P2 1.5, 1.75 and 2 times wider | 0.6, 0.7, 0.8 | duty_high 62.9 %, 74.9 %, 91.3 % at fs, 1.98 V, 125 °C |
+| r2 | header 1.5 and 2 times wider | 1.40, 2.50 | ratio 1.421 at ff, 1.98 V, 125 °C and 1.315 at ff, 1.98 V, −40 °C |
+| r3 | P2 a low-threshold device of 0.5 um to 1.0 um, in rows of its own | 2.0 to 8.4 in scratch runs on a1's netlist, over sizes whose lowest ratio ran from 1.43 to 1.64 and whose duty cycle reached 36.9 % and 61.1 % at the extremes | the cell as drawn: 2257 um² with each P2 row beside its P1 row, 1778 um² with the P2 rows in a tier of their own, against 1600 um² |
+
+A low-threshold P2 cannot share P1's row: the row generator draws one device type and one
+length a row, P1 needs 0.15 um and the low-threshold device at least 0.35 um, and lvtn must keep
+0.415 um from P1's gate. Each stage's P2 then needs a guard ring and well of its own, and the
+area row cannot hold them with the rows drawn as they are. The row therefore stands on
+signoff/pending as out of reach, with 0.504 MHz in the last run and 0.513 MHz, its best, in a2.
+A low-threshold P2 beside P1 in one well, with per-device lengths and implants in the row
+generator, is the way that is left.
+
+## Status on the schematic, before the layout
+
+This and the next section are the history of the previous sizes, with the standard header, on
+the schematic. `signoff run signoff/ring5.toml` of 2026-12-25 on the work tree that became commit 5a61aa8
 (every bench at all 21 corners, the fmax bench over 30 samples at tt, pnoise at tt and the
 quartered-pfet fault) met every binding row on the schematic:
 
@@ -433,12 +560,13 @@ its power-down.
 ## How the benches measure
 
 The tune bench runs the three sweeps, 19 points, in one ngspice process a corner. A deck cannot
-know its process corner, so each point first runs a probe transient of 30 ns at a 20 ps step
-for its own period T (200 ns at 50 ps for a slow point), and the measured transient then
-covers 6 settling periods and 20 rising crossings with 4 T to spare (30 T) at a step of
-2 T / 150. The deck's .meas takes the first and the
-20th rising crossing of vddo/2 after settling, and writes the waveform, the crossings and its
-frequency. rosca/ring/measure.py reads them, fits a line to exactly those 20 crossings, takes
+know its process corner, so each point first runs a probe for its own period T: ten periods of
+the last point at a 40th of one, or, for the first point and for one that this probe misses, a
+transient of 30 ns at a 20 ps step (200 ns at 50 ps for a slow point). The measured transient
+then covers 4 settling periods and 12 rising crossings with 4 T to spare (19 T) at a step of
+2 T / 150. The deck's .meas takes the first and the 12th rising crossing of vddo/2 after
+settling, and writes the waveform, the crossings and its frequency. rosca/ring/measure.py reads
+them, fits a line to exactly those 12 crossings, takes
 the duty cycle from the falling crossings between them and the ring current over the same whole
 periods, counts a point with too few crossings as stalled, and prints a ratio of 0 when any
 point stalled. It also takes the vddo current at the fmax point over the same periods, with its
@@ -446,14 +574,21 @@ sign, since the output stage hands a little charge back to vddo on some edges. T
 by the deck's parameter sweep_step, 0.1 V unless set, and `make characterise` sets 0.02 V. The
 fmax bench runs the fmax point alone for the mismatch samples.
 
+The measured transients ran 30 T with 20 crossings after 6 T until the extracted ring's whole
+configuration had to fit in 30 minutes on two cores. On the waveforms of a2's tune runs at all
+21 corners, 12 crossings after 4 T gave the frequency of the 20 crossings after 6 T to within
+4.9 ppm at the median and 123 ppm at most, against the 0.1 % of the freq_agreement row. The fmax
+and push benches take the same 19 T and 12 crossings.
+
 The startup bench starts the ring four times in one ngspice process. Three starts ramp vdd and
 vddo from 0 V to the corner's supply in 1 ns, at (vctrl_lo, vfine 0), (vctrl_hi, vfine 0) and
 (vctrl_lo, vfine_hi). The fourth holds both supplies and vfine at vdd through the operating
 point, where every ring node sits at a vring of a few hundred millivolts at most, and then
 drops vfine to 0 in 100 ps. The ring gets no initial condition here, so it has to leave its balanced point by itself.
-Each start runs 40 ns at an 8 ps step, but the start at (vctrl_lo, vfine_hi) runs 80 ns, because
-the schematic ring runs near 100 MHz at that point at sf, 1.62 V, −40 °C and five cycles after a
-start at the 20 ns limit would not fit in 40 ns. rosca/ring/startup.py cuts out into phases at vddo/2 and
+Each start runs 30 ns at a 12 ps step, but the start at (vctrl_lo, vfine_hi) runs 50 ns, because
+the extracted ring runs near 170 MHz at that point at sf, 1.62 V, −40 °C and five cycles after
+an 11 ns start would not fit in 30 ns. Every window is longer than the row's 20 ns, so a start
+that never completes fails the row. rosca/ring/startup.py cuts out into phases at vddo/2 and
 counts a cycle when a low phase reaches 10 % of vddo and the following high phase 90 %. Each
 start is timed to the rise through 90 % of the first cycle that four more follow, and a start
 that never gets there counts as its whole window, so a dead ring fails the row instead of
@@ -488,8 +623,8 @@ from run to run whatever seed is set (`.option seed`, `rndseed` in .spiceinit an
 seed option that it reads and ignores later ones, so the noisy deck sets the run's seed above
 the model header, which carries signoff's own. With trnoise, sixteen runs at tt on the sizes of
 commit c01640d gave −86.4 to −90.6 dBc/Hz, a mean of −87.96 and a sigma of 1.06 dB. With
-trrandom, `python -m rosca.ring.pnoise --corner tt_1v80_27c` on the present sizes (2026-12-25)
-gave these figures, seed 1 twice:
+trrandom, `python -m rosca.ring.pnoise --corner tt_1v80_27c` on the previous sizes, on the
+schematic (2026-12-25), gave these figures, seed 1 twice:
 
 | Seed | 1 | 1 | 2 | 3 | 4 | 5 |
 |---|---|---|---|---|---|---|
@@ -500,28 +635,51 @@ The row judges seed 1, which signoff sets at the typical corner, and the signoff
 the same −86.463 dBc/Hz. Over the five seeds the figure spreads from −86.69 to −85.64 dBc/Hz,
 a mean of −86.22 and a sigma of 0.41 dB.
 
-`make characterise` runs what stays out of CI, at most three ngspice processes at once unless
-JOBS says otherwise: the spectral phase-noise run (`python3 -m rosca.ring.pnoise --spectral`,
-10 us at tt, about 1500 CPU seconds), the three sweeps of the tune bench at 0.02 V steps (STEP)
-at six corners, and
-the fmax point at 1.62 V from −40 °C to 125 °C in 20 °C steps at ss and ff and with each locked
-corner's res and cap setting swapped. It writes doc/ring5-characterisation.md, which names its
-run and lists every point that misses a row. Its rising check applies the 1 MHz step at the
-finer 0.02 V pitch, five times stricter in slope than the row itself.
+`make characterise` runs what stays out of CI on the extracted netlist, at most three ngspice
+processes at once unless JOBS says otherwise: one short run that extracts the layout, the
+spectral phase-noise run (`python3 -m rosca.ring.pnoise --spectral`, 10 us at tt, on that
+netlist), the three sweeps of the tune bench at 0.02 V steps (STEP) at six corners, and the fmax
+point at 1.62 V from −40 °C to 125 °C in 20 °C steps at ss and ff and with each locked corner's
+res and cap setting swapped. It writes doc/ring5-characterisation.md, which names its run and
+lists every point that misses a row. Its rising check applies the 1 MHz step at the finer
+0.02 V pitch, five times stricter in slope than the row itself.
 
-The run of `make characterise JOBS=4` of 2026-12-25 22:13 UTC at commit acf7481 (the present
-sizes) took 29.5 minutes of wall time. It found no stall and no duty cycle outside 40 % to 60 %
-at any point of the 0.02 V sweeps at its six corners, and none between the locked corners at
-1.62 V. The res and cap corners change nothing on the schematic. Its spectral phase noise at
-tt is −86.76 dBc/Hz at 1 MHz, 0.3 dB from the −86.46 dBc/Hz of the jitter figure with seed 1.
-At the finer pitch the coarse curve at sf, 1.62 V, −40 °C rises by less than 1 MHz a step above
-0.50 V (0.11 MHz from 0.58 V to 0.60 V), which the rising row at its 0.1 V pitch does not see,
-and the vctrl sweep at vfine_hi is flat above 0.22 V at sf and 0.42 V at fs, 1.62 V, −40 °C.
-The run's own report step could not find the sweeps, because signoff names a run that `--at`
-sets after the corner and the setting. The reader was mended in commit 0fa1043, and the report was written
-again by it from the same run's record.
+Its run of 2026-12-26 04:36 UTC on the work tree that became commit LANDED
+(`scripts/characterise_ring.py run --jobs 5 --step 0.02`, the same command without make) took
+52.3 minutes of wall time, 52.2 of them in the spectral run. It found no stall and no duty cycle
+outside 42.5 % to 57.7 % at any point of the 0.02 V sweeps at its six corners. fmax at ss and
+1.62 V rises from 506.1 MHz at −40 °C to 561.4 MHz at 125 °C, so the fmax_slow row holds at
+every temperature between, and ff at 1.62 V stays between 747.3 MHz and 754.0 MHz. The spectral
+phase noise at tt is −95.37 dBc/Hz at 1 MHz, 0.7 dB above the −96.06 dBc/Hz of the pnoise
+bench's jitter figure. At the finer pitch the coarse curve at sf, 1.62 V, −40 °C rises by less
+than 1 MHz a step above 0.42 V, as the rising row's miss leads one to expect.
+
+Each locked corner and the same corner with the other res and cap setting gave identical
+figures on the extracted netlist, to the last digit printed, at all ten pairs. signoff's res and
+cap settings choose the kit's model files for resistor and capacitor devices, and the ring has
+none, while the extracted wire resistors and capacitors are plain elements with the values that
+Magic extracted. So the rows see the wiring at one, typical value at every corner, and the
+wiring's own process spread is in no figure of this note.
+
+The earlier run of `make characterise JOBS=4` of 2026-12-25 22:13 UTC at commit acf7481 ran on
+the schematic of the previous sizes and took 29.5 minutes. It found no stall and no duty cycle
+outside 40 % to 60 %, its spectral phase noise at tt was −86.76 dBc/Hz, 0.3 dB from the
+jitter figure with seed 1, and the res and cap corners changed nothing there either.
 
 ## Checks of the measurements
+
+These were run on 2026-12-26 on the present sizes and the extracted netlist of the run in
+"Status after extraction", or on its tune output.
+
+| Check | How | Result |
+|---|---|---|
+| ring current | `scripts/crosscheck_ring_current.py`: the tune bench's current at the fmax point at tt against C·V·f from the sizing model's device capacitance and the extracted wiring of each stage node | missed, listed: 137.0 uA against 92.9 uA (−32.2 %), 101.6 uA with P2's current into N1 (−25.8 %); see "Status after extraction" |
+| vddo current | `scripts/crosscheck_buffer.py --compare 147.527` on the extracted netlist | the branches sum to 150.8 uA against 147.4 uA (+2.3 %), and the tune bench's 147.53 uA is 0.07 % apart; the mirror ratio times the pair's current gives 106.0 uA, −28.1 %, a listed miss (see "Output stage") |
+| figure of merit | tests/test_pnoise.py: the formula against a hand calculation, and a missing power, frequency or phase noise | pass; the powers behind the bench's −160.1 and −157.0 dBc/Hz, 246.5 uW and 266.4 uW at 1.8 V, are 137.0 uA and 148.0 uA, within 0.4 % of the tune bench's 137.0 uA and 147.5 uA |
+| shorter transients | the waveforms of a2's tune runs at all 21 corners, measured over 12 crossings after 4 T and over 20 after 6 T | 4.9 ppm apart at the median, 123 ppm at most |
+
+The earlier checks below were run on the previous sizes, most of them on the schematic, and
+have not been repeated on the present ones.
 
 | Check | How | Result |
 |---|---|---|
@@ -529,14 +687,14 @@ again by it from the same run's record.
 | hand estimate | tests/test_ring.py, the estimate against the fmax deck at tt | 1.82 |
 | ring current | tests/test_ring.py, the fmax point at tt against C·V·f from the estimate's stage capacitances | missed, listed: 115 uA against 50.5 uA, because P2 still conducts at the fmax point and draws a fight current through N1 for half of every cycle, which C·V·f leaves out |
 | mismatch spread | `scripts/crosscheck_ring.py --compare 0.01998542`: 200 independent fingers of each ring device size at tt with mismatch, seed 7, their current spreads weighted by each edge's share of the period | 2.19 % against the 2.00 % that signoff printed over its 30 samples, a ratio of 0.91 |
-| vddo current | `scripts/crosscheck_buffer.py` at tt on the present sizes: the pfet currents from vddo summed, against the vddo current of the same transient and the tune bench's iddo_fmax_ua; and the mirror ratio times the pair's average current | the branches sum to 236.5 uA against 234.3 uA (+0.9 %), and the tune bench printed 234.29 uA; the mirror ratio times the pair's current gives 186.1 uA, −20.6 %, a listed miss (see "Output stage") |
+| vddo current | `scripts/crosscheck_buffer.py` at tt on the previous sizes, schematic: the pfet currents from vddo summed, against the vddo current of the same transient and the tune bench's iddo_fmax_ua; and the mirror ratio times the pair's average current | the branches sum to 236.5 uA against 234.3 uA (+0.9 %), and the tune bench printed 234.29 uA; the mirror ratio times the pair's current gives 186.1 uA, −20.6 %, a listed miss (see "Output stage") |
 | vddo current reader | tests/test_measure.py: currents that follow out between two levels, in both orders and at 25 % and 50 % duty, and one that runs back into vddo while out is low; a missing column, a nan and a short line | pass |
 | noise source scaling | tests/test_pnoise.py: a trrandom source sized to 4kT/R on 1 kOhm, its spectrum against 4kTR, and the same source run twice with one seed and once with another | 0.98 to 1.02 of 4kTR from 0.19 GHz to 9.6 GHz with seeds 1, 2 and 3 (2026-12-25); the same seed gives the same waveform, another seed another |
 | hand bench on an extracted netlist | tests/test_hand.py: sizes from the sizing data, each stage's wiring from a netlist in Magic's form with pieces of nets, wire resistors and known capacitances, damaged netlists | pass; the hand_estimate row after extraction lands at 0.985 to 1.144 |
 | phase-noise seed | `python -m rosca.ring.pnoise --corner tt_1v80_27c` twice with seed 1, once each with seeds 2 to 5 | −86.463 dBc/Hz both times with seed 1; see "How the benches measure" |
 
 The first three were run on 2026-12-25 on the sizes of commit 3d16e51, before the output stage
-changed, and the next four on the present sizes. The following were run on 2026-12-25 on the sizes of commit c01640d, with the old
+changed, and the next four on the previous sizes, on the schematic. The following were run on 2026-12-25 on the sizes of commit c01640d, with the old
 output stage, and have not been repeated on the new one.
 
 | Check | How | Result |
@@ -548,8 +706,26 @@ output stage, and have not been repeated on the new one.
 | phase noise, closed form | `scripts/crosscheck_pnoise.py`: Hajimiri, Limotyrakis and Lee, "Jitter and phase noise in ring oscillators", single-ended ring, η = 0.75, 207.7 uW and 1.735 V swing from the same run, Vchar = 8kT·I/S of N1 and P1 while they drive | −88.8 dBc/Hz, 0.7 dB from the jitter figure; with the paper's ΔV at half the supply, −82.0 dBc/Hz, 7 dB off |
 | hand bench | tests/test_hand.py as it was then: sizes read back from the netlist, extracted capacitors on their stages, the ratio's sense in both orders, damaged netlists and crossings | pass |
 
-Before the layout, the whole ring configuration on the schematic (`signoff run signoff/ring5.toml`: tune,
-startup, push and hand at 21 corners, fmax over 30 samples, pnoise at tt and the quartered-pfet
-fault) took 16 min 43 s of wall time and 30.5 CPU minutes held to two cores with taskset, on a
-clean clone at commit e0883ae on 2026-12-25. The spec check took 618 s of that and the fault
-384 s. The budget is 30 minutes on two cores, and the extracted netlist will take longer.
+## Verification time
+
+The whole ring configuration (`signoff run signoff/ring5.toml`: DRC, LVS and extraction, tune,
+startup, push and hand at 21 corners, fmax over 30 samples, pnoise at tt and the three faults)
+must finish in 30 minutes on two cores.
+
+| Run, held to two cores with taskset | Wall time | CPU time | Spec check | Faults |
+|---|---|---|---|---|
+| schematic, previous sizes, clean clone of e0883ae (2026-12-25), one fault | 16 min 43 s | 30.5 min | 618 s | 384 s |
+| first layout, `.ci/run` on a clean clone of 2e26130 | 70.5 min | | 1875 s | 2356 s |
+| present sizes, transients of 19 T, quartered pfet judged on duty_low over 21 corners (2026-12-26) | 34 min 24 s | 55.2 min | 1005 s | 1058 s |
+| present configuration (2026-12-26) | 20 min 33 s | 39.4 min | 1006 s | 226 s |
+
+The tune bench is most of the time: 19 points at 21 corners, about 48 CPU seconds a corner on
+the extracted netlist with the shorter probes and transients, against about 90 before. The
+quartered-pfet fault used to run it again at all 21 corners. It now runs the fmax point's 30
+mismatch samples at tt, where the fault's duty cycle over the sweeps is 37.5 % to 38.9 %
+against a clean 46.0 % to 48.5 %. In the run above its samples fell to 32.67 %, 27 of the 30
+under 40 %, where the clean ring's lowest sample is 42.32 %. The first layout's figure was
+taken in `.ci/run`, whose other steps run before the ring's configuration. Extraction is not
+exactly repeatable: two runs of the present sizes named the pieces of some nets differently,
+and their figures differ in the fourth digit (rising 0.504 and 0.505 MHz, fmax_slow 561.42
+and 561.38 MHz).
