@@ -271,7 +271,7 @@ their routes in the top cell.
 
 The cell is 46.75 um by 29.95 um, 1400 um² against the specification's 1600 um² and the
 design's goal of 400 um², in `signoff run signoff/ring5.toml` of 2026-12-26 on the work tree
-that became commit LANDED. tests/test_ring_layout.py holds the extent to the outer ring and to a
+that became commit a1e4a8d. tests/test_ring_layout.py holds the extent to the outer ring and to a
 sum of the rows, the gaps, the routing margin and the ring within two tracks. The rows take
 572 um² with their rings and wells. Each carries its own ring and its own routing tracks for its
 ports, so the gaps and the rings take most of the area.
@@ -310,7 +310,7 @@ open_feedback_startup). Both are caught.
 
 ## Status after extraction
 
-`signoff run signoff/ring5.toml` of 2026-12-26 on the work tree that became commit LANDED, held
+`signoff run signoff/ring5.toml` of 2026-12-26 on the work tree that became commit a1e4a8d, held
 to two cores with taskset (every bench at all 21 corners on the netlist extracted with wire
 resistance, the fmax bench over 30 samples at tt, pnoise at tt, and the three faults), took
 20 min 33 s of wall time against the plan's 30 minutes. Its spec check took 1006 s and the
@@ -644,7 +644,7 @@ res and cap setting swapped. It writes doc/ring5-characterisation.md, which name
 lists every point that misses a row. Its rising check applies the 1 MHz step at the finer
 0.02 V pitch, five times stricter in slope than the row itself.
 
-Its run of 2026-12-26 04:36 UTC on the work tree that became commit LANDED
+Its run of 2026-12-26 04:36 UTC on the work tree that became commit a1e4a8d
 (`scripts/characterise_ring.py run --jobs 5 --step 0.02`, the same command without make) took
 52.3 minutes of wall time, 52.2 of them in the spectral run. It found no stall and no duty cycle
 outside 42.5 % to 57.7 % at any point of the 0.02 V sweeps at its six corners. fmax at ss and
