@@ -339,7 +339,7 @@ phase_noise −96.08 dBc/Hz (met), supply_pushing 68.0 %/V to 187.7 %/V (missed)
 rising_fine_hi 0.056 MHz at sf, 1.62 V, −40 °C (missed).
 
 The three faults were caught: open_feedback_lvs (n5 split), open_feedback_startup (every start
-prints its window with stage one's gates cut off), and quarter_inverter_pfet, whose duty_low fell
+prints its window with stage one's gates cut off), and quarter_inverter_pfet, whose duty_low_mc fell
 to 32.67 % at tt (sample 17, with 27 of the 30 samples under 40 %).
 
 ### Figure of merit
