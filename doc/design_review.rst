@@ -564,7 +564,7 @@ same form, with the test that now covers each.
        drops the tuning ratio to 1.42, a wider P2 leaves the step under 1 MHz and breaks
        duty_high, and a low-threshold P2 meets the row in scratch runs but needs rows of its own,
        which took the cell to 1778 um² and 2257 um² as drawn. The row stays pending as out of
-       reach, 0.504 MHz in the last run and 0.513 MHz at best (doc/ring5-design.md, "Rising row").
+       reach, 0.505 MHz in the last run and 0.513 MHz at best (doc/ring5-design.md, "Rising row").
      - The rising row of the tune bench in ``signoff run signoff/ring5.toml``.
    * - L2. The output stage loses its swing at the lowest point at hot 1.62 V corners
      - With the doubled stages vring falls to about 0.9 V at (vctrl_lo, vfine_hi) at fs, 1.62 V,

@@ -439,7 +439,7 @@ corners of a scratch run on a1's netlist, and 3 times and 2 times gave 46.0 % to
 
 ## Rising row
 
-The rising row misses at sf, 1.62 V, −40 °C, 0.504 MHz from vctrl 0.5 V to 0.6 V at vfine 0
+The rising row misses at sf, 1.62 V, −40 °C, 0.505 MHz from vctrl 0.5 V to 0.6 V at vfine 0
 against 1 MHz. P2's threshold there is about 0.9 V (L = 0.15 um), and the header drops about
 0.3 V at vfine 0, so vring sits near 1.3 V and P2 is below threshold at both points. The step is
 all that is left of P2's subthreshold current. The ratio row pulls the other way: it needs a
@@ -457,7 +457,7 @@ A low-threshold P2 cannot share P1's row: the row generator draws one device typ
 length a row, P1 needs 0.15 um and the low-threshold device at least 0.35 um, and lvtn must keep
 0.415 um from P1's gate. Each stage's P2 then needs a guard ring and well of its own, and the
 area row cannot hold them with the rows drawn as they are. The row therefore stands on
-signoff/pending as out of reach, with 0.504 MHz in the last run and 0.513 MHz, its best, in a2.
+signoff/pending as out of reach, with 0.505 MHz in the last run and 0.513 MHz, its best, in a2.
 A low-threshold P2 beside P1 in one well, with per-device lengths and implants in the row
 generator, is the way that is left.
 
