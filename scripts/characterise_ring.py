@@ -9,7 +9,6 @@ import datetime
 import json
 import math
 import os
-import re
 import subprocess
 import sys
 import threading
@@ -349,17 +348,10 @@ def crossing_misses(corner, fmax_mhz, duty_pct, limits, fmax_row=False):
 
 def read_figures(path, names):
     """Exactly one finite value for each name, from the `name = value` lines of a log."""
-    found = {}
-    for line in _text(path).splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if match and match.group(1) in names:
-            if match.group(1) in found:
-                raise CharacteriseError(f"{path}: {match.group(1)} printed twice")
-            found[match.group(1)] = _number(match.group(2), f"{path} {match.group(1)}")
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise CharacteriseError(f"{path}: no {', '.join(missing)}")
-    return found
+    try:
+        return measure.read_printed(path, names)
+    except measure.MeasureError as error:
+        raise CharacteriseError(str(error)) from None
 
 
 def read_crossing(folder):

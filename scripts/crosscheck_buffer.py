@@ -11,7 +11,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from rosca.ring import pnoise, sizing
+from rosca.ring import hand, pnoise, sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff/ring5.limits.toml"
@@ -23,20 +23,15 @@ BRANCHES = {"nda": ("nfet", "n5", {"da", "vss"}), "ndb": ("nfet", "n4", {"lb", "
             "po2": ("pfet", "o1", {"out", "vddo"})}
 
 
-def _net(name):
-    # an extracted netlist names the pieces of one net NET__...
-    return name.split("__")[0].lower()
-
-
 def branches_of(lines):
     """The instances of each branch, from the ring's subcircuit lines, schematic or extracted,
     since extraction renumbers the devices but keeps the nets."""
     found = {name: [] for name in BRANCHES}
     for device in pnoise.devices_of(lines):
         kind = "nfet" if "nfet" in device.model else "pfet"
-        ends = {_net(device.drain), _net(device.source)}
+        ends = {hand.net_name(device.drain), hand.net_name(device.source)}
         for name, (wanted, gate, diffusion) in BRANCHES.items():
-            if kind == wanted and _net(device.gate) == gate and ends == diffusion:
+            if kind == wanted and hand.net_name(device.gate) == gate and ends == diffusion:
                 found[name].append((device.name.lower(), device.model))
     empty = [name for name, members in found.items() if not members]
     if empty:

@@ -4,12 +4,10 @@ capacitance from the sizing model plus their wiring from an extracted netlist, f
 current as the tune bench printed them, and V the vring that the hand estimate settles to."""
 
 import argparse
-import math
-import re
 import sys
 from pathlib import Path
 
-from rosca.ring import hand, pnoise, sizing
+from rosca.ring import hand, measure, pnoise, sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff/ring5.limits.toml"
@@ -21,23 +19,12 @@ TOLERANCE = 0.3
 def read_figures(path):
     """fmax_mhz and iring_fmax_ua from a tune bench's post step output."""
     try:
-        text = Path(path).read_text(encoding="utf-8")
-    except (OSError, UnicodeDecodeError) as error:
-        raise SystemExit(f"{path} cannot be read: {error}") from None
-    figures = {}
-    for line in text.splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match and match.group(1) in FIGURES:
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                value = math.nan
-            if not math.isfinite(value) or value <= 0:
-                raise SystemExit(f"{path}: {line.strip()!r} is no positive figure")
-            figures[match.group(1)] = value
-    missing = [name for name in FIGURES if name not in figures]
-    if missing:
-        raise SystemExit(f"{path} holds no {', '.join(missing)}")
+        figures = measure.read_printed(path, FIGURES)
+    except measure.MeasureError as error:
+        raise SystemExit(str(error)) from None
+    for name, value in figures.items():
+        if value <= 0:
+            raise SystemExit(f"{path}: {name} = {value} is no positive figure")
     return figures
 
 
@@ -65,21 +52,16 @@ def main(argv=None):
     vctrl = corner["params"]["vctrl_hi"]
 
     settled = sizing.estimate(process, temp, vdd, vctrl, 0, sizes, wiring=wiring)
-    sweep = sizing.device_sweep(process, temp, vdd, vctrl, 0, sizes)
-    point = min(sweep, key=lambda entry: abs(entry["vring"] - settled["vring"]))
-    delays = sizing.stage_delays(point, sizes, wiring)
-    if delays is None or not settled["vring"] > 0:
+    if not settled["vring"] > 0:
         raise SystemExit(f"the hand estimate finds no operating point at {args.corner}")
-    loads = [load for *_, load in delays]
+    loads, fight = settled["loads"], settled["fight"]
     frequency = figures["fmax_mhz"] * 1e6
-    switching = cv_f(loads, point["vring"], frequency)
-    # P2 of each NAND cell feeds N1 for the half period that the cell's output is low
-    fight = (sizing.STAGES - 1) * 0.5 * sizes["p2"][3] * point[("p2", "on", "id")]
+    switching = cv_f(loads, settled["vring"], frequency)
     measured = figures["iring_fmax_ua"] * 1e-6
 
     print(f"{args.corner}, fmax point, {figures['fmax_mhz']:.1f} MHz")
     print(f"stage loads {sum(loads) * 1e15:.2f} fF, of which wiring {sum(wiring) * 1e15:.2f} fF, "
-          f"at vring {point['vring']:.3f} V")
+          f"at vring {settled['vring']:.3f} V")
     print(f"C·V·f {switching * 1e6:.1f} uA, P2 fight {fight * 1e6:.1f} uA, "
           f"together {(switching + fight) * 1e6:.1f} uA")
     print(f"ring current {measured * 1e6:.1f} uA: C·V·f {100 * (switching / measured - 1):+.1f} %, "

@@ -120,10 +120,7 @@ def test_ring_current_against_cv_f(root, tmp_path):
     # every stage node swings once a period, so the ring draws about C·V·f from its supply
     point = _fmax_point(root, tmp_path / "sim")
     hand = sizing.estimate("tt", 27, 1.8, 0.6, 0)
-    sweep = sizing.device_sweep("tt", 27, 1.8, 0.6, 0, sizing.SIZES)
-    nearest = min(sweep, key=lambda p: abs(p["vring"] - hand["vring"]))
-    load = sum(capacitance for *_, capacitance in sizing.stage_delays(nearest, sizing.SIZES))
-    expected = load * hand["vring"] * point.meas_hz
+    expected = sum(hand["loads"]) * hand["vring"] * point.meas_hz
     assert point.iring_ua * 1e-6 == pytest.approx(expected, rel=0.3)
 
 
@@ -238,10 +235,11 @@ def test_ring_current_crosscheck_reads_the_tune_figures(root, tmp_path):
 
 
 @pytest.mark.parametrize("text, words", [
-    ("fmax_mhz = 791.595\n", "holds no iring_fmax_ua"),
-    ("fmax_mhz = 791.595\niring_fmax_ua = nan\n", "no positive figure"),
+    ("fmax_mhz = 791.595\n", "no iring_fmax_ua"),
+    ("fmax_mhz = 791.595\niring_fmax_ua = nan\n", "not a finite number"),
     ("fmax_mhz = 0\niring_fmax_ua = 136.9\n", "no positive figure"),
-    (None, "cannot be read"),
+    ("fmax_mhz = 791.595\niring_fmax_ua = 136.9\niring_fmax_ua = 137\n", "printed twice"),
+    (None, "is missing"),
 ])
 def test_ring_current_crosscheck_refuses_a_missing_or_garbled_figure(root, tmp_path, text, words):
     module = _script(root, "crosscheck_ring_current")

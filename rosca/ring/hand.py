@@ -35,8 +35,8 @@ def _subckt(text, name="ring5"):
     raise HandError(f"no complete .subckt {name} in the netlist")
 
 
-def _net(end):
-    # an extracted net's other pieces are NET__*
+def net_name(end):
+    """The net of a node, since an extracted net's other pieces are NET__*."""
     return end.split("__", 1)[0]
 
 
@@ -56,7 +56,7 @@ def read_netlist(text):
         capacitor = CAPACITOR.match(line)
         if not capacitor:
             raise HandError(f"unparsed netlist line {line!r}")
-        ends = {_net(capacitor.group(1)), _net(capacitor.group(2))}
+        ends = {net_name(capacitor.group(1)), net_name(capacitor.group(2))}
         value = float(capacitor.group(3)) * SCALE[capacitor.group(4).lower()]
         for index, node in enumerate(STAGE_NODES):
             # a capacitor between two pieces of one net loads nothing

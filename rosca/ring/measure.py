@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -55,6 +56,21 @@ def _lines(path):
         raise MeasureError(f"{path} is missing") from None
     except (OSError, UnicodeDecodeError) as error:
         raise MeasureError(f"{path} cannot be read: {error}") from None
+
+
+def read_printed(path, names):
+    """Exactly one finite value for each name, from the `name = value` lines of a log."""
+    found = {}
+    for line in _lines(Path(path)):
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if match and match.group(1) in names:
+            if match.group(1) in found:
+                raise MeasureError(f"{path}: {match.group(1)} printed twice")
+            found[match.group(1)] = _number(match.group(2), f"{path} {match.group(1)}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    return found
 
 
 def read_points(folder):

@@ -242,9 +242,16 @@ def slow_input_period(point, delays):
     return period
 
 
+def fight_current(point, sizes):
+    """The current that P2 of each NAND cell feeds into N1 for the half period that the cell's
+    output is low, which at the fmax point is more than the switching current itself."""
+    return (STAGES - 1) * 0.5 * sizes["p2"][3] * point[("p2", "on", "id")]
+
+
 def estimate(process, temp, vdd, vctrl, vfine, sizes=None, header=None, wiring=None):
     """Frequency at one point of the control plane, with vring where the header carries the
-    ring's average current C·V·f."""
+    ring's average current, C·V·f and P2's fight current. It also gives the stage loads and
+    the fight current at that vring."""
     sizes = sizes or SIZES
     best = None
     for point in device_sweep(process, temp, vdd, vctrl, vfine, sizes, header):
@@ -253,17 +260,18 @@ def estimate(process, temp, vdd, vctrl, vfine, sizes=None, header=None, wiring=N
             continue
         period = slow_input_period(point, delays)
         frequency = 1 / period
-        # Besides C·V·f, P2 of each NAND cell feeds N1 for the half period that the cell's
-        # output is low, which at the fmax point is more than the switching current itself.
-        fight = (STAGES - 1) * 0.5 * sizes["p2"][3] * point[("p2", "on", "id")]
-        demand = sum(load for *_, load in delays) * point["vring"] * frequency + fight
+        loads = [load for *_, load in delays]
+        fight = fight_current(point, sizes)
+        demand = sum(loads) * point["vring"] * frequency + fight
         # vring settles where the header's current meets the ring's demand
         gap = point["header"] - demand
         if best is None or abs(gap) < abs(best[0]):
-            best = (gap, point["vring"], frequency, demand, point["header_vth"])
+            best = (gap, {"frequency": frequency, "vring": point["vring"], "current": demand,
+                          "header_vth": point["header_vth"], "loads": loads, "fight": fight})
     if best is None:
-        return {"frequency": 0.0, "vring": 0.0, "current": 0.0, "header_vth": 0.0}
-    return {"frequency": best[2], "vring": best[1], "current": best[3], "header_vth": best[4]}
+        return {"frequency": 0.0, "vring": 0.0, "current": 0.0, "header_vth": 0.0, "loads": [],
+                "fight": 0.0}
+    return best[1]
 
 
 RATIO_BUDGET = 1.5 * 1.1
