@@ -8,6 +8,7 @@ from rosca.build import CaseError, build_case
 from rosca.ring import layout
 from rosca.ring.layout import LayoutError
 from rosca.ring.netlist import ring5
+from rosca.ring.sizing import as_tuples, read
 from rosca.router import RouteError
 
 CASES = Path("tests/cases/primitives")
@@ -31,7 +32,7 @@ def main(argv=None):
         target.write_text(ring5())
         print(f"wrote {target}")
         try:
-            canvas = layout.build().canvas
+            canvas = layout.build(as_tuples(read())).canvas
         except (LayoutError, RouteError, ValueError) as error:
             print(f"error: ring5 layout: {error}", file=sys.stderr)
             return 1

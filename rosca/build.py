@@ -9,7 +9,7 @@ import tomllib
 from pathlib import Path
 
 from rosca import mim, mos, netlist, placement
-from rosca.cells import routed
+from rosca.cells import column, routed
 from rosca.cells.mirror import build_mirror
 from rosca.cells.pair import build_pair
 from rosca.router import RouteError
@@ -23,7 +23,9 @@ MATCHED_KEYS = {
                "claim"},
     "pair": {"cell", "device", "width", "length", "units", "placement", "dummies", "claim"},
     "mim": {"cell", "width", "rows", "nets", "ports", "claim", "placement"},
+    "column": {"cell", "stage", "rail", "entries"},
 }
+SIDE_KEYS = {"device", "length", "pattern", "widths", "nets", "source"}
 
 
 class CaseError(ValueError):
@@ -68,6 +70,8 @@ def load_case(path):
         fail(unknown[0], "unknown parameter")
     if kind == "mim":
         return _mim_case(path, data, fail)
+    if kind == "column":
+        return _column_case(path, data, fail)
     for key in ("device", "width", "length"):
         if key not in data:
             fail(key, "missing")
@@ -122,6 +126,70 @@ def _mim_case(path, data, fail):
     return {"name": path.stem, "source": path.as_posix(), "kind": "mim", "width": side,
             "rows": data["rows"], "nets": data["nets"], "ports": data["ports"],
             "pattern_key": "rows"}
+
+
+def _microns(value, fail, parameter):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        fail(parameter, f"{value!r} is not a number of microns")
+    try:
+        return to_nm(value)
+    except GeometryError as error:
+        fail(parameter, str(error))
+
+
+def _column_case(path, data, fail):
+    stages = data.get("stage")
+    if not isinstance(stages, list) or not stages or not all(isinstance(s, dict) for s in stages):
+        fail("stage", "expected one or more [[stage]] tables")
+    built = []
+    for index, stage in enumerate(stages):
+        label = f"stage {index + 1}"
+        unknown = sorted(set(stage) - {"name", "p", "n", "drop"})
+        if unknown:
+            fail(label, f"{unknown[0]}: unknown parameter")
+        name = stage.get("name")
+        if not isinstance(name, str) or not re.fullmatch(r"[a-z][a-z0-9_]*", name):
+            fail(label, f"name {name!r} is not a stage name")
+        sides = {}
+        for kind in ("p", "n"):
+            side = stage.get(kind)
+            where = f"{label}: {kind}"
+            if side is None:
+                sides[kind] = None
+                continue
+            if not isinstance(side, dict):
+                fail(where, "expected a table")
+            unknown = sorted(set(side) - SIDE_KEYS)
+            missing = sorted(SIDE_KEYS - set(side))
+            if unknown or missing:
+                fail(where, f"{(unknown or missing)[0]}: {'unknown' if unknown else 'missing'}")
+            if not isinstance(side["widths"], dict) or not isinstance(side["nets"], dict):
+                fail(where, "widths and nets must be tables by device letter")
+            if not all(isinstance(v, dict) and set(v) == {"drain", "gate"}
+                       for v in side["nets"].values()):
+                fail(where, "every device needs exactly a drain and a gate net")
+            if not isinstance(side["pattern"], str) or not isinstance(side["source"], str):
+                fail(where, "pattern and source must be strings")
+            widths = {letter: _microns(value, fail, f"{where}: widths")
+                      for letter, value in side["widths"].items()}
+            sides[kind] = column.Side(side["device"], _microns(side["length"], fail,
+                                                               f"{where}: length"),
+                                      side["pattern"], widths, side["nets"], side["source"])
+        if not sides["p"] and not sides["n"]:
+            fail(label, "p and n: missing, a column needs one or both")
+        drop = stage.get("drop")
+        if drop not in column.DROPS:
+            fail(label, f"drop {drop!r} is neither 'down' nor 'up'")
+        built.append(column.Stage(name, sides["p"], sides["n"], drop))
+    rail = data.get("rail")
+    if rail is not None and not isinstance(rail, str):
+        fail("rail", f"{rail!r} is not a net name")
+    entries = data.get("entries", {})
+    if not isinstance(entries, dict):
+        fail("entries", "expected a table of nets, each with its x in um")
+    entries = {net: _microns(x, fail, "entries") for net, x in entries.items()}
+    return {"name": path.stem, "source": path.as_posix(), "kind": "column", "stages": built,
+            "rail": rail, "entries": entries, "pattern_key": "stage"}
 
 
 def _array_keys(data, fail):
@@ -229,7 +297,10 @@ def build_case(path, out="build"):
 def _build(path, out):
     case = load_case(path)
     try:
-        if case["kind"] == "mim":
+        if case["kind"] == "column":
+            array = column.build_row(case["name"], case["stages"], case["rail"],
+                                     case["entries"])
+        elif case["kind"] == "mim":
             array = mim.build_mim(case["name"], case["width"], case["rows"], case["nets"],
                                   case["ports"])
         elif case["kind"] == "mirror":
@@ -245,7 +316,7 @@ def _build(path, out):
             array = routed.build_routed(case["name"], case["device"], case["width"],
                                         case["length"], case["rows"], case["nets"], case["ports"],
                                         case["source_net"], case["widths"])
-    except (mos.PatternError, placement.PlacementError, mim.MimError) as error:
+    except (mos.PatternError, placement.PlacementError, mim.MimError, column.ColumnError) as error:
         raise CaseError(f"{case['source']}: {case['pattern_key']}: {error}") from None
     except mos.SizeError as error:
         raise CaseError(f"{case['source']}: widths: {error}") from None

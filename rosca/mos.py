@@ -31,6 +31,10 @@ BAR_GAP = max(
     rule("m1.2") + rule("via.5a") - GATE_BUS_INSET,
 )
 
+# a stepped strip: the wide part, then the gap to the narrow finger's poly
+STEP_WIDE = max(rule("poly.7"), rule("licon.11") + rule("licon.1") + rule("licon.5a"))
+STEP_GAP = rule("poly.4") + 25
+
 SOURCE_BUS_GAP = 200
 SOURCE_BUS_HEIGHT = 300
 STRAP_WIDTH = COLUMN_WIDTH
@@ -322,10 +326,11 @@ def finger_widths(pattern, width):
     return widths
 
 
-def _layout_x(pattern, length, widths):
+def _layout_x(pattern, length, widths, step=False):
     """Contact columns (left edge and island), gate spans and diffusion islands along x. A
-    strip between fingers of two widths is split into two end strips with a diffusion gap,
-    and a strip between two single-finger bars widens to keep their poly apart."""
+    strip between fingers of two widths is split into two end strips with a diffusion gap, or
+    with `step` kept as one stepped strip whose islands touch, and a strip between two
+    single-finger bars widens to keep their poly apart."""
     fingers = pattern.fingers
     count = len(fingers)
     owner = [0] * count
@@ -345,6 +350,21 @@ def _layout_x(pattern, length, widths):
         elif index == count:
             contacts.append([(x + rule("licon.11"), len(islands))])
             x += END_STRIP
+        elif widths[index - 1] != widths[index] and step:
+            # The wide side keeps the contact and poly.7 past its gate, and the step stands
+            # clear of the narrow finger's poly by poly.4.
+            wide_left = widths[index - 1] > widths[index]
+            strip = STEP_WIDE + STEP_GAP
+            if owner[index - 1] != owner[index]:
+                strip = max(strip, rule("poly.2") + growth[index - 1] + growth[index])
+            edge = x + (strip - STEP_GAP if wide_left else STEP_GAP)
+            islands.append((island_start, edge, widths[index - 1]))
+            island_start = edge
+            if wide_left:
+                contacts.append([(x + rule("licon.11"), len(islands) - 1)])
+            else:
+                contacts.append([(x + strip - rule("licon.11") - rule("licon.1"), len(islands))])
+            x += strip
         elif widths[index - 1] != widths[index]:
             contacts.append([(x + rule("licon.11"), len(islands))])
             x += END_STRIP
@@ -366,14 +386,15 @@ def _layout_x(pattern, length, widths):
     return contacts, gates, islands
 
 
-def draw_devices(canvas, y, pattern, device, width, length, gate_sides, buses=True):
+def draw_devices(canvas, y, pattern, device, width, length, gate_sides, buses=True,
+                 step=False):
     """Diffusion, strip contacts, gate fingers and a contacted bar over each run of fingers
     of one device. `width` is one finger width or a width for each device letter. With
     `buses`, strips get mcons along their length and bars a met1 bus; without, wiring above
-    li1 is left to the caller."""
+    li1 is left to the caller. With `step`, fingers of two widths share a stepped strip."""
     info = DEVICES[device]
     widths = finger_widths(pattern, width)
-    contacts, gates, islands = _layout_x(pattern, length, widths)
+    contacts, gates, islands = _layout_x(pattern, length, widths, step)
     fingers = pattern.fingers
     count = len(fingers)
     row_length = islands[-1][1]
@@ -584,3 +605,56 @@ def latchup_distance(line, diffs):
             nearest(line.bottom, line.top, d.bottom, d.top))
         for d in diffs
     )
+
+
+def junctions(pattern, width, length, step=False):
+    """Drain and source area and perimeter of every finger, as (ad, as, pd, ps) in nm² and nm
+    in the order of the fingers. Each diffusion region between two gates, or between a gate
+    and the end of its island, is shared equally by the fingers beside it, and its perimeter
+    counts its gate edges, as Magic extracts them."""
+    widths = finger_widths(pattern, width)
+    _, gates, islands = _layout_x(pattern, length, widths, step)
+    fingers = pattern.fingers
+    count = len(fingers)
+    ends = [0] + [x1 for x0, x1 in gates] + [islands[-1][1]]
+    starts = [x0 for x0, x1 in gates] + [islands[-1][1]]
+
+    def pieces(left, right):
+        # islands under one region: a stepped strip is one piece, a split strip two
+        found = []
+        for x0, x1, island_width in islands:
+            low, high = max(left, x0), min(right, x1)
+            if high > low:
+                found.append((low, high, island_width))
+        merged = []
+        for piece in found:
+            if merged and merged[-1][-1][1] == piece[0]:
+                merged[-1].append(piece)
+            else:
+                merged.append([piece])
+        return merged
+
+    shares = [[] for _ in range(count)]
+    for region in range(count + 1):
+        left, right = ends[region], starts[region]
+        sides = [index for index in (region - 1, region) if 0 <= index < count]
+        groups = pieces(left, right)
+        for group in groups:
+            area = sum((high - low) * w for low, high, w in group)
+            span = group[-1][1] - group[0][0]
+            perimeter = 2 * span + 2 * max(w for _, _, w in group)
+            owners = [index for index in sides
+                      if (index == region - 1 and group[0][0] == left)
+                      or (index == region and group[-1][1] == right)]
+            if len(groups) == 1:
+                owners = sides
+            for index in owners:
+                shares[index].append((region, area / len(owners), perimeter / len(owners)))
+    roles = strip_roles(pattern)
+    result = []
+    for index, letter in enumerate(fingers):
+        own = {region: (area, perimeter) for region, area, perimeter in shares[index]}
+        drain = next(region for region in own if roles[region] == letter)
+        source = next(region for region in own if region != drain)
+        result.append((own[drain][0], own[source][0], own[drain][1], own[source][1]))
+    return result

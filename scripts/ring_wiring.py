@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Wiring capacitance of each stage node of an extracted ring, and fmax at one corner with the
-extracted wire resistors as they are and with every one of them shorted."""
+"""Stage-node wiring of an extracted ring, and its fmax with and without wire resistance."""
 
 import argparse
 import os
@@ -9,11 +8,34 @@ import sys
 import tempfile
 from pathlib import Path
 
-from rosca.ring import hand, pnoise
+from rosca.ring import hand, pnoise, wiring
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff/ring5.limits.toml"
 RESISTOR = re.compile(r"^(R\S*\s+\S+\s+\S+\s+)(\S+)\s*$", re.IGNORECASE)
+NODES = wiring.RING_NODES + ("vring",)
+
+
+def read_wiring(text, nodes=NODES):
+    """Each node's capacitors, summed by the net at their other end."""
+    # hand's reader fails on any line that it cannot place, so what is left here is sound
+    hand.read_netlist(text)
+    found = {node: wiring.NetWiring() for node in nodes}
+    for line in hand._subckt(text):
+        capacitor = hand.CAPACITOR.match(line)
+        if not capacitor:
+            continue
+        ends = [hand.net_name(capacitor.group(index)) for index in (1, 2)]
+        if ends[0] == ends[1]:
+            continue
+        value = float(capacitor.group(3)) * hand.SCALE[capacitor.group(4).lower()]
+        for one, other in (ends, ends[::-1]):
+            if one in found:
+                found[one].add(other, value)
+    empty = [node for node, each in found.items() if not each.total]
+    if empty:
+        raise hand.HandError(f"no capacitor on {', '.join(empty)}")
+    return found
 
 
 def shorted(text, value="1e-3"):
@@ -50,11 +72,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     text = args.netlist.read_text()
     try:
-        wiring = hand.read_netlist(text)
-    except hand.HandError as error:
+        for line in wiring.report(read_wiring(text), NODES):
+            print(line)
+    except (hand.HandError, wiring.WiringError) as error:
         raise SystemExit(f"{args.netlist}: {error}") from None
-    for node, value in zip(hand.STAGE_NODES, wiring):
-        print(f"{node}: {value * 1e15:.2f} fF")
+
     with_r = fmax(text, args.corner)
     without_r = fmax(shorted(text), args.corner)
     print(f"{args.corner} fmax with wire resistance {with_r / 1e6:.1f} MHz, with it shorted "

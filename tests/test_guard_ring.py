@@ -248,3 +248,16 @@ def test_the_planted_cut_fails(built, tmp_path, capsys):
     assert "guard_ring: FAIL cut: no guard ring: no tap forms a closed loop" in out
     assert re.search(r"^guard_ring: FAIL cut: \d+ nfet gates lie outside every substrate ring",
                      out, re.M)
+
+
+def test_column_and_mim_cases_are_named_as_not_applicable(tmp_path, monkeypatch, capsys):
+    cases = tmp_path / "tests/cases/primitives"
+    cases.mkdir(parents=True)
+    (cases / "col.toml").write_text('cell = "column"\n')
+    (cases / "bank.toml").write_text('cell = "mim"\n')
+    good = _write(tmp_path / "good.gds", [dict(x=0, y=0, gap=1000)])
+    monkeypatch.chdir(tmp_path)
+    assert main(["--all", str(good)]) == 0
+    out = capsys.readouterr().out
+    assert "guard_ring: N/A col: columns stand between tap strips" in out
+    assert "guard_ring: N/A bank: a MiM array" in out

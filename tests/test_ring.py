@@ -15,7 +15,7 @@ from rosca.ring.netlist import ring5
     ("p2", ("pfet_01v8", 500, 180, 1), "row nand_p: p1 and p2 share one row, so they need one "
                                        "length, not 0.15 um and 0.18 um"),
     # a finger off the manufacturing grid cannot be drawn
-    ("header", ("pfet_01v8", 1502, 300, 2), r"row header \(header\): .*off the 5 nm grid"),
+    ("header", ("pfet_01v8", 1502, 300, 2), r"row header: .*off the 5 nm grid"),
 ])
 def test_sizing_refuses_what_cannot_be_drawn(name, change, words):
     with pytest.raises(sizing.SizingError, match=words):
@@ -189,9 +189,11 @@ def test_buffer_crosscheck_finds_its_branches_by_their_nets(root, tmp_path):
         "po2": ["x5"]}
 
 
-CASE_OF_ROW = {"header": "ring_header", "nand_p": "ring_nand_p", "nand_n": "ring_nand_n",
-               "inverter_p": "ring_inverter_p", "inverter_n": "ring_inverter_n",
-               "pair": "ring_pair", "mirror": "ring_mirror", "keeper": "ring_keeper"}
+CASE_OF_ROW = {"header": "ring_header"}
+# the other rows are drawn in columns, p-row over n-row
+COLUMN_CASES = {"ring_column_nand": {"nand": ("nand_p", "nand_n")},
+                "ring_column_inverter": {"inverter": ("inverter_p", "inverter_n")},
+                "ring_column_output": {name: (p, n) for name, p, n in rows.OUTPUT}}
 
 
 @pytest.mark.parametrize("row, case", sorted(CASE_OF_ROW.items()))
@@ -204,6 +206,23 @@ def test_the_ring_row_cases_hold_the_committed_sizes(root, row, case):
     widths = {letter: drawn["widths"].get(letter, drawn["width"]) for letter in wanted["widths"]}
     assert (drawn["device"], drawn["length"], drawn["rows"], widths) == \
         (wanted["device"], wanted["length"], wanted["rows"], wanted["widths"])
+
+
+@pytest.mark.parametrize("case", sorted(COLUMN_CASES))
+def test_the_ring_column_cases_hold_the_committed_sizes(root, case):
+    from rosca.build import load_case
+
+    sizes = sizing.as_tuples(sizing.read())
+    stages = load_case(root / f"tests/cases/primitives/{case}.toml")["stages"]
+    assert [stage.name for stage in stages] == list(COLUMN_CASES[case])
+    for stage in stages:
+        for row, side in zip(COLUMN_CASES[case][stage.name], (stage.p, stage.n)):
+            if row is None:
+                assert side is None
+                continue
+            wanted = rows.describe(row, sizes)
+            assert (side.device, side.length, [side.pattern], side.widths) == \
+                (wanted["device"], wanted["length"], wanted["rows"], wanted["widths"])
 
 
 def _script(root, name):

@@ -165,6 +165,10 @@ def main(argv=None):
             if kind == "mim":
                 print(f"guard_ring: N/A {case.stem}: a MiM array has no transistor to guard")
                 continue
+            if kind == "column":
+                print(f"guard_ring: N/A {case.stem}: columns stand between tap strips, whose "
+                      "latch-up distance DRC judges, and have no guard ring")
+                continue
             targets.append((Path("build/gds") / f"{case.stem}.gds", case.stem))
     if not targets:
         parser.error("name a GDS file or give --all")

@@ -1,26 +1,31 @@
 """The transistor rows that the ring is drawn from, and a check that each can be drawn."""
 
-from rosca.cells import routed
-from rosca.geometry import GeometryError
-from rosca.router import RouteError
-
 # row: its devices by size name with their drain and gate nets, and the source. P1 and P2 of a
-# NAND cell share source and drain, so they share a row, and so do the two sides of the pair
-# and of the mirror.
+# NAND cell share source and drain, so they share a row. The output stage's devices stand one
+# to a row, in the columns of OUTPUT.
 ROWS = {
     "header": ([("header", "vring", "vfine")], "vdd"),
     "nand_p": ([("p1", "n1", "n5"), ("p2", "n1", "vctrl")], "vring"),
     "nand_n": ([("n1", "n1", "n5")], "vss"),
     "inverter_p": ([("inverter_p", "n5", "n4")], "vring"),
     "inverter_n": ([("inverter_n", "n5", "n4")], "vss"),
-    "pair": ([("pair_n", "da", "n5"), ("pair_n", "lb", "n4")], "vss"),
-    "mirror": ([("mirror_in_p", "da", "da"), ("mirror_out_p", "lb", "da")], "vddo"),
+    "mirror_in": ([("mirror_in_p", "da", "da")], "vddo"),
+    "pair_in": ([("pair_n", "da", "n5")], "vss"),
+    "mirror_out": ([("mirror_out_p", "lb", "da")], "vddo"),
+    "pair_out": ([("pair_n", "lb", "n4")], "vss"),
     "keeper": ([("keeper_p", "lb", "vring")], "vddo"),
     "chain1_p": ([("chain1_p", "o1", "lb")], "vddo"),
     "chain1_n": ([("chain1_n", "o1", "lb")], "vss"),
     "chain2_p": ([("chain2_p", "out", "o1")], "vddo"),
     "chain2_n": ([("chain2_n", "out", "o1")], "vss"),
 }
+
+# The output stage's columns, each its pfet row over its nfet row: one side of the pair under
+# its mirror device, the keeper alone, and the two inverters. The last drops out under the
+# cell to the port.
+OUTPUT = [("pair_in", "mirror_in", "pair_in"), ("pair_out", "mirror_out", "pair_out"),
+          ("keeper", "keeper", None), ("chain1", "chain1_p", "chain1_n"),
+          ("chain2", "chain2_p", "chain2_n")]
 
 
 # The ring's rows carry no dummy fingers, so that the schematic, which has none, and the layout
@@ -83,17 +88,10 @@ def describe(name, sizes, dummies=DUMMIES):
             "source": source, "widths": widths}
 
 
-def check_drawable(sizes):
-    """Draw and route the ring, every one of its rows included, from these sizes, so that the
-    netlist never lists a device that the layout cannot hold."""
+def check_rows(sizes):
+    """Every row of the ring can be described from these sizes."""
     for name in ROWS:
         try:
             describe(name, sizes)
         except RowError as error:
             raise RowError(f"row {name}: {error}") from None
-
-    from rosca.ring import layout
-    try:
-        layout.build(sizes)
-    except (layout.LayoutError, RouteError, GeometryError, routed.NetError) as error:
-        raise RowError(f"ring5 layout: {error}") from None

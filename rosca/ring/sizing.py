@@ -9,8 +9,12 @@ import tempfile
 from importlib import resources
 from pathlib import Path
 
+from rosca.cells.column import ColumnError
+from rosca.geometry import GeometryError
 from rosca.mos import SizeError, check_size
-from rosca.ring.rows import RowError, check_drawable
+from rosca.ring import layout
+from rosca.ring.rows import RowError, check_rows
+from rosca.router import RouteError
 
 DATA = Path(__file__).resolve().parent / "ring5_sizes.json"
 
@@ -50,16 +54,19 @@ def check(sizes):
 
 def check_design(sizes):
     """The chosen sizes also keep the inverter pfet in whole quarters (R7), so that the planted
-    quartered pfet is still a legal device, and every row of the ring must draw and route.
+    quartered pfet is still a legal device, and the whole ring must draw and route.
     Data files are read without these checks, because that fault edits them."""
     check(sizes)
     if sizes["inverter_p"][3] % 4:
         raise SizingError(f"inverter_p: {sizes['inverter_p'][3]} fingers, not a multiple of "
                           "four, so a quarter of it cannot be drawn")
     try:
-        check_drawable(sizes)
+        check_rows(sizes)
+        layout.build(sizes)
     except RowError as error:
         raise SizingError(str(error)) from None
+    except (layout.LayoutError, ColumnError, RouteError, GeometryError) as error:
+        raise SizingError(f"ring5 layout: {error}") from None
 
 
 def write(sizes=SIZES, path=DATA):
