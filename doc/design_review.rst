@@ -10,7 +10,9 @@ gained that output stage, a layout plan, the open-feedback fault and the views, 
 when the sample-and-hold gained its plan and its locked specification, and L1 to L9 when the
 ring's header became a low-threshold pfet and its stage devices were doubled against the wiring
 of the first layout. L1 to L9 come from a review that saw the requirements, the plan and the
-change alone, partly from its own stand-in simulation.
+change alone, partly from its own stand-in simulation. R31 to R34 were found when the plan
+changed the ring's layout to a standard-cell row on standard devices, and S1 to S6 while that
+row was drawn and run through signoff.
 A row whose part is not built yet (the ring's views, the sample-and-hold) names the part that
 will carry the check. The sample-and-hold is specified but not built, so
 R25 to R30 are all open.
@@ -378,6 +380,46 @@ R25 to R30 are all open.
        probe).
      - Open. The sample-and-hold is not built yet. The droop row of the hold bench will cover
        it.
+   * - R31. A longer P2 raises its threshold in this kit
+     - At sf, −40 °C, W 1.2 um and \|V_DS\| 0.8 V the pfet threshold is 0.91 V at L 0.15 um and
+       1.10 V at L 0.5 um, and the current at \|V_GS\| 1.0 V falls from 3.33 uA to 0.028 uA, so
+       a longer P2 flattens the top of the tuning curve.
+     - High
+     - P2 stays at the minimum length, and the top of the curve is won through vring (about
+       1.45 V or more at the fmax point at sf, 1.62 V, −40 °C).
+     - Partly open. P2 is 0.15 um long in the stage columns, and the rising row reads
+       0.861 MHz at sf, 1.62 V, −40 °C in ``signoff run signoff/ring5.toml``. The vring budget
+       belongs to the resizing on a standard header, whose sizing report will carry it.
+   * - R32. A standard header at the present size fails start-up and rising whatever the wiring
+     - With a pfet_01v8 header of 2 x 2.0/1.0 um and 3 fF a node the lowest point at ss, 1.62 V,
+       −40 °C runs at 29 MHz with vring at 0.88 V, and the rising step at sf, 1.62 V, −40 °C is
+       0.036 MHz. A 4 x 2.0/0.15 um header draws 597 uA at ff, 1.98 V, −40 °C.
+     - High
+     - Sizing closes ratio, current, rising and start-up at all 21 corners with the header's
+       final form before the layout, and the header may be two pfet_01v8 devices, one always on.
+     - Open. The header is still the low-threshold device, and signoff/pending holds
+       unbuilt:ring5:standard_devices until the resizing on standard devices.
+   * - R33. The output stage at the row's end loads n4 or n5 unequally
+     - With the stage order 1, 5, 2, 4, 3 an output stage at either end of the row puts one of
+       its inputs four or five columns away. In a stand-in at tt, 1.5 fF more on n5 moved the
+       duty cycle from 47.43 % to 46.41 %.
+     - Medium
+     - The output stage stands under the middle column, and n5 and n4 come down to it on the
+       met2 straps of their drivers, stages five and four, either side of that column.
+     - tests/test_ring_layout.py holds the pair's two columns under the middle one within a
+       track. n4 still carries 1.9 fF more than n5 in Magic's extraction, because its wire in
+       the stage row spans two columns and n5's one. The duty rows read 42.46 % to 54.06 %.
+   * - R34. A wiring budget of 3 fF a node leaves the 75 % frequency goal no room
+     - In the stand-in at tt the fastest point kept 78.6 % of its frequency with 3 fF a node,
+       and 72.8 % with contact resistance and neighbour coupling added.
+     - Medium
+     - The design goal is 2 fF a node, coupling to another ring node counted twice, within
+       1 fF of each other.
+     - Missed and listed. In Magic's extraction the stage nodes carry 3.84 fF to 6.88 fF so
+       counted, and the fastest point at tt keeps 66.0 % of the schematic's 1813.3 MHz (74.2 %
+       with the wire resistors shorted). The design note gives the table, and
+       tests/test_ring_layout.py keeps the goal as a listed miss on the small extraction of
+       rosca/ring/wiring.py.
 
 Findings of the primitive sweep
 -------------------------------
@@ -632,3 +674,65 @@ same form, with the test that now covers each.
        are not built yet.
      - The quarter_inverter_pfet, open_feedback_lvs and open_feedback_startup faults of
        ``signoff run signoff/ring5.toml``.
+
+Findings of the standard-cell row
+---------------------------------
+
+These came up while the ring was drawn as a row of stage columns and run through signoff. The
+runs named are those of the design note's "Layout" and "Status after extraction".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 27 8 27 23
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1. The faster ring outran an output stage of routed rows
+     - With the stage columns and the output stage still drawn as routed rows in their own
+       guard rings, lb carried 8.4 fF of wiring. At fs, 1.62 V, 125 °C at (vctrl_lo, vfine_hi)
+       vring sat at 0.90 V and lb fell only to 0.67 V, so duty_high read 72.79 % there, and one
+       mismatch sample at tt read 38.65 %. A scratch run with lb's wiring taken out read
+       49.45 %.
+     - High
+     - The output stage is a second row of columns, turned over to share the stage row's vss
+       rail: each side of the pair under its mirror device, the keeper, and the two inverters.
+       lb now carries 3.3 fF.
+     - duty_low, duty_high, duty_low_mc and duty_high_mc in ``signoff run signoff/ring5.toml``.
+   * - S2. Two rows drew the shared substrate rail with their own contacts
+     - Each row centred its licons and mcons on its own length, so where the two rails
+       overlapped the cuts broke licon.2, ct.2 and mcon.2.
+     - Medium
+     - The cell draws the shared rail once, and the rows leave theirs out.
+     - DRC of ring5.
+   * - S3. The router ran vring across a stage column
+     - The rows' rail pins stood on their first track from the left, inside the well, and the
+       shortest path from the header to the vring rail ran on met2 over stage one.
+     - Medium
+     - The rails' pins stand a track left of each row, and the rows are reserved against every
+       route.
+     - tests/test_ring_layout.py, which fails when the reservation is taken out.
+   * - S4. P1 and P2 did not share a diffusion
+     - Fingers of two widths were drawn on two islands with a diffusion gap between them.
+     - Medium
+     - A stepped strip: the wide part keeps poly.7 and its contact past P1's gate, and the step
+       stands 0.1 um (poly.4 and 25 nm) from P2's poly. The schematic's junction areas split
+       the strip as Magic does.
+     - DRC and LVS of ring_column_nand in ``signoff run signoff/primitives.toml``;
+       tests/test_column.py against Magic's areas and a hand calculation.
+   * - S5. Supply and strip resistance cost a tenth of fmax
+     - At tt the wire resistors cost 11.1 % of fmax, 9.8 points of it on vring, vss and vdd
+       (scratch runs with each net's resistors shorted).
+     - Low
+     - None kept. met1 over every source strip with mcons along it took back 1.7 points and
+       lost them in coupling to the drains (1193.6 MHz against 1196.3 MHz).
+     - The design note's layout study.
+   * - S6. A column has no guard ring for the guard-ring check
+     - The stage and output columns stand between tap strips, so the guard-ring check found no
+       closed loop in their cases.
+     - Low
+     - The check names the column cases as not applicable with the reason. Their latch-up
+       distance is judged by DRC.
+     - tests/test_guard_ring.py; DRC of the column cases.

@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["pair_n", "mirror_p_1to4", "ring_nand_p", "mim_bank_124", "ring5"]
+CELLS = ["pair_n", "mirror_p_1to4", "ring_columns_abut", "mim_bank_124", "ring5"]
 
 # (layer, datatype): fill colour, and whether it is hatched
 STYLE = {

@@ -149,8 +149,8 @@ device stands on a diffusion island of its own width. Where two single-finger ba
 strip between them is widened until their poly keeps poly.2.
 
 The sweep holds a pair (`nfet_route_pair`), two stacked rows with a shared gate
-(`pfet_route_stack`), a row of eight devices with sixteen nets (`nfet_route_bus`), and every row
-that the ring is drawn from (the `ring_` cases, see "The ring oscillator").
+(`pfet_route_stack`), a row of eight devices with sixteen nets (`nfet_route_bus`), and the
+ring's header (`ring_header`, see "The ring oscillator").
 
 ### Matched cells
 
@@ -258,27 +258,40 @@ rosca/ring/ring5_sizes.json (`python -m rosca.ring.sizing`) and estimates the fr
 stall and ratio budgets at every corner (`--report signoff/ring5.limits.toml`). `make` writes
 its netlist to build/spice/ring5.spice, one transistor line a finger.
 
-The ring is drawn from twelve routed rows, listed with their devices and nets in
-rosca/ring/rows.py: the header, each NAND cell's P1 and P2 in one row and its N1, the fifth
-stage's pfet and nfet, the output stage's pair, mirror and keeper, and the two inverters after
-it. A device with an odd finger count ends its row on a single finger (`rows.pattern`). Sizing
-draws and routes every row from the sizes before it writes them, and refuses a size that the
-row generator or the router cannot draw, for example P2 with a length other than P1's, since
-the two share a row. The sweep holds the rows of the current sizes as the cases `ring_header`,
-`ring_nand_p`, `ring_nand_n`, `ring_inverter_p`, `ring_inverter_n`, `ring_pair`, `ring_mirror`
-and `ring_keeper`, each through DRC, LVS and extraction. A row drawn alone calls its rail by the
-type's name (vdd or vss), where the ring uses vring or vddo.
+The ring's rows are listed with their devices and nets in rosca/ring/rows.py: the header, each
+NAND cell's P1 and P2 in one row and its N1, the fifth stage's pfet and nfet, and one row for
+each device of the output stage, whose columns rows.OUTPUT names. A device with an odd finger
+count ends its row on a single finger (`rows.pattern`). Sizing draws and routes the whole ring
+from the sizes before it writes them, and refuses a size that the rows or the router cannot
+draw, for example P2 with a length other than P1's, since the two share a row. The netlist
+gives every finger the drain and source areas and perimeters of its row (`mos.junctions`),
+shared between the fingers beside each strip as Magic extracts them.
 
-`make` also draws the ring's layout into build/gds/ring5.gds (rosca/ring/layout.py). Each of
-its twelve kinds of row is drawn by the row generator in a guard ring of its own, on its own
-rail, with no dummy fingers and no labels: the header on vdd, the five stages' pfets on vring,
-the output stage's pfets on vddo and every nfet row on vss. The rows stand in four tiers: the
-stages' pfet rows over their nfet rows, in the stage order 1, 5, 2, 4, 3 so that no ring wire
-spans more than two columns, then the header and the output stage's pfet rows over its nfet
-rows, with the pair under the middle column. Four free tracks part every two rows, which keeps
-wells of different supplies more than nwell.2a apart. The grid router wires the rows' ports
-on met1 and met2, and one p+ ring on vss encloses the whole cell and is its edge. The ports
-and the inner nets n1 to n5, vring, da, lb and o1 are labelled in the top cell.
+`make` also draws the ring's layout into build/gds/ring5.gds (rosca/ring/layout.py), the way a
+standard-cell row is drawn. The stages are columns of pfets over nfets (rosca/cells/column.py),
+side by side in the order 1, 5, 2, 4, 3 so that no ring wire spans more than two columns, with
+all stage pfets in one n-well on vring and all stage nfets over one p+ tap strip on vss. A
+channel between the two rows' gate bars holds the vctrl rail and the met1 tracks of the stage
+nodes. The output stage is a second row of columns on vddo, turned over under the first so
+that both share the vss strip, with the pair under the middle column. The header is a routed
+row in its own guard ring on vdd beside them. The grid router joins the header, the rows' rail
+pins and the ports around the rows, and one p+ ring on vss encloses the whole cell and is its
+edge. The ports and the inner nets n1 to n5, vring, da, lb and o1 are labelled in the top cell.
+
+A column case (`cell = "column"`) gives one or more `[[stage]]` tables, each a `name`, a `p`
+and an `n` table (either may be left out) and an optional `drop` of `"down"` or `"up"`, which
+takes the stage's output past the substrate rail or the well rail to a pin. A side has
+`device`, `length`, `pattern`, `widths` and `nets` by device letter, as for routed rows, and
+its `source`, which is the rail of its row. Every device of a stage drains onto one output. A
+gate net shared by the pfets and the nfets gets a li1 strap between their bars, a net on one
+side alone a stub from its bar, and the net named by the case's `rail` a met1 rail at the pfet
+bars. `entries` brings nets in on met2 from under the substrate rail at the x given in um. The
+sweep holds the ring's NAND column (`ring_column_nand`), its inverter column with its output
+dropped (`ring_column_inverter`), the two side by side on shared rails (`ring_columns_abut`)
+and the output stage (`ring_column_output`), at the ring's sizes, each through DRC, LVS and
+extraction, and the header as the routed row `ring_header`. A column drawn alone calls its
+rails by the case's source nets. The guard-ring check names the column cases as not
+applicable, since their latch-up distance is DRC's.
 `signoff run signoff/ring5.toml` judges every row on the netlist extracted with wire
 resistance. The benches are in benches/ring5/ (tune, fmax, startup and push, with their post
 steps in rosca/ring/), and the hand and pnoise benches are the commands
@@ -289,6 +302,10 @@ the figure of merit at the typical corner with the ring's power (fom_ring_dbc) a
 output stage's added (fom_dbc).
 doc/ring5-design.md gives the sizing and each resizing tried, the hand estimate beside
 simulation, the budgets at every corner and the rows' margins.
+`python -m rosca.ring.wiring build/gds/ring5.gds` estimates the wiring capacitance of each stage
+node from the layout with the kit's Magic coefficients, and `scripts/ring_wiring.py` reads it
+from an extracted netlist and runs the fastest point with and without the wire resistors. Both
+print the design's figure, in which coupling to another stage node counts twice.
 
 `make characterise` runs what stays out of CI on the extracted netlist: the spectral
 phase-noise run of 10 us at tt, the tune bench's sweeps at 0.02 V steps (`STEP=0.05` sets

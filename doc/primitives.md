@@ -8,16 +8,19 @@ README gives the keys of the case files.
 
 ## Cases
 
-The sweep holds 60 cases, the plan's limit, and `signoff run signoff/primitives.toml` holds
-every one to DRC, LVS and extraction. Three long-channel rows of one device (nfet_w3_l1_u2_d2,
-pfet_w3_l1_u2 and nfet_w5_l2_u1), whose shapes other cases repeat, gave way to the short-channel
-pairs and mirrors and the ring's rows.
+The sweep holds 57 cases, within the plan's limit of 60, and
+`signoff run signoff/primitives.toml` holds every one to DRC, LVS and extraction. Three
+long-channel rows of one device (nfet_w3_l1_u2_d2, pfet_w3_l1_u2 and nfet_w5_l2_u1), whose
+shapes other cases repeat, gave way to the short-channel pairs and mirrors and the ring's rows.
+When the ring became a row of columns, its seven stage and output-stage rows gave way to four
+column cases.
 
 | Family | Cases | What they cover |
 |---|---|---|
 | Rows of one device | the 19 cases named `nfet_w…` and `pfet_w…` | fingers of 0.42 um to 5 um by 0.15 um to 2 um, one to eight units, no dummy to two a side, one to five stacked rows, gates contacted on top or on both sides, and the two five-row stacks just inside the latch-up limit |
 | Routed rows | nfet_route_pair, pfet_route_stack, nfet_route_bus | two devices in a row, two stacked rows with a shared gate, and eight devices with a strap for each of their seventeen nets |
-| The ring's rows | ring_header, ring_nand_p, ring_nand_n, ring_inverter_p, ring_inverter_n, ring_pair, ring_mirror, ring_keeper | every row that the ring is drawn from, at the sizes of rosca/ring/ring5_sizes.json: P1 and a narrower one-finger P2 on two diffusion islands of one row, a pair of one finger a side with both drains on the row ends, a mirror of two and seven fingers, and a one-finger keeper at L = 1 um |
+| The ring's rows | ring_header | the header as a routed row in its own guard ring, at the size of rosca/ring/ring5_sizes.json |
+| The ring's columns | ring_column_nand, ring_column_inverter, ring_columns_abut, ring_column_output | the stage columns and the output stage at the ring's sizes: P1 and a narrower one-finger P2 on one stepped diffusion over N1, the inverter with its output dropped under the substrate rail, the two side by side on shared rails with a channel wire between them, and the output stage's five columns with gate stubs, a gate rail, a column without nfets and two nets entering from under the rail |
 | Mirrors | mirror_n_1to4, mirror_p_1to4, mirror_n_1to1_cc, mirror_p_1to1_cc2d, mirror_p_1to1_id, mirror_n_1to2_cc, mirror_p_1to2_id, mirror_n_1to4_id, mirror_n_1to2to4 | ratios 1:1, 1:2, 1:4 and 1:2:4 in all three placements, at L of 1 um and more |
 | Short-channel mirrors | mirror_n_w05_l015_1to4_cc, mirror_p_w042_l015_1to2_id, mirror_n_w3_l025_1to1_cc2d, mirror_p_w1_l05_1to4_cc2d, mirror_n_w1_l035_1to2_id, mirror_p_w05_l018_1to2to4_cc | L of 0.15 um to 0.5 um and W of 0.42 um to 3 um, both devices, all three placements |
 | Pairs | pair_n, pair_n_cc2d, pair_n_id, pair_p_cc | both devices and all three placements, at L of 1 um and more |
@@ -30,7 +33,7 @@ Four of them, drawn by KLayout from the built GDS files with `scripts/render_lay
 
 ![mirror_p_1to4](images/mirror_p_1to4.png)
 
-![ring_nand_p](images/ring_nand_p.png)
+![ring_columns_abut](images/ring_columns_abut.png)
 
 ![mim_bank_124](images/mim_bank_124.png)
 

@@ -18,17 +18,19 @@ cross, so the output's duty cycle does not hang on a threshold that moves with v
 | vfine | fine control on the header gate, 0 V to 0.4 V |
 | out | buffered clock on vddo |
 
-The sizes come first in this note, then the layout and the rows as its extracted netlist meets
-them, and last the history of the sizing on the schematic. `signoff run signoff/ring5.toml`
-judges every row on the netlist extracted with wire resistance. One binding row, rising, misses
-there, and it stands on signoff/pending as out of reach with its best figure.
+The sizes come first in this note, then the layout, a row of stage columns as a standard-cell
+row is drawn, and the rows as its extracted netlist meets them, and last the history of the
+sizing on the schematic. `signoff run signoff/ring5.toml` judges every row on the netlist
+extracted with wire resistance. One binding row, rising, misses there, and it stands on
+signoff/pending with its figure until the resizing on a standard header.
 
 ## Sizes
 
 The sizes are written by rosca/ring/sizing.py to rosca/ring/ring5_sizes.json, which the
 netlist reads. Every finger is at least 0.42 um wide, and the inverter pfet has four fingers,
-so that a quarter of it can still be drawn. Sizing also draws and routes every row of the ring
-from these sizes (rosca/ring/rows.py) and refuses a size that a row cannot hold. The header
+so that a quarter of it can still be drawn. Sizing also draws and routes the whole ring from
+these sizes (rosca/ring/rows.py and rosca/ring/layout.py) and refuses a size that the layout
+cannot hold. The header
 became a low-threshold device, the stage devices were doubled and the mirror's output side cut
 from seven fingers to five after the first layout's extraction (see "Resizing after
 extraction"). The output pair, the keeper and the vddo inverters are those of the output
@@ -247,120 +249,189 @@ it, and 98.0 uA from the mirror ratio (−47.9 %).
 
 ## Layout
 
-rosca/ring/layout.py draws the cell from the same sizes as the netlist and from the row
-generator, the guard rings and the grid router alone. Each row is drawn as its own cell in its
-own guard ring, on its own rail, with no dummy fingers, and is placed without labels.
-
-| Tier | Rows, by column |
-|---|---|
-| 0 (pfets on vring) | stage 1, 5, 2, 4, 3 |
-| 1 (nfets on vss) | stage 1, 5, 2, 4, 3 |
-| 2 (pfets) | header on vdd; keeper, mirror, first and second output inverter on vddo |
-| 3 (nfets on vss) | pair under the mirror; first and second output inverter |
-
-Each stage is a column of its pfet row over its nfet row. In the stage order 1, 5, 2, 4, 3 no
-ring wire spans more than two columns, and n4 and n5, the pair's inputs, come from the
-columns either side of the pair's. Four free tracks (1.6 um) part every two rows, which keeps
-the three wells of different supplies further apart than nwell.2a. The grid router wires the
-rows' ports on met1 and met2. Its reservation keeps every wire a spacing away from each row's
-guard ring, which is one shape with the row's rail port. One p+ ring on vss encloses the cell
-and is its edge. The ports and the inner nets n1 to n5, vring, da, lb and o1 are labelled on
-their routes in the top cell.
+rosca/ring/layout.py draws the cell from the same sizes as the netlist, the way a standard-cell
+row is drawn, from Rosca's own primitives: stage columns (rosca/cells/column.py), the row
+generator, one routed row in its guard ring for the header, the grid router and a p+ ring on
+vss around the whole cell.
 
 ![ring5](images/ring5.png)
 
-The cell is 46.75 um by 29.95 um, 1400 um² against the specification's 1600 um² and the
-design's goal of 400 um², in `signoff run signoff/ring5.toml` of 2026-12-26 on the work tree
-that became commit a1e4a8d. tests/test_ring_layout.py holds the extent to the outer ring and to a
-sum of the rows, the gaps, the routing margin and the ring within two tracks. The rows take
-572 um² with their rings and wells. Each carries its own ring and its own routing tracks for its
-ports, so the gaps and the rings take most of the area.
+### Stage row
 
-The extraction of that run holds 149.1 fF and 1138 resistors of wiring. From its netlist,
-`scripts/ring_wiring.py` gives the wiring capacitance of each stage node and fmax at tt with
-the extracted resistors and with every one of them shorted:
+The five stages stand as columns side by side in the order 1, 5, 2, 4, 3, so that no ring wire
+spans more than two columns. Each column is its pfets over its nfets, with no dummy fingers.
+P1 and P2 of a NAND cell share one diffusion, stepped where the 2.0 um fingers meet P2's
+1.2 um one: the wide part runs 0.265 um past P1's gate (poly.7 and the contact) and stops
+0.1 um short of P2's poly. All stage pfets sit in one n-well on vring, with an n+ tap strip
+along the top of the row, and all stage nfets over one p+ tap strip on vss along the bottom.
+Every source strip runs to its tap strip on li1.
 
-| Node | n1 | n2 | n3 | n4 | n5 |
-|---|---|---|---|---|---|
-| Wiring (fF) | 10.78 | 11.18 | 8.25 | 14.49 | 12.73 |
+The pfet row is turned over, so that the gate bars of both rows face a channel between them.
+The channel holds the vctrl rail, at the level of the NAND cells' pfet bars with an mcon on
+each P2 bar, and three met1 tracks for the five stage nodes. A column's input bars are joined
+by a li1 strap from the nfet bar to the pfet bar, and its drains by a met1 strap over each
+row's drain strips and a met2 strap across the channel. A node's wire on its track lands by a
+via on its driver's met2 strap and by an mcon on its receiver's li1 strap.
 
-| fmax at tt, 1.8 V, 27 °C | MHz |
+| Track | Nets |
 |---|---|
-| schematic (`scripts/crosscheck_buffer.py`) | 2037 |
-| extracted, with wire resistance | 791.5 |
-| extracted, resistors shorted | 883.8 |
+| 1 (top) | n5 (stage five to stage one), n2 (stage two to stage three) |
+| 2 | n1 (stage one to stage two), n3 (stage three to stage four) |
+| 3 | n4 (stage four to stage five) |
 
-The wire resistance costs 10.4 % of fmax, and the wiring capacitance most of the rest. Each
-stage node carries 8 to 14 fF of wiring against about 8 fF of gate load, because every ring
-wire runs from one row's port, around its guard ring and across a gap, to the next row's. The
-extracted devices also carry their junction areas, which the schematic netlist leaves out.
-n4 and n5 carry the most, since they also reach the pair two tiers down. The first layout, with
-the previous sizes, held 139.7 fF and 1195 resistors of wiring, 7.45 fF to 13.93 fF a stage
-node, and ran at 674.9 MHz at tt with wire resistance.
+### Output stage and header
 
-The open-feedback fault (tests/faults/open_feedback.patch) cuts stage one's gates off n5
-where their wires leave stage one's two rows, so each gate floats with its strap and its row's
-wire to the port. The plan asks for the cut at the gate contact itself, which would leave only
-the gate and its bar. In the netlist that signoff extracted from the faulted layout in the run
-of "Status after extraction", neither stub has any capacitance to n5. The pfet stub couples
-0.57 fF to vring, 0.38 fF to vctrl, 0.33 fF to n1 and 0.13 fF to vss, and the nfet stub
-0.49 fF to vss, 0.27 fF to n1 and 0.14 fF to vctrl. With the fault LVS finds n5 split (fault
-open_feedback_lvs), and every start prints its window at all 21 corners (fault
-open_feedback_startup). Both are caught.
+The output stage is a second row of columns in its own n-well on vddo, turned over under the
+stage row so that the two rows share the vss tap strip and their nfets face each other across
+it. From the left its columns are NDA under the mirror's diode side PMA, NDB under the mirror's
+output side PMB, the keeper, and the two inverters on vddo. The pair's two columns stand under
+the middle stage column. n5 and n4 come down to the pair on the met2 straps of stages five and
+four, the columns either side of the middle one, and cross the shared rail to a track of the
+output row's channel. The keeper's gate takes vring from a rail in that channel, and out
+leaves the last inverter on its met2 strap under the row.
+
+The header is a routed row in its own guard ring and n-well on vdd, left of the output row and
+under the stage row. The grid router joins the header, the rows' rail pins, which stand a
+track left of each row, and the ports. It is kept off both rows, so no supply or control wire
+crosses a column. vring runs from the header around the left end of the stage row to its tap
+strip, and to the keeper's rail. The plan has vring leave the header on a wide rail, and here it
+is a minimum-width route of about 12 um, whose resistance costs 4.2 % of fmax at tt (see below).
+
+The ports and the inner nets n1 to n5, vring, da, lb and o1 are labelled in the top cell, the
+stage nodes on their channel wires.
+
+### Wiring, area and speed
+
+The cell is 21.15 um by 16.915 um, 357.75 um² against the specification's 1600 um² and the
+design's goal of 200 um², in `signoff run signoff/ring5.toml` of 2026-12-26 on the work tree of
+commit bf0c2c0 (eight cores). The earlier layout took 1400.2 um². The rows take about 160 um²
+and the header's guard ring 32 um². The rest is the router's channels around them, the ports
+and the outer ring.
+
+The same run's extraction holds the wiring below. The figure for the goal counts coupling to
+another stage node twice, since neighbouring nodes swing in opposite senses. `scripts/ring_wiring.py`
+reads it from the extracted netlist, and rosca/ring/wiring.py estimates it from the GDS file
+with the kit's Magic coefficients, as a small extraction of our own.
+
+| Node | To other nets (fF) | To other stage nodes (fF) | Goal's figure, Magic (fF) | Goal's figure, our estimate (fF) |
+|---|---|---|---|---|
+| n1 | 2.182 | 1.221 | 4.625 | 4.816 |
+| n2 | 2.250 | 1.209 | 4.667 | 4.801 |
+| n3 | 1.948 | 0.946 | 3.840 | 3.910 |
+| n4 | 3.741 | 1.571 | 6.884 | 7.242 |
+| n5 | 2.793 | 1.095 | 4.982 | 5.249 |
+| vring | 10.295 | 4.615 | | |
+
+The goal of 2 fF a node within 1 fF of each other is missed: the nodes carry 3.84 fF to
+6.88 fF, 3.04 fF apart. The earlier layout's nodes carried 8.25 fF to 14.49 fF counted once.
+Each node is its driver's drain straps, a met2 strap across the channel of about 4.8 um, a
+channel wire of one or two columns and its receiver's li1 strap and gate bars. n4 and n5 also
+come down to the pair, about 1.5 fF more, and n4's channel wire spans two columns where n5's
+spans one.
+
+The fastest point at tt (vctrl 0.6 V, vfine 0) on the same layout, from the fmax bench of
+`signoff sim signoff/ring5.toml fmax --corner tt_1v80_27c --samples 0`, with and without
+`--schematic`, and from `scripts/ring_wiring.py` for the resistors shorted:
+
+| Netlist | fmax at tt (MHz) | Share of the schematic's |
+|---|---|---|
+| schematic, with each device's AD, AS, PD and PS | 1813.3 | |
+| extracted, with wire resistance | 1196.3 | 66.0 % |
+| extracted, wire resistors shorted | 1345.0 | 74.2 % |
+| earlier layout, extracted with wire resistance | 791.5 | |
+
+The goal of 75 % is missed. The wire resistance costs 11.1 % of fmax, and scratch runs with
+one net's resistors shorted at a time put 4.2 points of that on vring, 2.6 on vss, 2.4 on vdd
+and 2.2 on the five stage nodes. A variant with met1 over every source strip, mcons along it
+and the drains joined on met2 took 1.7 points of the resistance back and lost them in coupling
+to the drains (1193.6 MHz against 1196.3 MHz), so it was not kept.
+
+The schematic netlist gives every finger the drain and source areas and perimeters of its
+row (rosca/ring/netlist.py from `mos.junctions`). Each diffusion region between two gates is
+shared equally by the fingers beside it and its perimeter counts its gate edges, as Magic
+extracts them. For the column cases the figures match Magic's extracted ad, as, pd and ps to
+the last digit, and tests/test_column.py holds them to a hand calculation from the strip and
+finger widths.
+
+### The first attempt at the output stage
+
+The stage row was first drawn with the output stage still as routed rows in their own guard
+rings under it. That cell took 445.0 um², and its spec check met every binding row the
+earlier layout met except the duty rows: duty_high read 72.79 % at fs, 1.62 V, 125 °C and
+duty_low_mc 38.65 % in one sample at tt. The faster ring had outrun the output stage. At
+(vctrl_lo, vfine_hi) at that corner vring sat at 0.90 V, the pair's gates swung only to about
+0.9 V, and lb, with 8.4 fF of routed wiring, fell only to 0.67 V. Scratch runs of that point
+on the extracted netlist with lb's wiring scaled gave 72.7 % as drawn, 55.5 % at 0.6 times,
+52.3 % at 0.4 times, 50.7 % at 0.25 times and 49.5 % with none, and the schematic 49.8 %. The
+output stage was therefore drawn as a row of columns, which leaves lb 3.3 fF, da 3.1 fF and o1
+2.2 fF.
+
+### Open-feedback fault
+
+tests/faults/open_feedback.patch cuts n5 from stage one's gates at their gate contact: the
+channel wire of n5 is drawn at its driver in stage five's column alone, so stage one's gates
+float with their own li1 strap and bars, and no n5 metal runs over them. In the netlist that
+signoff extracted from the faulted layout (the fault run of 2026-12-26 on the work tree of
+commit bf0c2c0), the floating net couples 0.003 fF to n5, 0.355 fF to vss, 0.145 fF to vring,
+0.142 fF to n1 and 0.106 fF to vctrl. LVS finds n5 split (open_feedback_lvs), and every start
+prints its 50 ns window at all 21 corners (open_feedback_startup). Both are caught.
 
 ## Status after extraction
 
-`signoff run signoff/ring5.toml` of 2026-12-26 on the work tree that became commit a1e4a8d, held
-to two cores with taskset (every bench at all 21 corners on the netlist extracted with wire
-resistance, the fmax bench over 30 samples at tt, pnoise at tt, and the three faults), took
-20 min 33 s of wall time against the plan's 30 minutes. Its spec check took 1006 s and the
-faults 226 s. The figures were these:
+`signoff run signoff/ring5.toml` of 2026-12-26 on the work tree of commit bf0c2c0, on eight
+cores (every bench at all 21 corners on the netlist extracted with wire resistance, the fmax
+bench over 30 samples at tt, pnoise at tt, and the three faults), ended SIGNOFF OPEN in 5 min
+29 s of wall time. Its spec check took 235 s and the faults 93 s. The figures were these, beside
+those of the earlier layout with the same sizes:
 
-| Row | Extracted | Where | Limit | Margin against the limit |
+| Row | Extracted | Where | Limit | Earlier layout |
 |---|---|---|---|---|
-| fmax_slow | 561.38 MHz | ss, 1.62 V, 125 °C | at least 500 MHz | 12.3 % |
-| no_stall | 0 points | every corner | 0 | |
-| tuning_ratio | 1.5967 | ff, 1.98 V, 125 °C | at least 1.5 | 6.4 % |
-| rising | 0.505 MHz, missed | sf, 1.62 V, −40 °C | at least 1 MHz | out of reach, see "Rising row" |
-| ring_current | 213.88 uA | ff, 1.98 V, −40 °C | at most 400 uA | 46.5 % |
-| duty_low | 42.50 % | fs, 1.62 V, −40 °C | at least 40 % | 2.5 points |
-| duty_high | 57.67 % | fs, 1.62 V, 125 °C | at most 60 % | 2.3 points |
-| area | 1400.2 um² | | at most 1600 um² | 12.5 % |
-| startup | 10.98 ns | sf, 1.62 V, −40 °C | at most 20 ns | 45 % |
-| freq_agreement | 0.0064 % | sf, 1.62 V, −40 °C | at most 0.1 % | |
-| hand_estimate | 1.150 to 1.318 | sf, 1.62 V, −40 °C and ff, 1.62 V, 125 °C | within a factor of 2 | |
-| duty_low_mc, duty_high_mc | 42.32 % and 49.75 % | tt, over 30 samples | 40 % to 60 % | 2.3 points |
+| fmax_slow | 842.09 MHz | ss, 1.62 V, 125 °C | at least 500 MHz | 561.38 MHz |
+| no_stall | 0 points | every corner | 0 | 0 |
+| tuning_ratio | 1.5836 | fs, 1.98 V, −40 °C | at least 1.5 | 1.5967 |
+| rising | 0.706 MHz, missed | sf, 1.62 V, −40 °C | at least 1 MHz | 0.505 MHz |
+| ring_current | 212.41 uA | ff, 1.98 V, −40 °C | at most 400 uA | 213.88 uA |
+| duty_low | 42.44 % | fs, 1.62 V, −40 °C | at least 40 % | 42.50 % |
+| duty_high | 53.98 % | ff, 1.62 V, 125 °C | at most 60 % | 57.67 % |
+| area | 357.75 um² | | at most 1600 um² | 1400.2 um² |
+| startup | 6.84 ns | sf, 1.62 V, −40 °C | at most 20 ns | 10.98 ns |
+| freq_agreement | 0.0071 % | sf, 1.62 V, −40 °C | at most 0.1 % | 0.0064 % |
+| hand_estimate | 1.359 to 1.650 | fs, 1.98 V, 125 °C at the top | within a factor of 2 | 1.150 to 1.318 |
+| duty_low_mc, duty_high_mc | 42.14 % and 50.13 % | tt, over 30 samples | 40 % to 60 % | 42.32 % and 49.75 % |
 
-The design's goal of 10 % margin on every row holds for fmax_slow (the goal there is 550 MHz),
-the ring current (360 uA), the area and the start-up, and not for the tuning ratio (1.65), whose
-lowest value now sits at the 1.98 V corners of both temperatures, nor for the duty rows, whose
-margin is counted in points of a 20-point window. The stretch rows gave mc_spread 0.57 % (met),
-phase_noise −96.08 dBc/Hz (met), supply_pushing 68.0 %/V to 187.7 %/V (missed) and
-rising_fine_hi 0.056 MHz at sf, 1.62 V, −40 °C (missed).
+Every binding row that the earlier layout met is still met, and rising, which it missed, rose
+from 0.505 MHz to 0.706 MHz and still misses. Its step and the top of the tuning curve at sf,
+1.62 V, −40 °C are the subject of the resizing on a standard header (see "Rising row"). A
+variant of this layout with the header beside the stage row and three routing tracks around the
+blocks instead of one read 0.861 MHz there, so the step also moves by a tenth of a megahertz
+with the wiring. The tuning ratio's lowest value moved from ff,
+1.98 V, 125 °C to fs, 1.98 V, −40 °C. The stretch rows gave mc_spread 0.52 % (met),
+phase_noise −92.67 dBc/Hz (met), supply_pushing 66.2 %/V to 184.3 %/V (missed) and
+rising_fine_hi 0.065 MHz at ss, 1.62 V, −40 °C (missed).
 
 The three faults were caught: open_feedback_lvs (n5 split), open_feedback_startup (every start
-prints its window with stage one's gates cut off), and quarter_inverter_pfet, whose duty_low_mc fell
-to 32.67 % at tt (sample 17, with 27 of the 30 samples under 40 %).
+prints its 50 ns window at all 21 corners) and quarter_inverter_pfet, whose duty_low_mc fell to
+32.79 % at tt (sample 6, with 26 of the 30 samples under 40 %).
 
 ### Figure of merit
 
 The pnoise bench prints the figure of merit PN − 20·log10(f0/Δf) + 10·log10(P/1 mW) at the
 typical corner, at Δf = 1 MHz, with P the power into vdd (fom_ring_dbc) and with the output
 stage's power into vddo added (fom_dbc). Both powers are the supply times the average current
-over the last four periods of its probe transient. In the run above the ring ran at 792.0 MHz
-with −96.08 dBc/Hz at 1 MHz:
+over the last four periods of its probe transient. In the run above the ring ran at 1196.9 MHz
+with −92.67 dBc/Hz at 1 MHz:
 
 | Power counted | Power (uW) | Figure of merit (dBc/Hz) |
 |---|---|---|
-| ring, from vdd | 246.5 | −160.1 |
-| ring and output stage, vdd and vddo | 512.9 | −157.0 |
+| ring, from vdd | 245.4 | −160.3 |
+| ring and output stage, vdd and vddo | 530.0 | −157.0 |
 
-The design's goal of −165 dBc/Hz with the output stage is missed by 8.0 dB. The output stage
-takes half the power, and the wiring, which sets most of each stage's load, costs power at
-every cycle without adding to the swing that sets the phase noise. The phase noise itself
-leaves out flicker noise (see "How the benches measure"), so the figure is optimistic by what
-flicker adds at 1 MHz. tests/test_pnoise.py holds the formula to a hand calculation
-(−96 dBc/Hz at 800 MHz and 0.25 mW gives −160.08 dBc/Hz).
+The design's goal of −165 dBc/Hz with the output stage is missed by 8.0 dB, as on the earlier
+layout (−157.0 dBc/Hz at 792.0 MHz and −96.08 dBc/Hz). The faster ring gains 3.6 dB from its
+frequency and loses it in phase noise at the same power. The output stage takes more than half
+the power. The phase noise itself leaves out flicker noise (see "How the benches measure"), so
+the figure is optimistic by what flicker adds at 1 MHz. tests/test_pnoise.py holds the formula
+to a hand calculation (−96 dBc/Hz at 800 MHz and 0.25 mW gives −160.08 dBc/Hz).
 
 ### Cross-checks on the extracted netlist
 
@@ -368,14 +439,27 @@ flicker adds at 1 MHz. tests/test_pnoise.py holds the formula to a hand calculat
 C·V·f, C being the five stage nodes' device capacitance from the sizing model plus their wiring
 from the extracted netlist, V the vring that the hand estimate settles to and f the tune
 bench's frequency. On the netlist and tune output of the run above, the stage loads come to
-84.42 fF, 57.44 fF of it wiring, at a vring of 1.390 V and 791.5 MHz. C·V·f is 92.9 uA against
-the 137.0 uA that the tune bench measured, 32.2 % under, and with the current that P2 feeds
-into N1 (8.7 uA by the sizing model) 25.8 % under. The script holds C·V·f to 30 %, so it fails,
-and the check is a listed miss. The short-circuit current of each stage while its input edge
-passes is in neither term, and the vring of the estimate is not the simulated one. The buffer
-current's check is under "Output stage".
+45.94 fF, 18.96 fF of it wiring, at a vring of 1.390 V and 1196.3 MHz. C·V·f is 76.4 uA against
+the 136.3 uA that the tune bench measured, 44.0 % under, and with the current that P2 feeds into
+N1 (8.7 uA by the sizing model) 37.6 % under. The script holds C·V·f to 30 %, so it fails, and
+the check is a listed miss, further off than on the earlier layout (32.2 % and 25.8 % under).
+Neither the short-circuit current of each stage while its input edge passes nor the junction
+capacitance of the drains, which the sizing model's single devices leave out and which now
+weighs more beside the smaller wiring, is in the sum.
 
-### Earlier layout and sizes
+`scripts/crosscheck_buffer.py` on the same netlist gives 158.0 uA from vddo at the fmax point,
+0.06 % from the tune bench's iddo_fmax_ua of 158.14 uA. The sum of the pfets' currents from
+vddo is 1.93 % over it, and the mirror ratio times the pair's average current (101.7 uA) is
+35.7 % under, which stays the listed miss of "Output stage".
+
+### Earlier layouts and sizes
+
+The layout before this one drew each of twelve rows in a guard ring of its own, placed them in
+four tiers and joined them with the grid router. With the present sizes it took 1400.2 um²,
+its stage nodes carried 8.25 fF to 14.49 fF of wiring and 149.1 fF in all, and the fastest
+point at tt ran at 791.5 MHz (883.8 MHz with the wire resistors shorted). Its rows are in the
+right-hand column of the table above, from `signoff run signoff/ring5.toml` on the work tree of
+a1e4a8d, held to two cores.
 
 The first layout, with a standard header and the previous sizes, took 31 min 34 s on six cores
 in `signoff run signoff/ring5.toml` on the work tree of commit 9fb9bc0, and 70.5 minutes on two
@@ -439,8 +523,10 @@ corners of a scratch run on a1's netlist, and 3 times and 2 times gave 46.0 % to
 
 ## Rising row
 
-The rising row misses at sf, 1.62 V, −40 °C, 0.505 MHz from vctrl 0.5 V to 0.6 V at vfine 0
-against 1 MHz. P2's threshold there is about 0.9 V (L = 0.15 um), and the header drops about
+On the standard-cell row the rising row misses at sf, 1.62 V, −40 °C with 0.706 MHz against
+1 MHz (0.861 MHz in a variant of the same row with wider routing margins). On the earlier
+layout it missed there with 0.505 MHz from vctrl 0.5 V to 0.6 V at vfine 0, and the analysis
+and the three attempts below were made on that layout. P2's threshold there is about 0.9 V (L = 0.15 um), and the header drops about
 0.3 V at vfine 0, so vring sits near 1.3 V and P2 is below threshold at both points. The step is
 all that is left of P2's subthreshold current. The ratio row pulls the other way: it needs a
 header that starves the ring at the 1.98 V corners, and a header that starves at 1.98 V drops
@@ -456,10 +542,11 @@ with the device lines edited, at seven points at all 21 corners:
 A low-threshold P2 cannot share P1's row: the row generator draws one device type and one
 length a row, P1 needs 0.15 um and the low-threshold device at least 0.35 um, and lvtn must keep
 0.415 um from P1's gate. Each stage's P2 then needs a guard ring and well of its own, and the
-area row cannot hold them with the rows drawn as they are. The row therefore stands on
-signoff/pending as out of reach, with 0.505 MHz in the last run and 0.513 MHz, its best, in a2.
-A low-threshold P2 beside P1 in one well, with per-device lengths and implants in the row
-generator, is the way that is left.
+area row cannot hold them with the rows drawn as they are. A low-threshold P2 is also outside
+the specification's device set. The attempts were made on another layout and header, so they no
+longer show the row out of reach. It stands on signoff/pending as missed, with 0.706 MHz, until
+the resizing on a standard header, which must keep vring near 1.45 V or more at the fmax point
+at sf, 1.62 V, −40 °C so that P2 conducts at vctrl_hi.
 
 ## Status on the schematic, before the layout
 
