@@ -88,17 +88,22 @@ def test_abutting_columns_share_their_rails_and_keep_their_rules(pair_of_columns
     assert (_region(canvas, "nsdm") & _region(canvas, "psdm")).is_empty()
 
 
-def test_abutting_columns_put_every_device_on_its_nets(pair_of_columns, tmp_path):
-    path = tmp_path / "t.gds"
-    pair_of_columns.canvas.write(path)
+def _devices_on_their_nets(row, path):
+    """Each finger's gate and diffusion nets in the written layout against the row's list."""
     l2n, _ = extract(path)
     circuit = l2n.netlist().circuit_by_name("t")
     found = sorted((d.net_for_terminal("G").expanded_name(),
                     *sorted(d.net_for_terminal(t).expanded_name() for t in ("S", "D")))
                    for d in circuit.each_device())
     wanted = sorted((d.gate, *sorted((d.drain, d.source)))
-                    for d in pair_of_columns.devices for _ in range(d.fingers))
-    assert found == wanted
+                    for d in row.devices for _ in range(d.fingers))
+    return found == wanted
+
+
+def test_abutting_columns_put_every_device_on_its_nets(pair_of_columns, tmp_path):
+    path = tmp_path / "t.gds"
+    pair_of_columns.canvas.write(path)
+    assert _devices_on_their_nets(pair_of_columns, path)
 
 
 def test_a_dropped_output_reaches_below_the_substrate_rail_on_a_track():
@@ -152,6 +157,8 @@ def test_tracks_go_to_the_lowest_free_one(spans, tracks):
     ([column.Stage("s", _side("p", "AA", {"A": 410}, {"A": {"drain": "y", "gate": "a"}}),
                    inverter().n)], "0.42 um minimum"),
     ([], "at least one stage"),
+    ([column.Stage("s", nand().p, _side("n", "A'", {"A": 2400},
+                                        {"A": {"drain": "Y", "gate": "a"}}))], "'Y' is not a net"),
 ])
 def test_a_row_refuses_what_a_column_cannot_hold(stages, words):
     with pytest.raises(column.ColumnError, match=words):
@@ -239,14 +246,7 @@ def output_row(tmp_path_factory):
 
 def test_stubs_rail_and_entries_put_every_device_on_its_nets(output_row):
     row, path = output_row
-    l2n, _ = extract(path)
-    circuit = l2n.netlist().circuit_by_name("t")
-    found = sorted((d.net_for_terminal("G").expanded_name(),
-                    *sorted(d.net_for_terminal(t).expanded_name() for t in ("S", "D")))
-                   for d in circuit.each_device())
-    wanted = sorted((d.gate, *sorted((d.drain, d.source)))
-                    for d in row.devices for _ in range(d.fingers))
-    assert found == wanted
+    assert _devices_on_their_nets(row, path)
     # a column without nfets, and a net driven from two columns
     assert row.columns[2].stage.n is None
     assert len(row.drains["lb"]) == 2

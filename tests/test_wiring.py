@@ -202,7 +202,7 @@ def test_a_split_or_shorted_net_fails(tmp_path):
 
 
 def test_a_missing_layout_fails(tmp_path):
-    with pytest.raises(wiring.WiringError, match="no such layout"):
+    with pytest.raises(wiring.WiringError, match="GDS file not found"):
         wiring.net_wiring(tmp_path / "none.gds", ["n1"])
 
 
@@ -213,7 +213,7 @@ def test_a_missing_layout_fails(tmp_path):
 def test_a_garbled_layout_fails(tmp_path, damage):
     path = _crossing(tmp_path / "t.gds")
     path.write_bytes(damage(path.read_bytes()))
-    with pytest.raises(wiring.WiringError, match="cannot read the layout"):
+    with pytest.raises(wiring.WiringError, match="cannot be read as GDS"):
         wiring.net_wiring(path, ["n1"])
 
 

@@ -173,7 +173,7 @@ def _assign_tracks(spans):
     return tracks
 
 
-def _check_stages(stages, rail):
+def _check_stages(stages):
     if not stages:
         raise ColumnError("a row needs at least one stage")
     names = [stage.name for stage in stages]
@@ -186,6 +186,10 @@ def _check_stages(stages, rail):
             raise ColumnError(f"stage {stage.name}: drop {stage.drop!r} is not down or up")
         for kind, side in stage.sides():
             _side_device(side, kind)
+            names = [side.source] + [net for pins in side.nets.values() for net in pins.values()]
+            for name in names:
+                if not isinstance(name, str) or not NET_NAME.fullmatch(name):
+                    raise ColumnError(f"stage {stage.name}: {name!r} is not a net name")
     wells = {stage.p.source for stage in stages if stage.p}
     grounds = {stage.n.source for stage in stages if stage.n}
     if len(wells) > 1 or len(grounds) > 1:
@@ -255,7 +259,7 @@ def build_row(name, stages, rail=None, entries=None, labels=True, ground_tap=Tru
     `entries` brings nets in on met2 from under the substrate rail at the x given. Without
     `ground_tap`, the substrate rail is left to the cell that holds the row, where two rows
     share it."""
-    well, ground = _check_stages(stages, rail)
+    well, ground = _check_stages(stages)
     entries = dict(entries or {})
 
     # columns and their rows drawn at the origin

@@ -166,7 +166,6 @@ def build(sizes, name="ring5"):
         raise LayoutError(f"rows: {error}") from None
     header, device = draw_header(sizes)
     box = header.canvas.bbox()
-    top = row.canvas.bbox()
     # The header stands left of the output row and under the stage row, beside the keeper's
     # end of the vring rail.
     well_left = output.well.left + origin

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from rosca.checks.layout import CheckError, read_layout
 from rosca.tech import LAYERS
 
 RING_NODES = ("n1", "n2", "n3", "n4", "n5")
@@ -163,21 +164,14 @@ def read_coefficients(path=None):
 
 
 def _read_layout(path):
-    path = Path(path)
-    if not path.is_file():
-        raise WiringError(f"{path}: no such layout")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise WiringError(f"{path}: cannot read the layout: {error}") from None
-    tops = list(layout.top_cells())
-    if len(tops) != 1:
-        raise WiringError(f"{path}: expected one top cell, found {len(tops)}")
+        layout, top = read_layout(path)
+    except CheckError as error:
+        raise WiringError(str(error)) from None
 
     # Flatten the copy in memory, so that every net and its shapes sit in the top circuit.
-    tops[0].flatten(True)
-    return layout, tops[0]
+    top.flatten(True)
+    return layout, top
 
 
 def _copy(region):
