@@ -275,9 +275,8 @@ def build_row(name, stages, rail=None, entries=None, labels=True, ground_tap=Tru
     total = left
     rails = {rail} if rail and any(rail in c.stage.gates("p") for c in columns) else set()
     outputs = {c.output for c in columns}
-    clash = sorted(({well, ground} | rails) & (outputs | {net for c in columns for net in
-                                                          c.stage.gates("p") | c.stage.gates("n")}
-                                                - rails))
+    gate_nets = {net for c in columns for net in c.stage.gates("p") | c.stage.gates("n")}
+    clash = sorted(({well, ground} & (outputs | gate_nets)) | (rails & outputs))
     if clash:
         raise ColumnError(f"net {clash[0]} is both a rail and a column's gate or output")
     for net in entries:
@@ -292,8 +291,8 @@ def build_row(name, stages, rail=None, entries=None, labels=True, ground_tap=Tru
     n_bar_bottom = n_bottom + n_levels.bar_bottom
     n_bar_top = n_bottom + n_levels.bar_top
 
-    # rows in place for their bars, at a trial rail level, then the landings
-    def place_rows(rail_level, p_top):
+    # rows in place for their bars, first at a trial level for the landings' x
+    def place_rows(p_top):
         for column, placed in zip(columns, drawn):
             row_x = column.left + COLUMN_GAP // 2
             column.rows = {}
@@ -306,7 +305,7 @@ def build_row(name, stages, rail=None, entries=None, labels=True, ground_tap=Tru
                 column.rows[kind]["trans"] = trans
 
     p_levels = mos.row_levels(widest["p"], "top")
-    place_rows(0, BAR_CENTRE + p_levels.bar_bottom)
+    place_rows(BAR_CENTRE + p_levels.bar_bottom)
     for column in columns:
         column.landings = _gate_landings(column, rail)
 
@@ -355,7 +354,7 @@ def build_row(name, stages, rail=None, entries=None, labels=True, ground_tap=Tru
     levels = {"ground": 0, "n_bottom": n_bottom, "rail": rail_level, "p_top": p_top,
               "well": well_rail,
               "tracks": {k: rail_level - (k + first - 1) * PITCH for k in range(1, count + 1)}}
-    place_rows(rail_level, p_top)
+    place_rows(p_top)
     for column in columns:
         column.landings = _gate_landings(column, rail)
 
