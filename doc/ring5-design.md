@@ -804,14 +804,22 @@ must finish in 30 minutes on two cores.
 | schematic, previous sizes, clean clone of e0883ae (2026-12-25), one fault | 16 min 43 s | 30.5 min | 618 s | 384 s |
 | first layout, `.ci/run` on a clean clone of 2e26130 | 70.5 min | | 1875 s | 2356 s |
 | present sizes, transients of 19 T, quartered pfet judged on duty_low over 21 corners (2026-12-26) | 34 min 24 s | 55.2 min | 1005 s | 1058 s |
-| present configuration (2026-12-26) | 20 min 33 s | 39.4 min | 1006 s | 226 s |
+| earlier layout, present configuration (2026-12-26) | 20 min 33 s | 39.4 min | 1006 s | 226 s |
+| standard-cell row, work tree of 68b996f (2026-12-26), beside `.ci/run` on the other two cores | 14 min 56 s | 28.6 min | 739 s | 156 s |
+
+The whole `.ci/run` on a clean clone of 68b996f, held to two cores with taskset, took 17 min
+12 s, the ring's configuration in it 727 s of spec check and 169 s of faults. The smaller
+extraction of the standard-cell row cut the spec check from 1006 s to 739 s at the same bench
+lengths.
 
 The tune bench is most of the time: 19 points at 21 corners, about 48 CPU seconds a corner on
-the extracted netlist with the shorter probes and transients, against about 90 before. The
+the earlier layout's extracted netlist with the shorter probes and transients, against about
+90 before. The
 quartered-pfet fault used to run it again at all 21 corners. It now runs the fmax point's 30
 mismatch samples at tt, where the fault's duty cycle over the sweeps is 37.5 % to 38.9 %
-against a clean 46.0 % to 48.5 %. In the run above its samples fell to 32.67 %, 27 of the 30
-under 40 %, where the clean ring's lowest sample is 42.32 %. The first layout's figure was
+against a clean 46.0 % to 48.5 %. On the earlier layout its samples fell to 32.67 %, 27 of the
+30 under 40 %, where the clean ring's lowest sample was 42.32 %, and on the standard-cell row to
+32.79 %, 26 of the 30, against 42.14 %. The first layout's figure was
 taken in `.ci/run`, whose other steps run before the ring's configuration. Extraction is not
 exactly repeatable: two runs of the present sizes named the pieces of some nets differently,
 and their figures differ in the fourth digit (rising 0.504 and 0.505 MHz, fmax_slow 561.42
