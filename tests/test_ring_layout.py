@@ -164,3 +164,14 @@ def test_the_stage_nodes_meet_the_wiring_goal(node_wiring):
 
     assert max(node_wiring.values()) <= 2e-15
     assert wiring.spread(node_wiring) <= 1e-15
+
+
+def test_nothing_under_the_layout_imports_sizing(root):
+    import subprocess
+    import sys
+
+    code = ("import sys, rosca.ring.layout, rosca.ring.rows, rosca.cells.column; "
+            "print('rosca.ring.sizing' in sys.modules)")
+    result = subprocess.run([sys.executable, "-c", code], cwd=root, capture_output=True,
+                            text=True, check=True)
+    assert result.stdout.strip() == "False"
