@@ -264,3 +264,8 @@ def test_an_output_dropped_up_leaves_over_the_well_rail(output_row):
     row, _ = output_row
     (layer, x, y), = row.pins["out"]
     assert (layer, y) == ("met2", row.levels["well"] + column.PITCH)
+
+
+def test_column_widths_come_from_the_rows_alone(pair_of_columns):
+    assert column.widths([nand(output="b"), inverter(net="b")]) == \
+        [c.width for c in pair_of_columns.columns]

@@ -6,12 +6,8 @@ import pytest
 
 from rosca import mos
 from rosca.build import build_case, read_toml
+from rosca.checks.layout import CONDUCTORS, STACK
 from rosca.tech import LAYERS
-
-CONDUCTORS = ["nwell", "tap", "poly", "licon", "li1", "mcon", "met1", "via", "met2", "via2", "met3"]
-STACK = [("tap", "licon"), ("poly", "licon"), ("licon", "li1"), ("li1", "mcon"),
-         ("mcon", "met1"), ("met1", "via"), ("via", "met2"), ("met2", "via2"), ("via2", "met3"),
-         ("nwell", "tap")]
 
 
 def extract(path, cut_gates=False):

@@ -128,6 +128,18 @@ def _draw_side(side):
     return scratch, shapes
 
 
+def _width(placed):
+    """A column's width: its longer row and the gap to its neighbour, in whole tracks."""
+    length = max(shapes.islands[-1].right for _, shapes in placed.values())
+    return -(-(length + COLUMN_GAP) // PITCH) * PITCH
+
+
+def widths(stages):
+    """The width of each stage's column, from its rows alone."""
+    return [_width({kind: _draw_side(side) for kind, side in stage.sides()})
+            for stage in stages]
+
+
 def _paste(canvas, scratch, trans):
     for name, index in scratch._layers.items():
         target = canvas.cell.shapes(canvas.layer(name))
@@ -267,8 +279,7 @@ def build_row(name, stages, rail=None, entries=None, labels=True, ground_tap=Tru
     left = 0
     for stage in stages:
         placed = {kind: _draw_side(side) for kind, side in stage.sides()}
-        length = max(shapes.islands[-1].right for _, shapes in placed.values())
-        width = -(-(length + COLUMN_GAP) // PITCH) * PITCH
+        width = _width(placed)
         columns.append(Column(stage, left, width, stage.output()))
         drawn.append(placed)
         left += width

@@ -11,16 +11,12 @@ from pathlib import Path
 import klayout.db as db
 
 from rosca.build import CaseError, read_toml
-from rosca.checks.layout import CheckError, read_layout
+from rosca.checks.layout import CheckError, connect, read_layout
 from rosca.mos import PatternError, parse_pattern
 from rosca.placement import STYLES
 from rosca.tech import LAYERS
 
 LIMIT_NM = 5
-CONDUCTORS = ["nwell", "tap", "poly", "licon", "li1", "mcon", "met1", "via", "met2", "via2", "met3"]
-STACK = [("tap", "licon"), ("poly", "licon"), ("licon", "li1"), ("li1", "mcon"),
-         ("mcon", "met1"), ("met1", "via"), ("via", "met2"), ("met2", "via2"), ("via2", "met3"),
-         ("nwell", "tap")]
 CASES = Path("tests/cases/primitives")
 
 
@@ -94,21 +90,8 @@ def read_fingers(path, cell=None):
     """Every gate finger of a GDS cell, with the nets of the diffusion on its two sides."""
     layout, top = read_layout(path, cell)
 
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    layers = {name: l2n.make_polygon_layer(layout.layer(*LAYERS[name]), name)
-              for name in CONDUCTORS + ["diff"]}
+    l2n, layers, strips = connect(layout, top, ("li1", "met1", "met2"))
     gates = (layers["poly"] & layers["diff"]).merged()
-    strips = layers["diff"] - layers["poly"]
-    l2n.register(strips, "strips")
-    for layer in [strips] + [layers[name] for name in CONDUCTORS]:
-        l2n.connect(layer)
-    l2n.connect(strips, layers["licon"])
-    for lower, upper in STACK:
-        l2n.connect(layers[lower], layers[upper])
-    for metal in ("li1", "met1", "met2"):
-        l2n.connect(layers[metal], l2n.make_text_layer(layout.layer(*LAYERS[f"{metal}.label"]),
-                                                       f"{metal}.label"))
-    l2n.extract_netlist()
 
     if gates.is_empty():
         return _read_units(path, layout, top)

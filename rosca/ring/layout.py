@@ -127,8 +127,7 @@ def _on_grid(array, want_x, want_y):
 def output_origin(row, sizes):
     """x of the output row, on the track grid, that puts the pair's two columns under the
     middle stage column."""
-    widths = [c.width for c in column.build_row("scratch", output_stages(sizes), rail="vring",
-                                                 labels=False).columns]
+    widths = column.widths(output_stages(sizes))
     middle = row.columns[UNDER]
     centre = middle.left + middle.width // 2
     return snap_down((centre - (widths[0] + widths[1]) // 2) // PITCH * PITCH)

@@ -9,8 +9,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from rosca.checks.layout import CheckError, read_layout
-from rosca.tech import LAYERS
+from rosca.checks.layout import CheckError, connect, read_layout
 
 RING_NODES = ("n1", "n2", "n3", "n4", "n5")
 MAGIC_TECH = "sky130A/libs.tech/magic/sky130A.tech"
@@ -36,10 +35,6 @@ PLANES_BELOW = {
     "met3": [("met2",), ("met1",), ("li1",), ("poly", "active")],
 }
 
-CONDUCTORS = ["nwell", "tap", "poly", "licon", "li1", "mcon", "met1", "via", "met2", "via2", "met3"]
-STACK = [("tap", "licon"), ("poly", "licon"), ("licon", "li1"), ("li1", "mcon"),
-         ("mcon", "met1"), ("met1", "via"), ("via", "met2"), ("met2", "via2"), ("via2", "met3"),
-         ("nwell", "tap")]
 LABELLED = ("li1", "met1", "met2", "met3")
 
 
@@ -181,22 +176,7 @@ def _copy(region):
 def _extract(path):
     """Each net's shapes by layer, and every net's shapes of each layer together."""
     layout, top = _read_layout(path)
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    layers = {name: l2n.make_polygon_layer(layout.layer(*LAYERS[name]), name)
-              for name in CONDUCTORS + ["diff"]}
-
-    # diffusion under the gate stays out, or source and drain would join
-    source_drain = layers["diff"] - layers["poly"]
-    l2n.register(source_drain, "source_drain")
-    for layer in [source_drain] + [layers[name] for name in CONDUCTORS]:
-        l2n.connect(layer)
-    l2n.connect(source_drain, layers["licon"])
-    for lower, upper in STACK:
-        l2n.connect(layers[lower], layers[upper])
-    for metal in LABELLED:
-        text = l2n.make_text_layer(layout.layer(*LAYERS[f"{metal}.label"]), f"{metal}.label")
-        l2n.connect(layers[metal], text)
-    l2n.extract_netlist()
+    l2n, layers, source_drain = connect(layout, top, LABELLED)
 
     # Plain copies, since the extractor's deep regions die with it. Gate area is left to the
     # device models, so poly wire is the poly off the diffusion.
