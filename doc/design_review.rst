@@ -570,11 +570,12 @@ same form, with the test that now covers each.
        is the ring's own. The vddo current is given in the design note from scratch runs.
      - The ring_current row, and the scratch runs named in doc/ring5-design.md.
    * - O6. Power-down leaves out floating
-     - With vfine at vdd, vring collapses, both nfets of the pair turn off and the mirror's
+     - With vfine at vdd, the ring stops, both nfets of the pair turn off and the mirror's
        output node holds only leakage (1.34 V of 1.62 V at ss, −40 °C).
      - Medium
      - A pfet keeper of 0.42 um by 1 um, gated by vring, holds that node at vddo once vring
-       collapses and is off while the ring runs.
+       has decayed and is off while the ring runs. At −40 °C vring decays slowly, so out can
+       stay low far longer than a period and then rise once.
      - tests/test_ring.py, an operating point at vfine = vdd at tt, ss and fs that needs out and
        the node at 90 % of vddo and less than 1 uA from vddo; the start-up bench's header
        release.

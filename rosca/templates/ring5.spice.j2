@@ -24,8 +24,8 @@ X{{ name }}_{{ index }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ size.de
 {{- device("NDB", "lb", "n4", "vss", "vss", sizes.pair_n, "NDB") }}
 {{- device("PMA", "da", "da", "vddo", "vddo", sizes.mirror_in_p, "PMA") }}
 {{- device("PMB", "lb", "da", "vddo", "vddo", sizes.mirror_out_p, "PMB") }}
-* When vfine at vdd stops the ring, vring collapses and the pair lets go of lb. A long pfet
-* gated by vring then holds lb high, so out rests high instead of floating.
+* When vfine at vdd stops the ring, the pair lets go of lb. Once vring has decayed, a long
+* pfet gated by vring holds lb high, so out comes to rest high instead of floating.
 {{- device("PK", "lb", "vring", "vddo", "vddo", sizes.keeper_p, "PK") }}
 {{- device("PO1", "o1", "lb", "vddo", "vddo", sizes.chain1_p, "PO1") }}
 {{- device("NO1", "o1", "lb", "vss", "vss", sizes.chain1_n, "NO1") }}

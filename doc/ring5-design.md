@@ -12,11 +12,16 @@ cross, so the output's duty cycle does not hang on a threshold that moves with v
 | Pin | Function |
 |---|---|
 | vdd | ring supply, through the header |
-| vddo | output buffer supply |
+| vddo | output buffer supply, at the voltage of vdd |
 | vss | ground |
 | vctrl | coarse control, 0 V to 0.6 V |
 | vfine | fine control on the header gate, 0 V to 0.4 V |
 | out | buffered clock on vddo |
+
+Every figure is taken with vdd and vddo at one voltage. With vdd at the top of the supply range
+and vddo at the bottom, the duty cycle falls below 40 % at fs, −40 °C. The tune deck of that
+corner from the rerun named in "Status after extraction", run again with vddo alone at 1.62 V,
+gave 38.8 %, and the deck of fs, 1.62 V, 125 °C with vddo alone at 1.98 V gave 60.02 %.
 
 The sizes come first in this note, then the layout, a row of stage columns as a standard-cell
 row is drawn, and the rows as its extracted netlist meets them, and last the history of the
@@ -88,39 +93,39 @@ vfine_hi only while the headroom is positive.
 The table gives the sizing report (`python -m rosca.ring.sizing --report
 signoff/ring5.limits.toml`, 2026-12-26, on the present sizes, without wiring) and the hand
 bench's estimate over the simulated frequency on the extracted netlist, with the wiring of each
-stage node, from the `signoff run signoff/ring5.toml` held to two cores (see "Status after
-extraction"). On the extracted netlist the estimate lands within 1.150 to 1.318 of the
+stage node, from the rerun of `signoff run signoff/ring5.toml` named in "Status after
+extraction". On the extracted netlist the estimate lands within 1.359 to 1.650 of the
 simulation. The stall margin is met everywhere, least at fs, 1.62 V, 125 °C (0.20, the budget
 itself). The estimated ratio falls short of its 1.65 budget only at ff, 1.98 V, −40 °C (1.63),
 and the simulated ratio is lowest at the 1.98 V corners too. The low-threshold header is in
 triode at vfine_hi at every corner but sf, 1.62 V, −40 °C, where the headroom is +0.002 V, so
 it is no current source there. Its overdrive at vfine_hi sets the lowest point by itself,
-which is what keeps that point near 170 MHz at the cold, low-supply corners. The report exits 1
-for the ratio at ff, 1.98 V, −40 °C.
+which is what keeps that point at 269 MHz at sf, 1.62 V, −40 °C and 309 MHz at ss, 1.62 V,
+−40 °C on the extracted netlist. The report exits 1 for the ratio at ff, 1.98 V, −40 °C.
 
 | Corner | Schematic estimate (MHz) | Estimated ratio | Stall margin | vring at vfine_hi (V) | Header V_T (V) | Saturation headroom (V) | Estimate over simulated, extracted |
 |---|---|---|---|---|---|---|---|
-| tt_1v80_27c | 3020 | 1.92 | 0.76 | 1.10 | 0.426 | −0.274 | 1.219 |
-| tt_1v62_m40c | 2255 | 2.19 | 0.87 | 1.10 | 0.562 | −0.138 | 1.171 |
-| tt_1v62_125c | 2697 | 2.87 | 0.50 | 0.91 | 0.225 | −0.285 | 1.298 |
-| tt_1v98_m40c | 3519 | 1.68 | 0.82 | 1.27 | 0.564 | −0.306 | 1.193 |
-| tt_1v98_125c | 3663 | 1.95 | 0.60 | 1.07 | 0.226 | −0.444 | 1.291 |
-| ss_1v62_m40c | 1897 | 2.38 | 0.90 | 1.12 | 0.658 | −0.062 | 1.175 |
-| ss_1v62_125c | 2374 | 2.65 | 0.57 | 0.94 | 0.321 | −0.219 | 1.294 |
-| ss_1v98_m40c | 3054 | 1.77 | 0.84 | 1.28 | 0.659 | −0.221 | 1.195 |
-| ss_1v98_125c | 3249 | 1.97 | 0.62 | 1.09 | 0.322 | −0.368 | 1.279 |
-| ff_1v62_m40c | 2605 | 2.12 | 0.85 | 1.07 | 0.467 | −0.203 | 1.163 |
-| ff_1v62_125c | 3035 | 2.98 | 0.45 | 0.89 | 0.129 | −0.361 | 1.318 |
-| ff_1v98_m40c | 3907 | 1.63 | 0.81 | 1.25 | 0.469 | −0.381 | 1.183 |
-| ff_1v98_125c | 4072 | 1.90 | 0.59 | 1.05 | 0.131 | −0.519 | 1.309 |
-| sf_1v62_m40c | 1795 | 2.65 | 0.95 | 1.12 | 0.722 | +0.002 | 1.150 |
-| sf_1v62_125c | 2427 | 2.35 | 0.75 | 0.90 | 0.384 | −0.116 | 1.273 |
-| sf_1v98_m40c | 2935 | 1.81 | 0.90 | 1.27 | 0.723 | −0.147 | 1.166 |
-| sf_1v98_125c | 3367 | 1.80 | 0.74 | 1.06 | 0.386 | −0.274 | 1.279 |
-| fs_1v62_m40c | 2630 | 2.32 | 0.73 | 1.08 | 0.396 | −0.284 | 1.203 |
-| fs_1v62_125c | 2824 | 5.24 | 0.20 | 0.95 | 0.059 | −0.491 | 1.315 |
-| fs_1v98_m40c | 3978 | 1.72 | 0.72 | 1.27 | 0.398 | −0.472 | 1.222 |
-| fs_1v98_125c | 3864 | 2.30 | 0.43 | 1.10 | 0.060 | −0.640 | 1.310 |
+| tt_1v80_27c | 3020 | 1.92 | 0.76 | 1.10 | 0.426 | −0.274 | 1.486 |
+| tt_1v62_m40c | 2255 | 2.19 | 0.87 | 1.10 | 0.562 | −0.138 | 1.400 |
+| tt_1v62_125c | 2697 | 2.87 | 0.50 | 0.91 | 0.225 | −0.285 | 1.607 |
+| tt_1v98_m40c | 3519 | 1.68 | 0.82 | 1.27 | 0.564 | −0.306 | 1.440 |
+| tt_1v98_125c | 3663 | 1.95 | 0.60 | 1.07 | 0.226 | −0.444 | 1.608 |
+| ss_1v62_m40c | 1897 | 2.38 | 0.90 | 1.12 | 0.658 | −0.062 | 1.418 |
+| ss_1v62_125c | 2374 | 2.65 | 0.57 | 0.94 | 0.321 | −0.219 | 1.616 |
+| ss_1v98_m40c | 3054 | 1.77 | 0.84 | 1.28 | 0.659 | −0.221 | 1.454 |
+| ss_1v98_125c | 3249 | 1.97 | 0.62 | 1.09 | 0.322 | −0.368 | 1.606 |
+| ff_1v62_m40c | 2605 | 2.12 | 0.85 | 1.07 | 0.467 | −0.203 | 1.372 |
+| ff_1v62_125c | 3035 | 2.98 | 0.45 | 0.89 | 0.129 | −0.361 | 1.613 |
+| ff_1v98_m40c | 3907 | 1.63 | 0.81 | 1.25 | 0.469 | −0.381 | 1.409 |
+| ff_1v98_125c | 4072 | 1.90 | 0.59 | 1.05 | 0.131 | −0.519 | 1.613 |
+| sf_1v62_m40c | 1795 | 2.65 | 0.95 | 1.12 | 0.722 | +0.002 | 1.359 |
+| sf_1v62_125c | 2427 | 2.35 | 0.75 | 0.90 | 0.384 | −0.116 | 1.559 |
+| sf_1v98_m40c | 2935 | 1.81 | 0.90 | 1.27 | 0.723 | −0.147 | 1.390 |
+| sf_1v98_125c | 3367 | 1.80 | 0.74 | 1.06 | 0.386 | −0.274 | 1.573 |
+| fs_1v62_m40c | 2630 | 2.32 | 0.73 | 1.08 | 0.396 | −0.284 | 1.454 |
+| fs_1v62_125c | 2824 | 5.24 | 0.20 | 0.95 | 0.059 | −0.491 | 1.646 |
+| fs_1v98_m40c | 3978 | 1.72 | 0.72 | 1.27 | 0.398 | −0.472 | 1.492 |
+| fs_1v98_125c | 3864 | 2.30 | 0.43 | 1.10 | 0.060 | −0.640 | 1.650 |
 
 The estimates of the previous sizes with the standard header, on the schematic, ran 1.28 to
 1.63 times the simulated frequency, with the header at the edge of saturation at the 1.98 V,
@@ -129,46 +134,47 @@ The estimates of the previous sizes with the standard header, on the schematic, 
 
 ## Tuning plane
 
-From the tune bench of the `signoff run signoff/ring5.toml` held to two cores (see "Status
-after extraction"), on the extracted netlist, at the typical corner, at the corner of the lowest
-ratio, at the slowest one and at the fastest. Every sweep rises at every corner, but at sf,
-1.62 V, −40 °C the coarse curve gains only 0.5 MHz in its last step.
+From the tune bench of the rerun of `signoff run signoff/ring5.toml` named in "Status after
+extraction", on the extracted netlist, at the typical corner, at the corner of the lowest ratio,
+at the corner of the lowest point and at the fastest one. Every sweep rises at every corner, but
+at sf, 1.62 V, −40 °C the coarse curve gains only 0.706 MHz in its last step, which misses the
+rising row.
 
 At tt, 1.8 V and 27 °C (MHz):
 | vctrl (V) | 0.0 | 0.1 | 0.2 | 0.3 | 0.4 | 0.5 | 0.6 |
 |---|---|---|---|---|---|---|---|
-| vfine 0 V | 612 | 655 | 694 | 728 | 756 | 777 | 792 |
-| vfine 0.4 V | 421 | 472 | 517 | 554 | 583 | 601 | 609 |
+| vfine 0 V | 929 | 993 | 1050 | 1100 | 1142 | 1175 | 1196 |
+| vfine 0.4 V | 646 | 722 | 789 | 845 | 888 | 914 | 926 |
 | vfine (V) | 0.0 | 0.1 | 0.2 | 0.3 | 0.4 |
-| vctrl 0 V | 612 | 576 | 533 | 481 | 421 |
+| vctrl 0 V | 929 | 877 | 813 | 736 | 646 |
 
-At ff, 1.98 V and 125 °C, where the ratio is lowest (1.5975), in MHz:
+At fs, 1.98 V and −40 °C, where the ratio is lowest (1.5836), in MHz:
 | vctrl (V) | 0.0 | 0.1 | 0.2 | 0.3 | 0.4 | 0.5 | 0.6 |
 |---|---|---|---|---|---|---|---|
-| vfine 0 V | 813 | 855 | 894 | 930 | 962 | 991 | 1015 |
-| vfine 0.4 V | 636 | 687 | 733 | 775 | 812 | 843 | 870 |
+| vfine 0 V | 1268 | 1335 | 1396 | 1452 | 1501 | 1542 | 1576 |
+| vfine 0.4 V | 995 | 1078 | 1153 | 1219 | 1275 | 1320 | 1353 |
 | vfine (V) | 0.0 | 0.1 | 0.2 | 0.3 | 0.4 |
-| vctrl 0 V | 813 | 779 | 739 | 691 | 636 |
+| vctrl 0 V | 1268 | 1223 | 1163 | 1088 | 995 |
 
-At sf, 1.62 V and −40 °C, the slowest corner (MHz):
+At sf, 1.62 V and −40 °C, the corner of the lowest point (MHz):
 | vctrl (V) | 0.0 | 0.1 | 0.2 | 0.3 | 0.4 | 0.5 | 0.6 |
 |---|---|---|---|---|---|---|---|
-| vfine 0 V | 381 | 424 | 460 | 487 | 500 | 504 | 504 |
-| vfine 0.4 V | 170 | 213 | 245 | 259 | 262 | 263 | 263 |
+| vfine 0 V | 596 | 662 | 717 | 756 | 776 | 782 | 782 |
+| vfine 0.4 V | 269 | 337 | 385 | 406 | 411 | 412 | 412 |
 | vfine (V) | 0.0 | 0.1 | 0.2 | 0.3 | 0.4 |
-| vctrl 0 V | 381 | 340 | 289 | 231 | 170 |
+| vctrl 0 V | 596 | 533 | 456 | 365 | 269 |
 
 At ff, 1.98 V and −40 °C, the fastest corner (MHz):
 | vctrl (V) | 0.0 | 0.1 | 0.2 | 0.3 | 0.4 | 0.5 | 0.6 |
 |---|---|---|---|---|---|---|---|
-| vfine 0 V | 903 | 948 | 988 | 1025 | 1058 | 1086 | 1108 |
-| vfine 0.4 V | 690 | 746 | 797 | 842 | 880 | 910 | 931 |
+| vfine 0 V | 1372 | 1438 | 1499 | 1554 | 1603 | 1645 | 1679 |
+| vfine 0.4 V | 1060 | 1144 | 1220 | 1287 | 1344 | 1390 | 1420 |
 | vfine (V) | 0.0 | 0.1 | 0.2 | 0.3 | 0.4 |
-| vctrl 0 V | 903 | 868 | 821 | 762 | 690 |
+| vctrl 0 V | 1372 | 1321 | 1253 | 1167 | 1060 |
 
-With the low-threshold header the two controls together span 1.6 to 3.0 to one over the
+With the low-threshold header the two controls together span 1.58 to 2.91 to one over the
 corners, where the standard header of the schematic's sizes spanned 1.7 to fourteen. The
-lowest point at sf, 1.62 V, −40 °C is 170 MHz, and the curve at vfine_hi there is nearly flat
+lowest point at sf, 1.62 V, −40 °C is 269 MHz, and the curve at vfine_hi there is nearly flat
 above 0.3 V, where P2 no longer conducts.
 
 ## Output stage
@@ -211,10 +217,14 @@ at all 21 corners and no stall. That is the stage now drawn.
 The pair draws current from vddo while n5 is high. In the n2all run the vddo current at the
 fmax point was 143 uA at ss, 1.62 V, −40 °C to 404 uA at ff, 1.98 V, −40 °C, against 108 uA to
 254 uA for the old path at five corners. No row limits it, and ring_current counts only the
-current into vdd, which now feeds the ring alone. With vfine at vdd the ring stops and both
-nfets of the pair turn off, so a long pfet keeper gated by vring holds the mirror's output at
-vddo and out rests high. tests/test_ring.py checks that rest state at three corners. Without
-the keeper the node sat at 1.34 V of 1.62 V at ss, −40 °C.
+current into vdd, which now feeds the ring alone. With vfine at vdd the ring stops, and once
+vring has decayed a long pfet keeper gated by vring holds the mirror's output at vddo, so out
+comes to rest high. At −40 °C vring decays slowly, so out can stay low for far longer than a
+period after the ring stops and then rise once. In a scratch transient on the extracted netlist
+of the rerun named in "Status after extraction", with vctrl at 0.6 V and vfine stepped to vdd
+through 10 kΩ, out rose for good 1.9 ns after the step at tt, 1.8 V, 27 °C, and stayed low for
+0.5 us at ss, 1.62 V, −40 °C. tests/test_ring.py checks the rest state as an operating point at
+three corners. Without the keeper the node sat at 1.34 V of 1.62 V at ss, −40 °C.
 
 The mirror's output side was later cut from seven fingers to five (2.5 times the diode side),
 when the doubled stages of the extracted ring let vring fall to about 0.9 V at the lowest point
@@ -222,30 +232,31 @@ at the hot corners (see "Resizing after extraction").
 
 The tune bench prints the vddo current as iddo_fmax_ua, the average current into vddo at the
 fmax point over the whole periods that its frequency is measured on. On the extracted netlist
-(`signoff run signoff/ring5.toml` of 2026-12-26 held to two cores) it runs from 81.7 uA at sf,
-1.62 V, −40 °C to 230.1 uA at ff, 1.98 V, −40 °C, about as much as the ring itself draws.
+(the rerun of `signoff run signoff/ring5.toml` named in "Status after extraction") it runs from
+88.3 uA at sf, 1.62 V, −40 °C to 247.0 uA at ff, 1.98 V, −40 °C, a little more than the ring
+itself draws.
 
 | Corner | fmax (MHz) | Ring current (uA) | vddo current (uA) |
 |---|---|---|---|
-| tt_1v80_27c | 791.6 | 137.0 | 147.5 |
-| ss_1v62_125c | 561.4 | 87.7 | 91.4 |
-| sf_1v62_m40c | 504.3 | 81.0 | 81.7 |
-| ss_1v98_125c | 780.8 | 145.7 | 156.0 |
-| ff_1v98_m40c | 1107.9 | 213.9 | 230.1 |
+| tt_1v80_27c | 1196.3 | 136.3 | 158.1 |
+| ss_1v62_125c | 842.1 | 87.4 | 97.8 |
+| sf_1v62_m40c | 782.4 | 81.0 | 88.3 |
+| ss_1v98_125c | 1163.4 | 145.1 | 166.5 |
+| ff_1v98_m40c | 1678.9 | 212.4 | 247.0 |
 
 `scripts/crosscheck_buffer.py` splits the vddo current at tt into its branches from one
 transient of a netlist, schematic or extracted. It finds each branch by its device type and
 nets, since extraction renumbers the devices. On the extracted netlist of that run the pfet
-currents from vddo add up to 150.8 uA against the 147.4 uA of the same transient (+2.3 %), and
-the tune bench printed 147.53 uA (0.07 % apart). The diode side of the mirror carries the pair's
-current on the n5 side, 43.5 uA, and the output side 41.8 uA, because the output side carries
+currents from vddo add up to 161.1 uA against the 158.0 uA of the same transient (+1.93 %), and
+the tune bench printed 158.14 uA (0.06 % apart). The diode side of the mirror carries the pair's
+current on the n5 side, 44.2 uA, and the output side 37.7 uA, because the output side carries
 2.5 times the diode's current only while both pair devices conduct, on the edges. The two vddo
-inverters and the 20 fF load take the remaining 62.2 uA. The plan's check, the mirror ratio
-times the pair's average current, gives 106.0 uA, 28.1 % under the vddo current and outside its
+inverters and the 20 fF load take the remaining 76.1 uA. The plan's check, the mirror ratio
+times the pair's average current, gives 101.7 uA, 35.7 % under the vddo current and outside its
 10 %, because it leaves out the inverters and the load and assumes the full ratio all period.
 That check stays a listed miss, and the branch sum is the comparison that holds. On the
-schematic the same script gives 188.2 uA of vddo current at 2037 MHz, a branch sum 1.4 % over
-it, and 98.0 uA from the mirror ratio (−47.9 %).
+schematic, with each device's AD, AS, PD and PS, the same script gives 181.0 uA of vddo current
+at 1814 MHz, a branch sum 1.60 % over it, and 99.3 uA from the mirror ratio (−45.2 %).
 
 ## Layout
 
@@ -381,8 +392,11 @@ prints its 50 ns window at all 21 corners (open_feedback_startup). Both are caug
 `signoff run signoff/ring5.toml` of 2026-12-26 on the work tree of commit bf0c2c0, on eight
 cores (every bench at all 21 corners on the netlist extracted with wire resistance, the fmax
 bench over 30 samples at tt, pnoise at tt, and the three faults), ended SIGNOFF OPEN in 5 min
-29 s of wall time. Its spec check took 235 s and the faults 93 s. The figures were these, beside
-those of the earlier layout with the same sizes:
+29 s of wall time. Its spec check took 235 s and the faults 93 s. A rerun on the work tree of
+commit 0e322fd, whose layout and sizes are the same, printed every figure of the table below to
+the digits shown and ended SIGNOFF OPEN on rising alone, in 6 min 24 s on eight cores. The
+tables of "Hand estimate", "Tuning plane" and "Output stage" come from that rerun. The figures
+were these, beside those of the earlier layout with the same sizes:
 
 | Row | Extracted | Where | Limit | Earlier layout |
 |---|---|---|---|---|
@@ -447,10 +461,7 @@ Neither the short-circuit current of each stage while its input edge passes nor 
 capacitance of the drains, which the sizing model's single devices leave out and which now
 weighs more beside the smaller wiring, is in the sum.
 
-`scripts/crosscheck_buffer.py` on the same netlist gives 158.0 uA from vddo at the fmax point,
-0.06 % from the tune bench's iddo_fmax_ua of 158.14 uA. The sum of the pfets' currents from
-vddo is 1.93 % over it, and the mirror ratio times the pair's average current (101.7 uA) is
-35.7 % under, which stays the listed miss of "Output stage".
+The vddo current's cross-check on the same netlist is given in "Output stage".
 
 ### Earlier layouts and sizes
 
@@ -673,13 +684,13 @@ vddo from 0 V to the corner's supply in 1 ns, at (vctrl_lo, vfine 0), (vctrl_hi,
 point, where every ring node sits at a vring of a few hundred millivolts at most, and then
 drops vfine to 0 in 100 ps. The ring gets no initial condition here, so it has to leave its balanced point by itself.
 Each start runs 30 ns at a 12 ps step, but the start at (vctrl_lo, vfine_hi) runs 50 ns, because
-the extracted ring runs near 170 MHz at that point at sf, 1.62 V, −40 °C and five cycles after
-an 11 ns start would not fit in 30 ns. Every window is longer than the row's 20 ns, so a start
-that never completes fails the row. rosca/ring/startup.py cuts out into phases at vddo/2 and
-counts a cycle when a low phase reaches 10 % of vddo and the following high phase 90 %. Each
-start is timed to the rise through 90 % of the first cycle that four more follow, and a start
-that never gets there counts as its whole window, so a dead ring fails the row instead of
-voiding the run.
+the earlier layout's extracted ring ran near 170 MHz at that point at sf, 1.62 V, −40 °C and
+five cycles after an 11 ns start would not fit in 30 ns. The present one runs at 269 MHz there.
+Every window is longer than the row's 20 ns, so a start that never completes fails the row.
+rosca/ring/startup.py cuts out into phases at vddo/2 and counts a cycle when a low phase reaches
+10 % of vddo and the following high phase 90 %. Each start is timed to the rise through 90 % of
+the first cycle that four more follow, and a start that never gets there counts as its whole
+window, so a dead ring fails the row instead of voiding the run.
 
 The push bench runs the fmax point twice in one process, with vdd and vddo together at the
 corner's supply and 0.1 V lower, each with its own probe and the fmax bench's transient. The post
@@ -731,9 +742,11 @@ res and cap setting swapped. It writes doc/ring5-characterisation.md, which name
 lists every point that misses a row. Its rising check applies the 1 MHz step at the finer
 0.02 V pitch, five times stricter in slope than the row itself.
 
-Its run of 2026-12-26 04:36 UTC on the work tree that became commit a1e4a8d
-(`scripts/characterise_ring.py run --jobs 5 --step 0.02`, the same command without make) took
-52.3 minutes of wall time, 52.2 of them in the spectral run. It found no stall and no duty cycle
+Its run of 2026-12-26 04:36 UTC on the earlier layout, on the work tree that became commit
+a1e4a8d (`scripts/characterise_ring.py run --jobs 5 --step 0.02`, the same command without
+make), took 52.3 minutes of wall time, 52.2 of them in the spectral run. It has not been run
+on the present layout, so doc/ring5-characterisation.md still holds the earlier layout's
+figures. It found no stall and no duty cycle
 outside 42.5 % to 57.7 % at any point of the 0.02 V sweeps at its six corners. fmax at ss and
 1.62 V rises from 506.1 MHz at −40 °C to 561.4 MHz at 125 °C, so the fmax_slow row holds at
 every temperature between, and ff at 1.62 V stays between 747.3 MHz and 754.0 MHz. The spectral
@@ -755,14 +768,15 @@ jitter figure with seed 1, and the res and cap corners changed nothing there eit
 
 ## Checks of the measurements
 
-These were run on 2026-12-26 on the present sizes and the extracted netlist of the run in
-"Status after extraction", or on its tune output.
+These were run on 2026-12-26 on the present sizes. The first three used the extracted netlist
+and the tune and pnoise output of the rerun named in "Status after extraction", and the last
+the earlier layout's a2 tune runs.
 
 | Check | How | Result |
 |---|---|---|
-| ring current | `scripts/crosscheck_ring_current.py`: the tune bench's current at the fmax point at tt against C·V·f from the sizing model's device capacitance and the extracted wiring of each stage node | missed, listed: 137.0 uA against 92.9 uA (−32.2 %), 101.6 uA with P2's current into N1 (−25.8 %); see "Status after extraction" |
-| vddo current | `scripts/crosscheck_buffer.py --compare 147.527` on the extracted netlist | the branches sum to 150.8 uA against 147.4 uA (+2.3 %), and the tune bench's 147.53 uA is 0.07 % apart; the mirror ratio times the pair's current gives 106.0 uA, −28.1 %, a listed miss (see "Output stage") |
-| figure of merit | tests/test_pnoise.py: the formula against a hand calculation, and a missing power, frequency or phase noise | pass; the powers behind the bench's −160.1 and −157.0 dBc/Hz, 246.5 uW and 266.4 uW at 1.8 V, are 137.0 uA and 148.0 uA, within 0.4 % of the tune bench's 137.0 uA and 147.5 uA |
+| ring current | `scripts/crosscheck_ring_current.py`: the tune bench's current at the fmax point at tt against C·V·f from the sizing model's device capacitance and the extracted wiring of each stage node | missed, listed: 136.3 uA against 76.4 uA (−44.0 %), 85.1 uA with P2's current into N1 (−37.6 %); see "Cross-checks on the extracted netlist" |
+| vddo current | `scripts/crosscheck_buffer.py --compare 158.14` on the extracted netlist | the branches sum to 161.1 uA against 158.0 uA (+1.93 %), and the tune bench's 158.14 uA is 0.06 % apart; the mirror ratio times the pair's current gives 101.7 uA, −35.7 %, a listed miss (see "Output stage") |
+| figure of merit | tests/test_pnoise.py: the formula against a hand calculation, and a missing power, frequency or phase noise | pass; the powers behind the bench's −160.3 and −157.0 dBc/Hz, 245.4 uW from vdd and 284.7 uW from vddo at 1.8 V, are 136.3 uA and 158.2 uA, within 0.01 % of the tune bench's 136.3 uA and 158.1 uA |
 | shorter transients | the waveforms of a2's tune runs at all 21 corners, measured over 12 crossings after 4 T and over 20 after 6 T | 4.9 ppm apart at the median, 123 ppm at most |
 
 The earlier checks below were run on the previous sizes, most of them on the schematic, and
