@@ -19,9 +19,7 @@ cross, so the output's duty cycle does not hang on a threshold that moves with v
 | out | buffered clock on vddo |
 
 Every figure is taken with vdd and vddo at one voltage. With vdd at the top of the supply range
-and vddo at the bottom, the duty cycle falls below 40 % at fs, −40 °C. The tune deck of that
-corner from the rerun named in "Status after extraction", run again with vddo alone at 1.62 V,
-gave 38.8 %, and the deck of fs, 1.62 V, 125 °C with vddo alone at 1.98 V gave 60.02 %.
+and vddo at the bottom, the duty cycle falls below 40 % at fs, −40 °C (see "Output stage").
 
 The sizes come first in this note, then the layout, a row of stage columns as a standard-cell
 row is drawn, and the rows as its extracted netlist meets them, and last the history of the
@@ -257,6 +255,12 @@ times the pair's average current, gives 101.7 uA, 35.7 % under the vddo current 
 That check stays a listed miss, and the branch sum is the comparison that holds. On the
 schematic, with each device's AD, AS, PD and PS, the same script gives 181.0 uA of vddo current
 at 1814 MHz, a branch sum 1.60 % over it, and 99.3 uA from the mirror ratio (−45.2 %).
+
+The pair's crossing and the mirror's pull-up move with vddo, while the ring swings on vring
+below vdd, so the output edges shift when the two supplies part. The tune deck of fs, 1.98 V,
+−40 °C from the rerun named in "Status after extraction", run again with vddo alone at 1.62 V,
+gave a lowest duty cycle of 38.8 %, and the deck of fs, 1.62 V, 125 °C with vddo alone at
+1.98 V a highest of 60.02 %. vdd and vddo must therefore be one supply.
 
 ## Layout
 
@@ -774,8 +778,8 @@ the earlier layout's a2 tune runs.
 
 | Check | How | Result |
 |---|---|---|
-| ring current | `scripts/crosscheck_ring_current.py`: the tune bench's current at the fmax point at tt against C·V·f from the sizing model's device capacitance and the extracted wiring of each stage node | missed, listed: 136.3 uA against 76.4 uA (−44.0 %), 85.1 uA with P2's current into N1 (−37.6 %); see "Cross-checks on the extracted netlist" |
-| vddo current | `scripts/crosscheck_buffer.py --compare 158.14` on the extracted netlist | the branches sum to 161.1 uA against 158.0 uA (+1.93 %), and the tune bench's 158.14 uA is 0.06 % apart; the mirror ratio times the pair's current gives 101.7 uA, −35.7 %, a listed miss (see "Output stage") |
+| ring current | `scripts/crosscheck_ring_current.py`: the tune bench's current at the fmax point at tt against C·V·f from the sizing model's device capacitance and the extracted wiring of each stage node | missed, listed; figures in "Cross-checks on the extracted netlist" |
+| vddo current | `scripts/crosscheck_buffer.py --compare 158.14` on the extracted netlist | the branch sum and the tune bench's figure agree with the transient's vddo current; the mirror ratio times the pair's current is a listed miss; figures in "Output stage" |
 | figure of merit | tests/test_pnoise.py: the formula against a hand calculation, and a missing power, frequency or phase noise | pass; the powers behind the bench's −160.3 and −157.0 dBc/Hz, 245.4 uW from vdd and 284.7 uW from vddo at 1.8 V, are 136.3 uA and 158.2 uA, within 0.01 % of the tune bench's 136.3 uA and 158.1 uA |
 | shorter transients | the waveforms of a2's tune runs at all 21 corners, measured over 12 crossings after 4 T and over 20 after 6 T | 4.9 ppm apart at the median, 123 ppm at most |
 
